@@ -1,0 +1,35 @@
+# Build every netlist and layout
+import argparse
+import sys
+from pathlib import Path
+
+from . import magic
+from .cells import CELLS
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="build netlists and layouts into build/")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--no-layout", action="store_true")
+    args = parser.parse_args(argv)
+
+    build = Path(args.build)
+    (build / "spice").mkdir(parents=True, exist_ok=True)
+    names = args.cells or list(CELLS)
+    for name in names:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name}")
+
+    for name in names:
+        spice, tcl = CELLS[name](name)
+        (build / "spice" / f"{name}.spice").write_text(spice)
+        print(f"netlist {name}", flush=True)
+        if not args.no_layout:
+            magic.draw(name, tcl, build)
+            print(f"layout  {name}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

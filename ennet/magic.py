@@ -1,0 +1,53 @@
+# Magic batch runner
+import os
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+
+def rcfile():
+    return Path(kit.pdk_root()) / kit.KIT / "libs.tech" / "magic" / f"{kit.KIT}.magicrc"
+
+
+def environment():
+    env = dict(os.environ)
+    env["PDK"] = kit.KIT
+    env["PDK_ROOT"] = kit.pdk_root()
+    return env
+
+
+def draw(cell, body, build):
+    """Draw one cell from its Tcl body and write build/mag/CELL.mag and build/gds/CELL.gds."""
+    build = Path(build)
+    for folder in ("tcl", "mag", "gds"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    mag = (build / "mag").resolve()
+    gds = (build / "gds").resolve() / f"{cell}.gds"
+    script = build / "tcl" / f"{cell}.tcl"
+    script.write_text(
+        f"# {cell}, written by ennet\n"
+        "drc off\n"
+        "snap internal\n"
+        f"cd {mag}\n"
+        f"load {cell} -silent\n"
+        "select top cell\n"
+        "erase *\n"
+        f"{body}"
+        "select top cell\n"
+        "property FIXED_BBOX\n"
+        f"save {cell}\n"
+        f"gds write {gds}\n"
+        "puts \"ENNET DONE\"\n"
+        "quit -noprompt\n")
+
+    # Magic exits 0 after a Tcl error, so the last line is the proof of a finished script
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(script.resolve())],
+        capture_output=True, text=True, env=environment(), cwd=build, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (build / "tcl" / f"{cell}.magic.log").write_text(log)
+    if result.returncode != 0 or "ENNET DONE" not in log or not gds.exists():
+        tail = "\n".join(log.splitlines()[-15:])
+        raise RuntimeError(f"magic failed on {cell}:\n{tail}")
+    return mag / f"{cell}.mag", gds

@@ -1,0 +1,43 @@
+# Common-centroid differential pair
+from . import kit
+from .row import Row
+from .render import render
+
+
+def pair_row(device, w, l, fingers, dummies=1):
+    """ABBA row: fingers per side must be even, and each end carries dummies."""
+    if fingers < 2 or fingers % 2:
+        raise kit.ParameterError(f"fingers = {fingers} per side must be even and at least 2 for the ABBA pattern")
+    if dummies < 1:
+        raise kit.ParameterError(f"dummies = {dummies} must be at least 1 at each end")
+
+    # D1 S D2 S D1 ... gives A B B A with one finger a letter
+    contacts = []
+    for index in range(2 * fingers + 1):
+        if index % 2:
+            contacts.append("S")
+        else:
+            contacts.append("D1" if (index // 2) % 2 == 0 else "D2")
+    gates = []
+    for index in range(2 * fingers):
+        drain = contacts[index] if index % 2 == 0 else contacts[index + 1]
+        gates.append("G1" if drain == "D1" else "G2")
+
+    # dummies on each end, gate and outer contact on S
+    contacts = ["S"] * dummies + contacts + ["S"] * dummies
+    gates = ["S"] * dummies + gates + ["S"] * dummies
+    total = len(gates)
+    ends = set(range(dummies)) | set(range(total - dummies, total))
+    if dummies > 1:
+        raise kit.ParameterError("only one dummy at each end is drawn")
+    return Row(device=device, w=w, l=l, contacts=contacts, gates=gates,
+               gate_sides={"G1": "top", "G2": "bottom"}, straps=["D1", "S", "D2"], dummies=ends)
+
+
+def diffpair(name, device, w, l, fingers, kit_name=kit.KIT):
+    """Netlist and Magic Tcl of a common-centroid pair with ports D1 D2 G1 G2 S B."""
+    kit.check_kit(kit_name)
+    row = pair_row(device, w, l, fingers)
+    spice = render("diffpair.spice.j2", name=name, model=kit.DEVICES[device]["model"],
+                   w=w, l=l, devices=row.devices())
+    return spice, row.tcl()
