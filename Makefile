@@ -1,0 +1,36 @@
+# Ennet build and test
+
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps build test pytest signoff clean
+
+all: deps build
+
+deps:
+	@echo "== installing Python dependencies"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+build:
+	@echo "== building netlists and layouts into build/"
+	$(PYTHON) -m ennet.build
+
+pytest: build
+	@echo "== pytest"
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+test: deps build pytest signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

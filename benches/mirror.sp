@@ -1,0 +1,40 @@
+mirror: ratio of the bias and load mirrors
+* A reference current into IN, each output held at the reference drain voltage
+* by a follower and sensed by a 0 V source. mirror_n is drawn 4:4:8, so OUT1
+* should carry the reference current and OUT2 twice it. mirror_p is drawn 4:4:4.
+
+.param iref=10u
+
+Vdd vdd 0 {vdd}
+
+* NMOS bias mirror
+Iref vdd inx {iref}
+Vin inx in 0
+Eo1 o1x 0 in 0 1
+Vo1 o1x o1 0
+Eo2 o2x 0 in 0 1
+Vo2 o2x o2 0
+Xdut in o1 o2 0 0 mirror_n
+
+* PMOS load mirror
+Vpin pin pinx 0
+Irefp pinx 0 {iref}
+Epo1 po1x 0 pin 0 1
+Vpo1 po1 po1x 0
+Epo2 po2x 0 pin 0 1
+Vpo2 po2 po2x 0
+Xdutp pin po1 po2 vdd vdd mirror_p
+
+.control
+set num_threads=1
+op
+let error1 = 100 * abs(i(vo1) / i(vin) - 1)
+let error2 = 100 * abs(i(vo2) / (2 * i(vin)) - 1)
+let error3 = 100 * abs(i(vpo1) / i(vpin) - 1)
+let error4 = 100 * abs(i(vpo2) / i(vpin) - 1)
+echo "ratio_err_pct = $&error1"
+echo "ratio_err_pct = $&error2"
+echo "ratio_err_pct = $&error3"
+echo "ratio_err_pct = $&error4"
+.endc
+.end
