@@ -54,12 +54,14 @@ class Row:
             rows.append({"d": drain, "g": gate, "s": source, "dummy": index in self.dummies})
         return rows
 
-    def stripe_coverage(self):
+    def stripe_coverage(self, w=None):
         # Keep the stripe tops well over one M2 space below the gate via boxes
-        return int(100 * (self.w - 0.5) / (self.w - 0.15))
+        w = self.w if w is None else w
+        return int(100 * (w - 0.5) / (w - 0.15))
 
-    def stripe_half(self):
-        return self.stripe_coverage() / 100 * (self.w - 0.15) / 2
+    def stripe_half(self, w=None):
+        w = self.w if w is None else w
+        return self.stripe_coverage(w) / 100 * (w - 0.15) / 2
 
     def strap_y(self, index):
         return ((len(self.straps) - 1) / 2 - index) * STRAP_PITCH
@@ -67,7 +69,9 @@ class Row:
     def check_straps(self):
         span = (len(self.straps) * STRAP_PITCH - (STRAP_PITCH - STRAP_WIDTH)) / 2 + 0.05
         if span > self.stripe_half():
-            need = 2 * span + 0.3
+            need = self.w
+            while span > self.stripe_half(need):
+                need = kit.snap(need + 0.05)
             raise kit.ParameterError(
                 f"w = {self.w} um cannot carry {len(self.straps)} straps: it needs w >= {need:.2f} um")
 
