@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan in Ennet architecture was reviewed once before any design work began.
+The review's findings were merged into nine, numbered 1 to 9 below, and the plan
+was fixed, so the fix column gives the plan as it now stands. A second review,
+made by reading the plan only, added case R2-1, and two smaller points close the
+table. The figures in the failing cases come from the reviewers' quick sweeps and
+sketches, not from the design, and the design must confirm or refute each of
+them. Steps are those of Ennet architecture, Order of work. Where a test or run
+is still to come, its pending key is given, and you find it in the list that
+``make test`` prints from ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 27 10 23 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - There is no VCM window at 1.2 V with the planned mirror sizing.
+     - Loads at gm/ID of 5 or less need VSG of 0.72 to 0.77 V. The slack for
+       pair and tail is 0 mV at tt and 27 °C, −67 mV at tt and 85 °C and
+       −121 mV at ss and 85 °C. The hot corners bind.
+     - Blocks the tuning and THD rows.
+     - Loads, mirrors and tails at gm/ID of 10 or more at the top of the
+       tuning range, and pairs at 12 to 18 at the nominal bias. Every device
+       is sized first at ss and 85 °C, one VCM serves all corners, and
+       PMOS-input pairs are compared.
+     - Not run yet. The headroom report (``signoff sim --schematic``, 11
+       corners, both ends of the tuning list, node z displaced by its swing,
+       every margin at least 50 mV) comes with the gm/ID study (step 3).
+       Key ``ennet:headroom``.
+   * - 2
+     - The tuning range needs 28 to 1 of bias at tt and about 72 to 1 over
+       the corners, not 20 to 1.
+     - At the nominal bias f0 is 0.76 MHz at ss and 85 °C with the large MIM
+       corner and 1.30 MHz at ff and −20 °C with the small. A 20 to 1 list
+       reaches only 1.51 MHz at ss_hot and 0.42 MHz at ff_cold.
+     - Blocks the tuning row.
+     - Pairs in moderate inversion, so that gm follows current (about 20 to
+       30 to 1). The fixed bias list is derived from ss_hot and ff_cold with
+       5 % margin.
+     - Not run yet. The ``tune`` bench at 11 corners comes with step 3 on the
+       schematic netlist and step 5 on the extracted one. Keys
+       ``khn:spec:tune_f0_low`` and ``khn:spec:tune_f0_high``.
+   * - 3
+     - Mirror poles at 10·f0 raise Q and split f0_lp from f0_bp.
+     - Poles at 10·f0 give f0_lp of 0.914 MHz, f0_bp of 1.085 MHz and Q of
+       0.855. PMOS mirrors of L = 4 µm (9.3 MHz) split the two by 14 %. A
+       grid maximum reads f0_bp only to ±1.2 %.
+     - Blocks the f0 and Q rows.
+     - Mirror poles above 25·f0 at every bias and corner. The ``ac`` bench
+       prints ``f0_split_pct`` and takes f0_bp from the interpolated −3 dB
+       points, and ``tune`` prints ``f0_split_top_pct``.
+     - In place now. ``tests/test_ac_method.py`` runs the ``ac`` bench on the
+       ideal model with and without an inserted 10 MHz pole (0.914 and
+       1.085 MHz). Not run yet are ``ac`` and ``tune`` on the extracted
+       netlist at tt and ff_hot with a split below 3 %, which come with step
+       5. Keys ``khn:spec:f0_lp``, ``khn:spec:f0_bp`` and ``khn:spec:q_bp``.
+   * - 4
+     - The noise budget counted only the LP copy.
+     - Every copy inside the loop reaches LP at unity gain below f0. At gm/ID
+       near 5 and L = 1 µm a sketch gave 10.7 nA rms at tt (10.3 to 10.9 nA
+       over the corners), 9.7 nA of it flicker. L = 2 µm gives about 7 to
+       8 nA.
+     - Blocks the noise row.
+     - L of about 2 µm on every mirror device at p, z and LP, and a budget of
+       8 nA with flicker on its own line. Contributions per device are
+       reported at design time and weighed against finding 3.
+     - Not run yet. The ``noise`` bench at 11 corners and its method check on
+       a resistor and on one device of known noise current come with step 3.
+       Keys ``khn:spec:lp_noise`` and ``ennet:bench_methods``.
+   * - 5
+     - The THD budget assumed strong loop suppression.
+     - The gm2 pair's HD3 reaches LP scaled by 0.42 at 100 kHz. A 10 µA tail
+       steering 5 µA has 1 % open-loop HD3. A sketch gave 1.38 % at tt and
+       6.6 % at ss and 85 °C, where the tail left saturation.
+     - Blocks the THD row.
+     - C2 = 4·C1 and gm2 = 2·gm1, with the gm2 tail at 20 µA (four times the
+       signal peak). The x copy into p and the LP copy are drawn alike.
+     - Not run yet. The ``thd`` bench at 11 corners and its method check on a
+       tanh transconductor (0.42 times its open-loop HD3) come with step 3.
+       Keys ``khn:spec:lp_thd`` and ``ennet:bench_methods``.
+   * - 6
+     - The supply-current formula left out both flip branches.
+     - The draw is 3.5·It1 + 3·It2 + IBIAS, which is 137.5 µA at gm/ID 8. A
+       sketch drew 143 µA at tt, so the planned 40 µA of margin is really 7
+       to 12 µA.
+     - Costs margin on the supply row.
+     - The corrected formula gives 105 µA at the starting point. No cascode
+       branch is added unless it is budgeted.
+     - Not run yet. The ``supply`` bench at 11 corners, compared once with the
+       hand count, comes with step 3. Key ``khn:spec:idd``.
+   * - 7
+     - The ``supply`` bench could not run in ``signoff run``.
+     - Device probes (``@n.xdut...[vdss]``) fail on the extracted netlist,
+       where devices are renumbered. ngspice stops with "no such vector" and
+       ``supply.idd_ua`` is missing at every corner.
+     - Blocks the supply row in CI.
+     - ``supply`` prints ``idd_ua`` from source currents only. Saturation
+       margins are read at design time with ``signoff sim --schematic``.
+     - Not run yet, because the ``supply`` bench is not built. ``signoff run``
+       must print ``supply.idd_ua`` at 11 corners with no ngspice error,
+       which comes with step 5. Key ``khn:spec:idd``.
+   * - 8
+     - The sensor configuration can never pass.
+     - Every row of the sensor's limits is stretch. A trial configuration
+       with one stretch row measured gave "no binding row is measured by a
+       bench" and SIGNOFF FAIL.
+     - Blocks release 2.
+     - ``signoff/pts.toml`` adds the sensor's own binding rows (the oscillator
+       starts and runs in a window at every corner, the PTAT reading rises
+       with temperature, a supply bound holds). It is written only with the
+       sensor's benches.
+     - Not run yet. ``signoff run signoff/pts.toml`` must judge its spec
+       group with no such error, which comes with the sensor (step 8,
+       release 2). Key ``ennet:cell:pts_sensor``.
+   * - 9
+     - A row shown out of reach had no route to a release.
+     - A configuration that redefines a locked row with ``out_of_reach`` is
+       refused ("needs a name of its own").
+     - Process risk.
+     - A process rule. The analysis and three recorded attempts go to the
+       review, where ``out_of_reach`` is added to the locked row and its
+       limits stay unchanged.
+     - No test, because the rule applies only when a row is shown out of
+       reach. Then ``signoff validate`` runs on the changed limits file,
+       followed by ``signoff run --release``.
+   * - R2-1
+     - The ``tune`` bench does not say which f0 it reports.
+     - The plan allows mirror poles at 25·f0. Its figures for 10·f0, scaled
+       to 25·f0, give about 0.96·f0 (LP) and 1.035·f0 (BP), a split of 7 %. At
+       ss_hot and the top bias, an f0 taken from the BP sweep reads the
+       budgeted 2.1 MHz, while the LP phase reaches −90° only near 1.95 MHz.
+       ``f0_split_top_pct`` has no limit. These figures are scaled from the
+       plan's and were not simulated.
+     - A failing design can pass the tuning row.
+     - ``tune`` defines ``f0_high_mhz`` as the lower of the LP (phase −90°)
+       and BP (centre) frequencies at the top bias, and ``f0_low_mhz`` as the
+       higher of the two at the bottom bias. The tuning row then holds the
+       harder definition.
+     - Not run yet, because the ``tune`` bench is not built. It comes with
+       step 3. The rule stands in the reasons of the pending rows
+       ``khn:spec:tune_f0_low`` and ``khn:spec:tune_f0_high``, because the
+       locked list takes no new row of the project's own.
+   * - S1
+     - The published model's f0 depends on the VT temperature.
+     - f0 is 266.45 kHz with VT at 300.15 K and 266.6 kHz at 300 K.
+     - Minor.
+     - The test allows 0.5 %.
+     - In place now. ``tests/test_published_model.py`` checks f0 within
+       0.5 % of 266.6 kHz and Q within 0.5 % of 1.732.
+   * - S2
+     - A shell can carry another kit's name.
+     - A shell on this machine can carry PDK=sky130A.
+     - Minor.
+     - Every script sets PDK=ihp-sg13g2 itself.
+     - In place now. Every script of the first step sets it.
