@@ -58,8 +58,14 @@ is still to come, its pending key is given, and you find it in the list that
        prints ``f0_split_pct`` and takes f0_bp from the interpolated −3 dB
        points, and ``tune`` prints ``f0_split_top_pct``.
      - In place now. ``tests/test_ac_method.py`` runs the ``ac`` bench on the
-       ideal model with and without an inserted 10 MHz pole (0.914 and
-       1.085 MHz). Not run yet are ``ac`` and ``tune`` on the extracted
+       ideal model with and without an inserted 10 MHz pole, against a hand
+       calculation of the same loop. One pole at 10 MHz in each stage, shared
+       by all its copies, gives f0_lp of 0.940 MHz, f0_bp of 1.058 MHz and Q
+       of 0.787 in both. The reviewers' 0.914 and 1.085 MHz and Q of 0.855
+       are not reproduced by a single pole at 10·f0 in any placement tried.
+       They need a pole near 6.5 MHz on every copy but BP, or several stacked
+       poles at 10 MHz, so the finding overstates one pole at 10·f0 and the
+       rule of 25·f0 keeps its margin. Not run yet are ``ac`` and ``tune`` on the extracted
        netlist at tt and ff_hot with a split below 3 %, which come with step
        5. Keys ``khn:spec:f0_lp``, ``khn:spec:f0_bp`` and ``khn:spec:q_bp``.
    * - 4

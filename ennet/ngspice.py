@@ -1,0 +1,89 @@
+# ngspice batch runner
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def render(bench, includes=(), vdd=1.2, params=None):
+    """Return the deck text of a bench with its includes and parameters after the title line."""
+    lines = Path(bench).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{bench} is empty")
+
+    # check includes
+    head = []
+    for path in includes:
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise FileNotFoundError(f"include file {path} does not exist")
+        head.append(f'.include "{path}"')
+
+    # The parameters go after the includes, because ngspice keeps the last
+    # definition of a parameter and the models carry their own defaults.
+    for name, value in (params or {}).items():
+        head.append(f".param {name} = {value}")
+
+    body = [line.replace("{vdd}", str(vdd)) for line in lines[1:]]
+    return "\n".join([lines[0], *head, *body]) + "\n"
+
+
+def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None):
+    """Run a bench in batch mode in its own folder and return its name = number figures."""
+    deck = render(bench, includes, vdd, params)
+
+    # prepare a fresh run folder
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if any(run_dir.iterdir()):
+        raise SimulationError(f"run folder {run_dir} is not empty")
+    (run_dir / "deck.sp").write_text(deck)
+
+    # run ngspice
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / "ngspice.log").write_text(log)
+
+    # check the run
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {run_dir / 'ngspice.log'}")
+    errors = [line for line in log.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"ngspice reported: {errors[0].strip()}")
+
+    # parse figures
+    found = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            name, text = match.groups()
+            if name in found:
+                raise SimulationError(f"figure {name} is printed twice")
+            found[name] = text
+    values = {}
+    for name, text in found.items():
+        try:
+            values[name] = float(text)
+        except ValueError:
+            if name in figures:
+                raise SimulationError(f"figure {name} = {text} is not a number") from None
+
+    # check expected figures
+    for name in figures:
+        if name not in values:
+            raise SimulationError(f"figure {name} is missing from {run_dir / 'ngspice.log'}")
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"figure {name} = {values[name]} is not finite")
+    return values

@@ -1,0 +1,26 @@
+# Published KHN model
+from pathlib import Path
+
+import pytest
+
+from ennet import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The paper's own PSpice result, printed for comparison only
+PAPER_F0_KHZ = 198.39
+
+
+def test_published_f0_and_q(tmp_path):
+    print("running the published model through tests/cases/published_ac.sp")
+    values = ngspice.run(ROOT / "tests" / "cases" / "published_ac.sp", tmp_path / "run",
+                         includes=[ROOT / "models" / "khn_published.sp"],
+                         figures=["f0_khz", "q_bp"])
+
+    # report beside the published figures
+    print(f"f0 = {values['f0_khz']:.2f} kHz against 266.6 kHz "
+          f"(the paper's simulation gives {PAPER_F0_KHZ} kHz)")
+    print(f"Q = {values['q_bp']:.4f} against 1.732")
+
+    assert values["f0_khz"] == pytest.approx(266.6, rel=0.005)
+    assert values["q_bp"] == pytest.approx(1.732, rel=0.005)
