@@ -32,12 +32,12 @@ def mirror_row(device, w, l, reference, outputs, dummies=1):
 
     # S D S per finger pair, pairs in common-centroid order
     order = unit_order({name: count // 2 for name, count in counts.items()})
-    contacts, gates = ["S", "S"], ["S"]
+    contacts, gates = ["S", "S"], ["B"]
     for name in order:
         contacts += [name, "S"]
         gates += ["IN", "IN"]
     contacts.append("S")
-    gates.append("S")
+    gates.append("B")
     ends = {0, len(gates) - 1}
     straps = ["IN"] + [f"OUT{index}" for index in range(1, len(outputs) + 1)] + ["S"]
     return Row(device=device, w=w, l=l, contacts=contacts, gates=gates,

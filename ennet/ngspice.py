@@ -38,8 +38,11 @@ def render(bench, includes=(), vdd=1.2, params=None):
     return "\n".join([lines[0], *head, *body]) + "\n"
 
 
-def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None):
-    """Run a bench in batch mode in its own folder and return its name = number figures."""
+def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=()):
+    """Run a bench in batch mode in its own folder and return its name = number figures.
+
+    A name in repeated may be printed more than once and maps to the list of its values.
+    """
     deck = render(bench, includes, vdd, params)
 
     # prepare a fresh run folder
@@ -69,21 +72,24 @@ def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None):
         match = FIGURE.match(line)
         if match:
             name, text = match.groups()
-            if name in found:
+            if name in found and name not in repeated:
                 raise SimulationError(f"figure {name} is printed twice")
-            found[name] = text
+            found.setdefault(name, []).append(text)
     values = {}
-    for name, text in found.items():
+    for name, texts in found.items():
         try:
-            values[name] = float(text)
+            numbers = [float(text) for text in texts]
         except ValueError:
             if name in figures:
-                raise SimulationError(f"figure {name} = {text} is not a number") from None
+                raise SimulationError(f"figure {name} = {texts} is not a number") from None
+            continue
+        values[name] = numbers if name in repeated else numbers[0]
 
     # check expected figures
     for name in figures:
         if name not in values:
             raise SimulationError(f"figure {name} is missing from {run_dir / 'ngspice.log'}")
-        if not math.isfinite(values[name]):
+        numbers = values[name] if name in repeated else [values[name]]
+        if not all(math.isfinite(number) for number in numbers):
             raise SimulationError(f"figure {name} = {values[name]} is not finite")
     return values

@@ -23,9 +23,9 @@ def pair_row(device, w, l, fingers, dummies=1):
         drain = contacts[index] if index % 2 == 0 else contacts[index + 1]
         gates.append("G1" if drain == "D1" else "G2")
 
-    # dummies on each end, gate and outer contact on S
-    contacts = ["S"] * dummies + contacts + ["S"] * dummies
-    gates = ["S"] * dummies + gates + ["S"] * dummies
+    # dummies on each end, off on the bulk, both contacts on D1
+    contacts = ["D1"] * dummies + contacts + ["D1"] * dummies
+    gates = ["B"] * dummies + gates + ["B"] * dummies
     total = len(gates)
     ends = set(range(dummies)) | set(range(total - dummies, total))
     if dummies > 1:

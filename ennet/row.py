@@ -10,6 +10,7 @@ VIA_BOX_Y = 0.26
 STRIPE_HALF = 0.1
 M2_SPACE = 0.21
 GUARD_Y = 0.6
+BULK = "B"
 
 
 @dataclass
@@ -131,19 +132,25 @@ class Row:
                     box(x - STRIPE_HALF, ya, x + STRIPE_HALF, yb)
                     lines.append("paint metal2")
 
-        lines.append("# dummies tied to their outer contact")
+        lines.append("# guard ring extent")
+        lines.append("select top cell")
+        lines.append(f"select area {spec['tap_contact']}")
+        lines.append("set ring [select bbox]")
+        lines.append("select clear")
+        lines.append("set ring_top [expr {[lindex $ring 3] - 0.04}]")
+
+        # A dummy's gate goes up to the bulk ring and its outer contact joins its
+        # inner one, so it carries no current even where the kit leaks most.
+        lines.append("# dummies off on the bulk ring")
         for index in sorted(self.dummies):
-            outer = index if index == 0 else index + 1
-            if self.gates[index] != self.contacts[outer]:
-                raise kit.ParameterError(f"dummy finger {index} must have its gate on its outer contact")
-            fx, cx = self.finger_x(index), self.contact_x(outer)
-            y1, y2 = pad_y - VIA_BOX_Y / 2, pad_y + VIA_BOX_Y / 2
-            box(fx - VIA_BOX_X / 2, y1, fx + VIA_BOX_X / 2, y2)
-            lines.append("paint via1")
-            box(min(fx, cx) - STRIPE_HALF, y1, max(fx, cx) + STRIPE_HALF, y2)
-            lines.append("paint metal2")
-            box(cx - STRIPE_HALF, half - 0.3, cx + STRIPE_HALF, y2)
-            lines.append("paint metal2")
+            outer, inner = (index, index + 1) if index == 0 else (index + 1, index)
+            if self.gates[index] != BULK or self.contacts[outer] != self.contacts[inner]:
+                raise kit.ParameterError(
+                    f"dummy finger {index} needs its gate on {BULK} and both contacts on one net")
+            fx = self.finger_x(index)
+            lines.append(f"box values {kit.snap(fx - 0.13)}um {kit.snap(pad_y - 0.08)}um "
+                         f"{kit.snap(fx + 0.13)}um ${{ring_top}}um")
+            lines.append("paint metal1")
 
         lines.append("# straps over the diffusion")
         x_left = self.contact_x(0) - STRIPE_HALF
@@ -161,13 +168,9 @@ class Row:
                     lines.append("paint via2")
 
         lines.append("# bulk label on the guard ring")
-        lines.append("select top cell")
-        lines.append(f"select area {spec['tap_contact']}")
-        lines.append("set ring [select bbox]")
-        lines.append("select clear")
         lines.append("set ring_x [expr {[lindex $ring 0] + 0.04}]")
         lines.append("set ring_y [expr {([lindex $ring 1] + [lindex $ring 3]) / 2}]")
         lines.append("box values ${ring_x}um ${ring_y}um ${ring_x}um ${ring_y}um")
-        lines.append("label B c metal1")
+        lines.append(f"label {BULK} c metal1")
         lines.append("port make")
         return "\n".join(lines) + "\n"

@@ -56,7 +56,8 @@ def test_pair_is_common_centroid(fingers):
     assert devices[0]["dummy"] and devices[-1]["dummy"]
     assert all(device["d"] == "D1" for device in devices if device["g"] == "G1")
     assert all(device["d"] == "D2" for device in devices if device["g"] == "G2")
-    assert all(device["s"] == "S" for device in devices)
+    assert all(device["s"] == "S" for device in devices if not device["dummy"])
+    assert all(device["g"] == "B" and device["d"] == device["s"] for device in devices if device["dummy"])
 
 
 @pytest.mark.parametrize("reference, outputs", [(4, [4, 8]), (2, [4]), (8, [4]), (4, [4, 4, 8])])
@@ -69,6 +70,8 @@ def test_mirror_is_interdigitated_about_the_centre(reference, outputs):
         assert fingers == count
         assert place == middle
     assert all(device["g"] == "IN" for device in row.devices() if not device["dummy"])
+    assert all(device["g"] == "B" and device["d"] == device["s"] == "S"
+               for device in row.devices() if device["dummy"])
 
 
 def test_unit_order_spreads_each_device():

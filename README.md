@@ -34,10 +34,10 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 | primitive | function | ports | layout |
 |---|---|---|---|
-| common-centroid pair | `ennet.pair.diffpair` | D1 D2 G1 G2 S B | one row of fingers in ABBA order, one finger a letter, sharing source diffusion, with one dummy at each end |
+| common-centroid pair | `ennet.pair.diffpair` | D1 D2 G1 G2 S B | one row of fingers in ABBA order, one finger a letter, sharing diffusion, with one dummy at each end |
 | ratioed mirror | `ennet.mirror.mirror` | IN OUT1..OUTn S B | pairs of fingers sharing a drain, placed in a palindromic order about the centre, with one dummy at each end |
 
-Both are drawn with `sg13g2::sg13_lv_nmos_draw` or `sg13g2::sg13_lv_pmos_draw` as one multi-finger row inside the generator's own bulk ring. The drains and the source are joined by Metal3 straps across the row, the gates by Metal2 strips above (and, for G2 of the pair, below) the row. Ports are labelled on metal in the top cell. Each finger is a separate instance in the netlist, since only `m` multiplies in LVS.
+Both are drawn with `sg13g2::sg13_lv_nmos_draw` or `sg13g2::sg13_lv_pmos_draw` as one multi-finger row inside the generator's own bulk ring. The drains and the source are joined by Metal3 straps across the row, the gates by Metal2 strips above (and, for G2 of the pair, below) the row. Each dummy has its gate on the bulk ring and both of its contacts on one net, so it carries no current. Ports are labelled on metal in the top cell. Each finger is a separate instance in the netlist, since only `m` multiplies in LVS.
 
 The pair takes an even number of fingers a side, and each mirror count is an even number of fingers, because two fingers share each drain. The gate length must be at least 0.6 um, where the gate vias clear the diffusion stripes, and the width must hold one Metal3 strap a net. A parameter out of range raises `ennet.kit.ParameterError` naming the parameter and its limit.
 
@@ -59,6 +59,6 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `mirror` | `mirror_n`, `mirror_p` | `ratio_err_pct` of each output held at the reference drain voltage |
 | `ac` | `khn_biquad` | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
 
-The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2 and with one 10 MHz pole in each stage.
+The `pair` and `mirror` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`). The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2 and with one 10 MHz pole in each stage.
 
 The `tune` bench is not built yet. It will report `f0_high_mhz` as the lower of the LP and BP pole frequencies at the highest bias and `f0_low_mhz` as the higher of the two at the lowest bias, so that the tuning row holds for both outputs.
