@@ -110,6 +110,15 @@ def test_pole_against_finding():
     assert hand["q_bp"] > 0.75
 
 
+# Listed miss: no single 10 MHz pole reproduces the finding's figures (see Known misses in the README).
+@pytest.mark.xfail(strict=True, reason="one pole at 10 f0 gives 0.940 and 1.058 MHz, not 0.914 and 1.085")
+def test_pole_reproduces_finding():
+    print("hand calculation with one 10 MHz pole in each stage, held to design-review finding 3 within 1 %")
+    hand = hand_figures(1e6, 1 / math.sqrt(2), 10e6)
+    assert hand["f0_lp_mhz"] == pytest.approx(FINDING_F0_LP_MHZ, rel=0.01)
+    assert hand["f0_bp_mhz"] == pytest.approx(FINDING_F0_BP_MHZ, rel=0.01)
+
+
 def test_missing_model_raises(tmp_path):
     print("running the bench on a model file that does not exist")
     with pytest.raises(FileNotFoundError):

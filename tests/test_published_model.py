@@ -7,7 +7,7 @@ from ennet import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The paper's own PSpice result, printed for comparison only
+# The pole frequency in the Results section of the paper, printed for comparison only
 PAPER_F0_KHZ = 198.39
 
 
@@ -19,7 +19,7 @@ def test_published_f0_and_q(tmp_path):
 
     # report beside the published figures
     print(f"f0 = {values['f0_khz']:.2f} kHz against 266.6 kHz "
-          f"(the paper's simulation gives {PAPER_F0_KHZ} kHz)")
+          f"(the paper gives {PAPER_F0_KHZ} kHz in its Results section)")
     print(f"Q = {values['q_bp']:.4f} against 1.732")
 
     assert values["f0_khz"] == pytest.approx(266.6, rel=0.005)

@@ -62,3 +62,11 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 The `pair` and `mirror` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`). The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2 and with one 10 MHz pole in each stage.
 
 The `tune` bench is not built yet. It will report `f0_high_mhz` as the lower of the LP and BP pole frequencies at the highest bias and `f0_low_mhz` as the higher of the two at the lowest bias, so that the tuning row holds for both outputs.
+
+## Known misses
+
+These test cases fail and stay in as expected failures, so that they show in every pytest run without failing CI.
+
+| test | what it shows |
+|---|---|
+| `tests/test_ac_method.py::test_pole_reproduces_finding` | Design-review finding 3 gives f0_lp = 0.914 MHz and f0_bp = 1.085 MHz for a mirror pole at 10·f0. One pole at 10 MHz in each stage of the ideal model gives 0.940 and 1.058 MHz (Q = 0.787) in both the bench and the hand calculation, and no single-pole placement tried comes within 1 %. The finding's figures need a pole near 6.5 MHz or several stacked poles. |
