@@ -30,6 +30,14 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 `signoff run signoff/NAME.toml` judges one design and prints its verdict on the last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not built or not met yet. `SIGNOFF FAIL` fails `make test` and CI.
 
+### Run times
+
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the run of `.ci/run` on a clean clone of main with the pair and mirror cells, on an 8-core development machine. CI on two cores takes longer.
+
+| configuration | drc | lvs | pex | spec | whole `.ci/run` |
+|---|---|---|---|---|---|
+| `signoff/primitives.toml` | 6.1 s | 0.5 s | 1.0 s | 3.7 s | 19 s |
+
 ## Primitives
 
 | primitive | function | ports | layout |
