@@ -5,10 +5,10 @@ KIT = "ihp-sg13g2"
 
 DEVICES = {
     "nmos": {"model": "sg13_lv_nmos", "draw": "sg13g2::sg13_lv_nmos_draw",
-             "defaults": "sg13g2::sg13_lv_nmos_defaults", "tap_diff": "psd",
+             "defaults": "sg13g2::sg13_lv_nmos_defaults",
              "tap_contact": "psc"},
     "pmos": {"model": "sg13_lv_pmos", "draw": "sg13g2::sg13_lv_pmos_draw",
-             "defaults": "sg13g2::sg13_lv_pmos_defaults", "tap_diff": "nsd",
+             "defaults": "sg13g2::sg13_lv_pmos_defaults",
              "tap_contact": "nsc"},
 }
 

@@ -17,7 +17,7 @@ def unit_order(pairs):
     return left + middle + left[::-1]
 
 
-def mirror_row(device, w, l, reference, outputs, dummies=1):
+def mirror_row(device, w, l, reference, outputs):
     counts = {"IN": reference}
     for index, count in enumerate(outputs, start=1):
         counts[f"OUT{index}"] = count
@@ -27,8 +27,6 @@ def mirror_row(device, w, l, reference, outputs, dummies=1):
         if count < 2 or count % 2:
             raise kit.ParameterError(
                 f"{name} has {count} unit fingers: each count must be even, since two fingers share a drain")
-    if dummies != 1:
-        raise kit.ParameterError(f"dummies = {dummies}: one dummy at each end is drawn")
 
     # S D S per finger pair, pairs in common-centroid order
     order = unit_order({name: count // 2 for name, count in counts.items()})

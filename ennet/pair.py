@@ -4,12 +4,10 @@ from .row import Row
 from .render import render
 
 
-def pair_row(device, w, l, fingers, dummies=1):
+def pair_row(device, w, l, fingers):
     """ABBA row with one finger a letter and one dummy at each end."""
     if fingers < 2 or fingers % 2:
         raise kit.ParameterError(f"fingers = {fingers} per side must be even and at least 2 for the ABBA pattern")
-    if dummies != 1:
-        raise kit.ParameterError(f"dummies = {dummies}: one dummy at each end is drawn")
 
     # D1 S D2 S D1 ... gives A B B A with one finger a letter
     contacts = []
@@ -24,8 +22,8 @@ def pair_row(device, w, l, fingers, dummies=1):
         gates.append("G1" if drain == "D1" else "G2")
 
     # dummies on each end, off on the bulk, both contacts on D1
-    contacts = ["D1"] * dummies + contacts + ["D1"] * dummies
-    gates = ["B"] * dummies + gates + ["B"] * dummies
+    contacts = ["D1"] + contacts + ["D1"]
+    gates = ["B"] + gates + ["B"]
     ends = {0, len(gates) - 1}
     return Row(device=device, w=w, l=l, contacts=contacts, gates=gates,
                gate_sides={"G1": "top", "G2": "bottom"}, straps=["D1", "S", "D2"], dummies=ends)

@@ -12,15 +12,17 @@ PAPER_F0_KHZ = 198.39
 
 
 def test_published_f0_and_q(tmp_path):
-    print("running the published model through tests/cases/published_ac.sp")
-    values = ngspice.run(ROOT / "tests" / "cases" / "published_ac.sp", tmp_path / "run",
-                         includes=[ROOT / "models" / "khn_published.sp"],
-                         figures=["f0_khz", "q_bp"])
+    print("running benches/ac.sp on the published model")
+    values = ngspice.run(ROOT / "benches" / "ac.sp", tmp_path / "run",
+                         includes=[ROOT / "models" / "khn_published.sp",
+                                   ROOT / "tests" / "cases" / "published_pins.sp"],
+                         figures=["f0_lp_mhz", "q_bp"])
+    f0_khz = 1000 * values["f0_lp_mhz"]
 
     # report beside the published figures
-    print(f"f0 = {values['f0_khz']:.2f} kHz against 266.6 kHz "
+    print(f"f0 = {f0_khz:.2f} kHz against 266.6 kHz "
           f"(the paper gives {PAPER_F0_KHZ} kHz in its Results section)")
     print(f"Q = {values['q_bp']:.4f} against 1.732")
 
-    assert values["f0_khz"] == pytest.approx(266.6, rel=0.005)
+    assert f0_khz == pytest.approx(266.6, rel=0.005)
     assert values["q_bp"] == pytest.approx(1.732, rel=0.005)
