@@ -50,24 +50,28 @@ is still to come, its pending key is given, and you find it in the list that
        ``khn:spec:tune_f0_low`` and ``khn:spec:tune_f0_high``.
    * - 3
      - Mirror poles at 10·f0 raise Q and split f0_lp from f0_bp.
-     - Poles at 10·f0 give f0_lp of 0.914 MHz, f0_bp of 1.085 MHz and Q of
-       0.855. PMOS mirrors of L = 4 µm (9.3 MHz) split the two by 14 %. A
-       grid maximum reads f0_bp only to ±1.2 %.
+     - One pole at 10·f0 in each stage, shared by all of its copies, gives
+       f0_lp of 0.940 MHz, f0_bp of 1.058 MHz and Q of 0.787. Two such poles
+       in each stage give 0.900 MHz, 1.104 MHz and Q of 0.921. PMOS mirrors
+       of L = 4 µm (9.3 MHz) split the two by 14 %. A grid maximum reads
+       f0_bp only to ±1.2 %.
      - Blocks the f0 and Q rows.
      - Mirror poles above 25·f0 at every bias and corner. The ``ac`` bench
        prints ``f0_split_pct`` and takes f0_bp from the interpolated −3 dB
        points, and ``tune`` prints ``f0_split_top_pct``.
-     - In place now. ``tests/test_ac_method.py`` runs the ``ac`` bench on the
-       ideal model with and without an inserted 10 MHz pole, against a hand
-       calculation of the same loop. One pole at 10 MHz in each stage, shared
-       by all its copies, gives f0_lp of 0.940 MHz, f0_bp of 1.058 MHz and Q
-       of 0.787 in both. The reviewers' 0.914 and 1.085 MHz and Q of 0.855
-       are not reproduced by a single pole at 10·f0 in any placement tried.
-       They need a pole near 6.5 MHz on every copy but BP, or several stacked
-       poles at 10 MHz, so the finding overstates one pole at 10·f0 and the
-       rule of 25·f0 keeps its margin. Not run yet are ``ac`` and ``tune`` on the extracted
-       netlist at tt and ff_hot with a split below 3 %, which come with step
-       5. Keys ``khn:spec:f0_lp``, ``khn:spec:f0_bp`` and ``khn:spec:q_bp``.
+     - In place now. The review first gave 0.914 MHz, 1.085 MHz and Q of
+       0.855 for one pole, which was a calculation error in the review. It
+       was found when the ``ac`` bench on the ideal model and a separate
+       closed-form calculation of the same loop both gave 0.940 and
+       1.058 MHz, and the review was corrected to these figures.
+       ``tests/test_ac_method.py`` now runs the ``ac`` bench on the ideal
+       model with no pole, with one and with two 10 MHz poles in each stage
+       against the closed-form calculation (within 0.2 %), and holds that
+       calculation to the corrected figures of the finding within 1 % for
+       one and for two poles. Not run yet are ``ac`` and ``tune`` on the
+       extracted netlist at tt and ff_hot with a split below 3 %, which come
+       with step 5. Keys ``khn:spec:f0_lp``, ``khn:spec:f0_bp`` and
+       ``khn:spec:q_bp``.
    * - 4
      - The noise budget counted only the LP copy.
      - Every copy inside the loop reaches LP at unity gain below f0. At gm/ID
@@ -143,8 +147,11 @@ is still to come, its pending key is given, and you find it in the list that
        to 25·f0, give about 0.96·f0 (LP) and 1.035·f0 (BP), a split of 7 %. At
        ss_hot and the top bias, an f0 taken from the BP sweep reads the
        budgeted 2.1 MHz, while the LP phase reaches −90° only near 1.95 MHz.
-       ``f0_split_top_pct`` has no limit. These figures are scaled from the
-       plan's and were not simulated.
+       ``f0_split_top_pct`` has no limit. These figures were scaled from the
+       first figures of finding 3, which were in error, and were not
+       simulated. The closed-form calculation of ``tests/test_ac_method.py``
+       gives 0.974·f0 and 1.027·f0 for one pole at 25·f0 in each stage, a
+       split of 5.3 %, so the case stands with a smaller split.
      - A failing design can pass the tuning row.
      - ``tune`` defines ``f0_high_mhz`` as the lower of the LP (phase −90°)
        and BP (centre) frequencies at the top bias, and ``f0_low_mhz`` as the

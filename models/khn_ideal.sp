@@ -6,10 +6,11 @@
 .param ideal_f0 = 1e6
 .param ideal_q = {1/sqrt(2)}
 .param ideal_fpole = 0
+.param ideal_poles = 1
 
 * gm2 is held at twice gm1, so the default Q gives C2 = 4*C1 exactly.
 .subckt khn_biquad vdd vss ibias vcm in lp bp hp
-+ f0={ideal_f0} q={ideal_q} fpole={ideal_fpole}
++ f0={ideal_f0} q={ideal_q} fpole={ideal_fpole} poles={ideal_poles}
 
 * transconductances and capacitors
 .param two_pi = 6.283185307179586
@@ -27,16 +28,24 @@ ribias ibias vss 50k
 vin in p dc 0
 
 * stage poles
-* With fpole > 0 each stage gets one pole at fpole, shared by all of its
-* copies (gm1 into z, -gm1 into p and BP; gm2 into p and LP), as a mirror pole
-* at each stage output would do. With fpole = 0 the capacitors vanish.
+* With fpole > 0 each stage gets one pole at fpole, or two with poles = 2,
+* shared by all of its copies (gm1 into z, -gm1 into p and BP; gm2 into p and
+* LP), as a mirror pole at each stage output would do. A section whose
+* capacitor is zero is a unity buffer.
 .param cpole = {fpole > 0 ? 1/(two_pi*fpole*1k) : 0}
-gpole1 vcm p_lag p vcm 1m
-rpole1 p_lag vcm 1k
-cpole1 p_lag vcm {cpole}
-gpole2 vcm z_lag z vcm 1m
-rpole2 z_lag vcm 1k
-cpole2 z_lag vcm {cpole}
+.param cpole_second = {poles > 1 ? cpole : 0}
+gpole1 vcm p_first p vcm 1m
+rpole1 p_first vcm 1k
+cpole1 p_first vcm {cpole}
+gpole1b vcm p_lag p_first vcm 1m
+rpole1b p_lag vcm 1k
+cpole1b p_lag vcm {cpole_second}
+gpole2 vcm z_first z vcm 1m
+rpole2 z_first vcm 1k
+cpole2 z_first vcm {cpole}
+gpole2b vcm z_lag z_first vcm 1m
+rpole2b z_lag vcm 1k
+cpole2b z_lag vcm {cpole_second}
 
 * node p
 c1 p hp {cap1}

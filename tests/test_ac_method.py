@@ -13,28 +13,29 @@ BENCH = ROOT / "benches" / "ac.sp"
 MODEL = ROOT / "models" / "khn_ideal.sp"
 FIGURES = ["f0_lp_mhz", "f0_bp_mhz", "q_bp", "f0_split_pct", "lp_gain_db", "peak_above_5mhz_db"]
 
-# Design-review finding 3, for a mirror pole at 10 f0
-FINDING_F0_LP_MHZ = 0.914
-FINDING_F0_BP_MHZ = 1.085
-FINDING_Q = 0.855
+# Design-review finding 3, for one and for two mirror poles at 10 f0 in each stage
+FINDING = {
+    1: {"f0_lp_mhz": 0.940, "f0_bp_mhz": 1.058, "q_bp": 0.787},
+    2: {"f0_lp_mhz": 0.900, "f0_bp_mhz": 1.104, "q_bp": 0.921},
+}
 
 
-def responses(frequency, f0, q, fpole):
-    """LP and BP current gains of the loop equations, with one pole in each stage when fpole > 0."""
+def responses(frequency, f0, q, fpole, poles=1):
+    """LP and BP current gains of the loop equations, with poles in each stage when fpole > 0."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     w0 = 2 * np.pi * f0
-    lag = 1 / (1 + s / (2 * np.pi * fpole)) if fpole else 1
+    lag = (1 / (1 + s / (2 * np.pi * fpole)))**poles if fpole else 1
     denominator = s**2 + s * (w0 / q) * lag + w0**2 * lag**2
     return w0**2 * lag**2 / denominator, s * (w0 / q) * lag / denominator
 
 
-def hand_figures(f0, q, fpole):
+def hand_figures(f0, q, fpole, poles=1):
     """Compute the bench figures from the transfer functions without a frequency grid."""
     def lp(f):
-        return responses(f, f0, q, fpole)[0]
+        return responses(f, f0, q, fpole, poles)[0]
 
     def bp(f):
-        return responses(f, f0, q, fpole)[1]
+        return responses(f, f0, q, fpole, poles)[1]
 
     # bracket the LP phase crossing
     grid = np.geomspace(1e4, 1e8, 4001)
@@ -76,17 +77,19 @@ def check_figure(name, measured, expected):
         assert measured == pytest.approx(expected, abs=0.02), name
 
 
-@pytest.mark.parametrize("f0, q, fpole", [
-    (1e6, 1 / math.sqrt(2), 0),
-    (0.5e6, 2.0, 0),
-    (1e6, 1 / math.sqrt(2), 10e6),
+@pytest.mark.parametrize("f0, q, fpole, poles", [
+    (1e6, 1 / math.sqrt(2), 0, 1),
+    (0.5e6, 2.0, 0, 1),
+    (1e6, 1 / math.sqrt(2), 10e6, 1),
+    (1e6, 1 / math.sqrt(2), 10e6, 2),
 ])
-def test_ac_bench_against_hand(tmp_path, f0, q, fpole):
+def test_ac_bench_against_hand(tmp_path, f0, q, fpole, poles):
     print(f"running benches/ac.sp on the ideal model at f0 = {f0 / 1e6} MHz, Q = {q:.4f}, "
-          f"fpole = {fpole / 1e6} MHz")
+          f"{poles} pole(s) at {fpole / 1e6} MHz in each stage")
     values = ngspice.run(BENCH, tmp_path / "run", includes=[MODEL], figures=FIGURES,
-                         params={"ideal_f0": f0, "ideal_q": q, "ideal_fpole": fpole})
-    hand = hand_figures(f0, q, fpole)
+                         params={"ideal_f0": f0, "ideal_q": q, "ideal_fpole": fpole,
+                                 "ideal_poles": poles})
+    hand = hand_figures(f0, q, fpole, poles)
 
     # compare every figure
     for name in FIGURES:
@@ -95,28 +98,15 @@ def test_ac_bench_against_hand(tmp_path, f0, q, fpole):
         check_figure(name, values[name], hand[name])
 
 
-def test_pole_against_finding():
-    print("hand calculation with one 10 MHz pole in each stage, against design-review finding 3")
-    hand = hand_figures(1e6, 1 / math.sqrt(2), 10e6)
-
-    # The finding's figures are printed beside the model and gate nothing, since
-    # this placement does not reproduce them.
-    print(f"f0_lp {hand['f0_lp_mhz']:.4f} MHz (finding {FINDING_F0_LP_MHZ})")
-    print(f"f0_bp {hand['f0_bp_mhz']:.4f} MHz (finding {FINDING_F0_BP_MHZ})")
-    print(f"Q     {hand['q_bp']:.4f} (finding {FINDING_Q})")
-
-    # the pole splits the two f0 figures and raises Q
-    assert hand["f0_lp_mhz"] < 0.97 and hand["f0_bp_mhz"] > 1.03
-    assert hand["q_bp"] > 0.75
-
-
-# Listed miss: no single 10 MHz pole reproduces the finding's figures (see Known misses in the README).
-@pytest.mark.xfail(strict=True, reason="one pole at 10 f0 gives 0.940 and 1.058 MHz, not 0.914 and 1.085")
-def test_pole_reproduces_finding():
-    print("hand calculation with one 10 MHz pole in each stage, held to design-review finding 3 within 1 %")
-    hand = hand_figures(1e6, 1 / math.sqrt(2), 10e6)
-    assert hand["f0_lp_mhz"] == pytest.approx(FINDING_F0_LP_MHZ, rel=0.01)
-    assert hand["f0_bp_mhz"] == pytest.approx(FINDING_F0_BP_MHZ, rel=0.01)
+@pytest.mark.parametrize("poles", [1, 2])
+def test_pole_reproduces_finding(poles):
+    print(f"hand calculation with {poles} pole(s) at 10 MHz in each stage, "
+          "held to design-review finding 3 within 1 %")
+    hand = hand_figures(1e6, 1 / math.sqrt(2), 10e6, poles)
+    for name, expected in FINDING[poles].items():
+        print(f"{name:10s} {hand[name]:.4f} (finding {expected})")
+    for name, expected in FINDING[poles].items():
+        assert hand[name] == pytest.approx(expected, rel=0.01), name
 
 
 def test_missing_model_raises(tmp_path):

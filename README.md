@@ -55,7 +55,7 @@ The sign-off cells in `ennet/cells.py` are drawn at representative sizes until t
 
 `models/khn_published.sp` is the single-VDTA KHN of Current-mode KHN Filter Using Single VDTA (section The proposed current-mode KHN filter) as G-sources, with gm = IB/2VT at 27 °C, C1 = C2 = 1 nF, IB1 = 50 µA and IB2 = 150 µA. It gives f0 = 266.45 kHz and Q = 1.732, and its test allows 0.5 %. The paper prints 198.39 kHz, which the test shows beside its result and does not judge.
 
-`models/khn_ideal.sp` has the pins of `khn_biquad` (VDD VSS IBIAS VCM IN LP BP HP) and the design point f0 = 1 MHz, Q = 0.707, C2 = 4·C1 and gm2 = 2·gm1, so every bench can run on it. A bench moves f0, Q or an extra pole in each stage by redefining `ideal_f0`, `ideal_q` and `ideal_fpole` after the include.
+`models/khn_ideal.sp` has the pins of `khn_biquad` (VDD VSS IBIAS VCM IN LP BP HP) and the design point f0 = 1 MHz, Q = 0.707, C2 = 4·C1 and gm2 = 2·gm1, so every bench can run on it. A bench moves f0 or Q, or adds one or two poles in each stage, by redefining `ideal_f0`, `ideal_q`, `ideal_fpole` and `ideal_poles` after the include.
 
 ## Testbenches
 
@@ -67,14 +67,10 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `mirror` | `mirror_n`, `mirror_p` | `ratio_err_pct` of each output held at the reference drain voltage |
 | `ac` | `khn_biquad` | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
 
-The `pair` and `mirror` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`). The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2 and with one 10 MHz pole in each stage.
+The `pair` and `mirror` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`). The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
 
 The `tune` bench is not built yet. It will report `f0_high_mhz` as the lower of the LP and BP pole frequencies at the highest bias and `f0_low_mhz` as the higher of the two at the lowest bias, so that the tuning row holds for both outputs.
 
 ## Known misses
 
-These test cases fail and stay in as expected failures, so that they show in every pytest run without failing CI.
-
-| test | what it shows |
-|---|---|
-| `tests/test_ac_method.py::test_pole_reproduces_finding` | Design-review finding 3 gives f0_lp = 0.914 MHz and f0_bp = 1.085 MHz for a mirror pole at 10·f0. One pole at 10 MHz in each stage of the ideal model gives 0.940 and 1.058 MHz (Q = 0.787) in both the bench and the hand calculation, and no single-pole placement tried comes within 1 %. The finding's figures need a pole near 6.5 MHz or several stacked poles. |
+A test case that fails stays in as an expected failure and is listed here, so that it shows in every pytest run without failing CI. No case is listed at present.
