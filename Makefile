@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest signoff clean
+.PHONY: all deps build test pytest check-rings signoff clean
 
 all: deps build
 
@@ -22,13 +22,18 @@ pytest: build
 	@echo "== pytest"
 	$(PYTHON) -m pytest -q
 
+# reads the layouts and ring lists in build/, so run it after make build
+check-rings:
+	@echo "== ring continuity"
+	$(PYTHON) -m ennet.ring_check build
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps build pytest signoff
+test: deps build pytest check-rings signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

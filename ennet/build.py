@@ -1,5 +1,6 @@
 # Build every netlist and layout
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -15,19 +16,27 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     build = Path(args.build)
-    (build / "spice").mkdir(parents=True, exist_ok=True)
+    for folder in ("spice", "rings"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
     names = args.cells or list(CELLS)
     for name in names:
         if name not in CELLS:
             parser.error(f"unknown cell {name}")
 
     for name in names:
-        spice, tcl = CELLS[name](name)
+        spice, tcl, *rings = CELLS[name](name, build)
         (build / "spice" / f"{name}.spice").write_text(spice)
         print(f"netlist {name}", flush=True)
-        if not args.no_layout:
-            magic.draw(name, tcl, build)
-            print(f"layout  {name}", flush=True)
+        if args.no_layout:
+            continue
+        magic.draw(name, tcl, build)
+        print(f"layout  {name}", flush=True)
+
+        # The ring list is written with the layout, so a ring lost from the drawing is still listed.
+        if rings:
+            listing = {"cell": name, "gds": f"gds/{name}.gds", "rings": rings[0]}
+            (build / "rings" / f"{name}.json").write_text(json.dumps(listing, indent=1) + "\n")
+            print(f"rings   {name}: {len(rings[0])}", flush=True)
     return 0
 
 

@@ -42,10 +42,14 @@ def mirror_row(device, w, l, reference, outputs):
                gate_sides={"IN": "top"}, straps=straps, dummies=ends)
 
 
-def mirror(name, device, w, l, reference, outputs, kit_name=kit.KIT):
-    """Netlist and Magic Tcl of a mirror with ports IN OUT1..OUTn S B."""
+def mirror(name, device, w, l, reference, outputs, kit_name=kit.KIT, bulk_label="B"):
+    """Netlist and Magic Tcl of a mirror with ports IN OUT1..OUTn S B.
+
+    bulk_label renames the layout's bulk port, for a cell that joins the bulk to another net.
+    """
     kit.check_kit(kit_name)
     row = mirror_row(device, w, l, reference, list(outputs))
+    row.bulk_label = bulk_label
     ports = ["IN"] + [f"OUT{index}" for index in range(1, len(outputs) + 1)] + ["S", "B"]
     spice = render("mirror.spice.j2", name=name, ports=ports, model=kit.DEVICES[device]["model"],
                    w=w, l=l, devices=row.devices())

@@ -29,10 +29,14 @@ def pair_row(device, w, l, fingers):
                gate_sides={"G1": "top", "G2": "bottom"}, straps=["D1", "S", "D2"], dummies=ends)
 
 
-def diffpair(name, device, w, l, fingers, kit_name=kit.KIT):
-    """Netlist and Magic Tcl of a common-centroid pair with ports D1 D2 G1 G2 S B."""
+def diffpair(name, device, w, l, fingers, kit_name=kit.KIT, bulk_label="B"):
+    """Netlist and Magic Tcl of a common-centroid pair with ports D1 D2 G1 G2 S B.
+
+    bulk_label renames the layout's bulk port, for a cell that joins the bulk to another net.
+    """
     kit.check_kit(kit_name)
     row = pair_row(device, w, l, fingers)
+    row.bulk_label = bulk_label
     spice = render("diffpair.spice.j2", name=name, model=kit.DEVICES[device]["model"],
                    w=w, l=l, devices=row.devices())
     return spice, row.tcl()

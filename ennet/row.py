@@ -24,6 +24,7 @@ class Row:
     straps: list
     dummies: set = field(default_factory=set)
     source: str = "S"
+    bulk_label: str = BULK
 
     def __post_init__(self):
         kit.check_device(self.device)
@@ -170,6 +171,6 @@ class Row:
         lines.append("set ring_x [expr {[lindex $ring 0] + 0.04}]")
         lines.append("set ring_y [expr {([lindex $ring 1] + [lindex $ring 3]) / 2}]")
         lines.append("box values ${ring_x}um ${ring_y}um ${ring_x}um ${ring_y}um")
-        lines.append(f"label {BULK} c metal1")
+        lines.append(f"label {self.bulk_label} c metal1")
         lines.append("port make")
         return "\n".join(lines) + "\n"

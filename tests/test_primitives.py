@@ -5,7 +5,9 @@ import pytest
 
 from ennet import kit, magic
 from ennet.mirror import mirror, mirror_row, unit_order
+from ennet.caps import CapArray, cap_array
 from ennet.pair import diffpair, pair_row
+from ennet.ring import Ring, ring_around
 
 
 def centroid(row, gate=None, drain=None):
@@ -116,3 +118,106 @@ def test_magic_draws_a_cell(tmp_path):
     print(f"wrote {gds}")
     assert gds.stat().st_size > 0
     assert "<< metal3 >>" in mag.read_text()
+
+
+# guard rings
+@pytest.mark.parametrize("call, words", [
+    (lambda: Ring("pwell", "VSS", 4.0, 4.0), "ring kind 'pwell' is unknown"),
+    (lambda: Ring("nwell", "VDD", 4.0, 4.0, diffusion=0.995), "below its minimum width of 1.0 um"),
+    (lambda: Ring("substrate", "VSS", 4.0, 4.0, diffusion=0.295), "below its minimum width of 0.3 um"),
+    (lambda: Ring("substrate", "VSS", 4.003, 4.0), "width = 4.003 um puts an edge off"),
+    (lambda: Ring("substrate", "VSS", 0.0, 4.0), "positive inner size"),
+])
+def test_bad_ring_parameters(call, words):
+    print(f"expecting: {words}")
+    with pytest.raises(kit.ParameterError, match=re.escape(words)):
+        call()
+
+
+def test_ring_limits_just_inside():
+    print("narrowest rings of each kind")
+    Ring("nwell", "VDD", 4.0, 4.0, diffusion=1.0).tcl()
+    Ring("substrate", "VSS", 4.005, 4.0, diffusion=0.3).tcl()
+
+
+def test_ring_sides_frame_the_inner_box():
+    ring = Ring("substrate", "VSS", 6.0, 4.0, center=(1.0, -0.5), diffusion=0.6)
+    sides = ring.segments()
+    print(sides)
+    assert ring.inner == (-2.0, -2.5, 4.0, 1.5)
+    assert ring.outer == (-2.6, -3.1, 4.6, 2.1)
+    assert sides["bottom"] == (-2.6, -3.1, 4.6, -2.5)
+    assert sides["top"] == (-2.6, 1.5, 4.6, 2.1)
+    assert sides["left"] == (-2.6, -3.1, -2.0, 2.1)
+    assert sides["right"] == (4.0, -3.1, 4.6, 2.1)
+    tcl = ring.tcl()
+    assert tcl.count("paint psd") == 4 and tcl.count("paint psc") == 4
+    assert "nwell" not in tcl
+    assert "label VSS c metal1" in tcl
+
+
+def test_nwell_ring_has_its_well():
+    tcl = Ring("nwell", "VDD", 6.0, 4.0).tcl()
+    assert tcl.count("paint nsd") == 4 and "paint nwell" in tcl
+
+
+def test_ringed_netlist_joins_the_bulk():
+    spice, tcl, rings = ring_around("ring_x", "substrate", "VSS", "pair_x",
+                                    *diffpair("pair_x", "nmos", 4.0, 1.0, fingers=2, bulk_label="VSS"),
+                                    ["D1", "D2", "G1", "G2", "S", "B"], "B",
+                                    (-1.0, -0.6, 1.0, 0.6), (-0.9, -0.5, 0.9, 0.5))
+    print(spice)
+    assert ".subckt ring_x D1 D2 G1 G2 S VSS" in spice
+    assert "Xpair_x D1 D2 G1 G2 S VSS pair_x" in spice
+    assert "label VSS c metal1" in tcl and "label B c" not in tcl
+    assert rings[0]["encloses"] == [-1.0, -0.6, 1.0, 0.6]
+
+
+# capacitor array
+@pytest.mark.parametrize("counts, rows, order", [
+    ((2, 8), 2, ["C2", "C2", "C1", "C2", "C2"]),
+    ((8, 32), 8, ["C2", "C2", "C1", "C2", "C2"]),
+    ((4, 4), 2, ["C1", "C2", "C2", "C1"]),
+])
+def test_cap_columns_share_a_centroid(counts, rows, order):
+    array = CapArray(10.0, counts, rows)
+    print(array.order)
+    assert array.order == order
+    middle = (len(order) - 1) / 2
+    for cap in ("C1", "C2"):
+        places = [index for index, name in enumerate(order) if name == cap]
+        assert sum(places) / len(places) == middle
+
+
+def test_cap_netlist_counts_units():
+    spice, tcl = cap_array("cap_x", 10.0, (2, 8), 2)
+    print(spice)
+    assert ".subckt cap_x T1 B1 T2 B2 VSS" in spice
+    assert spice.count("XC") == 7 * 4
+    assert spice.count(" T1 B1 cap_cmim") == 2 and spice.count(" T2 B2 cap_cmim") == 8
+    assert spice.count(" VSS VSS cap_cmim") == 18
+    assert not re.search(r"\sm\s*=", spice)
+    assert tcl.count("sg13g2::cap_cmim_draw") == 28 and "guard 0" in tcl
+    for port in ("T1", "B1", "T2", "B2", "VSS"):
+        assert f"label {port} c" in tcl
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: cap_array("c", 10.0, (3, 8), 2), "C1 has 3 units: each count must be a multiple of rows = 2"),
+    (lambda: cap_array("c", 10.0, (2, 7), 2), "C2 has 7 units"),
+    (lambda: cap_array("c", 10.0, (2, 6), 2), "1 and 3 columns cannot be placed symmetrically"),
+    (lambda: cap_array("c", 3.995, (2, 8), 2), "unit = 3.995 um is outside 4.0 to 28.8 um"),
+    (lambda: cap_array("c", 28.805, (2, 8), 2), "unit = 28.805 um is outside"),
+    (lambda: cap_array("c", 10.005, (2, 8), 2), "off the 0.005 um grid"),
+    (lambda: cap_array("c", 10.0, (2, 8), 2, kit_name="nokit"), "kit 'nokit' is not supported"),
+])
+def test_bad_cap_parameters(call, words):
+    print(f"expecting: {words}")
+    with pytest.raises(kit.ParameterError, match=re.escape(words)):
+        call()
+
+
+def test_cap_limits_just_inside():
+    print("smallest and largest units")
+    cap_array("c", 4.0, (2, 8), 2)
+    cap_array("c", 28.8, (2, 8), 2)

@@ -25,3 +25,11 @@ gdiode S IN S IN 100u
 gout1 S OUT1 S IN 98u
 gout2 S OUT2 S IN 100.3u
 .ends mirror_p
+
+* Capacitor array: C1 of 1 pF and C2 of 4.04 pF, 10 fF from T1 to T2, 5 fF from T1 to VSS
+.subckt cap_array T1 B1 T2 B2 VSS
+c1 T1 B1 1p
+c2 T2 B2 4.04p
+c12 T1 T2 10f
+c1s T1 VSS 5f
+.ends cap_array

@@ -1,0 +1,169 @@
+# Interleaved MIM capacitor array
+from . import kit
+from .mirror import unit_order
+from .render import render
+
+# Unit geometry of sg13g2::cap_cmim_draw: Metal5 plate 0.6 um beyond the MIM, TopMetal1 plate 0.2 um inside
+PLATE_SURROUND = 0.6
+TOP_INSET = 0.2
+SPACING = 0.6
+
+# The largest plate that needs no Metal5 slit, and the smallest that holds the exit vias
+MAX_UNIT = 28.8
+MIN_UNIT = 4.0
+
+LINK = 2.0
+EXIT = 3.0
+VIA_BORDER = 0.5
+BUS_GAP = 1.0
+TIE = 2.0
+TIE_REACH = 3.0
+
+
+def columns(counts, rows):
+    """Column of each capacitor in a palindromic order, so both centroids lie on the middle column."""
+    for index, count in enumerate(counts, start=1):
+        if count < rows or count % rows:
+            raise kit.ParameterError(f"C{index} has {count} units: each count must be a multiple of rows = {rows}")
+    order = unit_order({"C1": counts[0] // rows, "C2": counts[1] // rows})
+    if order != order[::-1]:
+        raise kit.ParameterError(
+            f"{counts[0] // rows} and {counts[1] // rows} columns cannot be placed symmetrically: "
+            "at most one capacitor may have an odd number of columns")
+    return order
+
+
+class CapArray:
+    """Units on a grid, capacitor columns inside a ring of dummy units."""
+
+    def __init__(self, unit, counts, rows):
+        if not MIN_UNIT <= unit <= MAX_UNIT:
+            raise kit.ParameterError(f"unit = {unit} um is outside {MIN_UNIT} to {MAX_UNIT} um")
+        if abs(kit.snap(unit / 2) - unit / 2) > 1e-9:
+            raise kit.ParameterError(f"unit = {unit} um puts the plate edges off the {kit.GRID} um grid")
+        if rows < 1:
+            raise kit.ParameterError(f"rows = {rows} must be at least 1")
+        self.unit = unit
+        self.counts = tuple(counts)
+        self.rows = rows
+        self.order = columns(counts, rows)
+        self.pitch = kit.snap(unit + 2 * PLATE_SURROUND + SPACING)
+
+    @property
+    def plate(self):
+        return self.unit / 2 + PLATE_SURROUND
+
+    def center(self, row, column):
+        # Site 0 0 sits one pitch from the origin, so a unit drawn there does not touch one already placed.
+        return (kit.snap((column + 1) * self.pitch), kit.snap((row + 1) * self.pitch))
+
+    def sites(self):
+        """Every site as (row, column, capacitor or None for a dummy)."""
+        for row in range(self.rows + 2):
+            for column in range(len(self.order) + 2):
+                inside = 0 < row <= self.rows and 0 < column <= len(self.order)
+                yield row, column, self.order[column - 1] if inside else None
+
+    def units(self):
+        """Top and bottom net of every unit, capacitors first, for the netlist."""
+        nets = {"C1": ("T1", "B1"), "C2": ("T2", "B2"), None: ("VSS", "VSS")}
+        units = [nets[cap] for _, _, cap in self.sites() if cap]
+        return units + [nets[None] for _, _, cap in self.sites() if not cap]
+
+    def dummy_links(self):
+        last_row, last_column = self.rows + 1, len(self.order) + 1
+        ring = [(0, column) for column in range(last_column + 1)]
+        ring += [(row, last_column) for row in range(1, last_row + 1)]
+        ring += [(last_row, column) for column in range(last_column - 1, -1, -1)]
+        ring += [(row, 0) for row in range(last_row - 1, 0, -1)]
+        return list(zip(ring, ring[1:]))
+
+    def tcl(self):
+        lines = []
+
+        def box(x1, y1, x2, y2):
+            lines.append(f"box values {kit.snap(x1)}um {kit.snap(y1)}um {kit.snap(x2)}um {kit.snap(y2)}um")
+
+        def paint(layer, x1, y1, x2, y2):
+            box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+            lines.append(f"paint {layer}")
+
+        # The generator always draws about the origin, so each unit is drawn there and moved to its site.
+        lines.append("# units from the kit generator")
+        parameters = (f"w {self.unit} l {self.unit} nx 1 ny 1 guard 0 doports 0 "
+                      "bconnect 0 tconnect 0 upcontact 0")
+        lines.append(f"set unit [dict merge [sg13g2::cap_cmim_defaults] {{{parameters}}}]")
+        for row, column, _ in self.sites():
+            x, y = self.center(row, column)
+            lines.append("box values 0 0 0 0")
+            lines.append("sg13g2::cap_cmim_draw $unit")
+            box(-self.plate, -self.plate, self.plate, self.plate)
+            lines.append("select area")
+            lines.append(f"move e {x}um")
+            lines.append(f"move n {y}um")
+            lines.append("select clear")
+
+        def link(first, second):
+            (x1, y1), (x2, y2) = self.center(*first), self.center(*second)
+            half = LINK / 2
+            if x1 == x2:
+                paint("metal5", x1 - half, y1, x1 + half, y2)
+                paint("metal6", x1 - half, y1, x1 + half, y2)
+            else:
+                paint("metal5", x1, y1 - half, x2, y1 + half)
+                paint("metal6", x1, y1 - half, x2, y1 + half)
+
+        lines.append("# plates joined down each column")
+        for index in range(len(self.order)):
+            for row in range(1, self.rows):
+                link((row, index + 1), (row + 1, index + 1))
+
+        lines.append("# dummy plates joined round the ring")
+        for first, second in self.dummy_links():
+            link(first, second)
+
+        lines.append("# dummy top plates tied to their bottom plates")
+        x, y = self.center(0, 0)
+        edge = x - self.plate
+        paint("metal5", edge - TIE_REACH, y - TIE / 2, edge + 0.2, y + TIE / 2)
+        paint("metal6", x, y - TIE / 2, edge - TIE_REACH, y + TIE / 2)
+        paint("via5", edge - TIE_REACH / 2 - 0.5, y - 0.5, edge - TIE_REACH / 2 + 0.5, y + 0.5)
+        lines.append("label VSS c metal5")
+        lines.append("port make")
+
+        # C1 leaves by the bottom and C2 by the top, its top plate on TopMetal2 over the dummy and
+        # its bottom plate on Metal4 under it, to a bus of each outside the ring.
+        top_edge = self.center(self.rows + 1, 0)[1] + self.plate
+        bottom_edge = self.center(0, 0)[1] - self.plate
+        for cap, sign, row, edge, top, bottom in (("C1", -1, 1, bottom_edge, "T1", "B1"),
+                                                  ("C2", 1, self.rows, top_edge, "T2", "B2")):
+            lines.append(f"# {cap} exits and buses")
+            near = edge + sign * BUS_GAP
+            far = near + sign * EXIT
+            xs = []
+            for index, name in enumerate(self.order):
+                if name != cap:
+                    continue
+                x, y = self.center(row, index + 1)
+                xs.append(x)
+                inner = self.unit / 2 - TOP_INSET - VIA_BORDER
+                paint("via6", x - EXIT / 2, y - inner, x + EXIT / 2, y + inner)
+                paint("metal7", x - EXIT / 2, y, x + EXIT / 2, far)
+                rim = y + sign * self.unit / 2
+                paint("via4", x - EXIT / 2, rim + sign * 0.1, x + EXIT / 2, rim + sign * 0.5)
+                paint("metal4", x - EXIT / 2, rim + sign * 0.1, x + EXIT / 2, far)
+            paint("metal7", min(xs) - EXIT / 2, near, max(xs) + EXIT / 2, far)
+            lines.append(f"label {top} c metal7")
+            lines.append("port make")
+            paint("metal4", min(xs) - EXIT / 2, near, max(xs) + EXIT / 2, far)
+            lines.append(f"label {bottom} c metal4")
+            lines.append("port make")
+        return "\n".join(lines) + "\n"
+
+
+def cap_array(name, unit, counts, rows, kit_name=kit.KIT):
+    """Netlist and Magic Tcl of two interleaved MIM capacitors with ports T1 B1 T2 B2 VSS."""
+    kit.check_kit(kit_name)
+    array = CapArray(unit, counts, rows)
+    spice = render("cap_array.spice.j2", name=name, unit=unit, counts=array.counts, units=array.units())
+    return spice, array.tcl()

@@ -1,0 +1,4 @@
+* {{ kind }} guard ring {{ name }} around {{ inner }}
+.subckt {{ name }} {{ ports | join(" ") }}
+X{{ inner }} {{ pins | join(" ") }} {{ inner }}
+.ends {{ name }}

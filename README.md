@@ -8,8 +8,10 @@ You run two commands on a fresh machine:
 
 ```
 make         # installs the Python dependencies and builds every netlist and layout into build/
-make test    # builds, runs pytest and `signoff run` on every configuration, then prints signoff/pending
+make test    # builds, runs pytest, the ring check and `signoff run` on every configuration, then prints signoff/pending
 ```
+
+`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`.
 
 `.ci/run` installs what CI needs and calls `make test`. Everything generated goes to `build/`, which is never committed.
 
@@ -24,7 +26,7 @@ make test    # builds, runs pytest and `signoff run` on every configuration, the
 | KLayout | the kit's DRC deck inside `signoff`, and the project's own layout checks |
 | OpenVAF | the Verilog-A model of the biquad |
 
-The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-sg13g2` itself, because a shell on the development machines can carry another kit's name. The Python dependencies are numpy, scipy and jinja2, with pytest for the tests, all taken from PyPI as named.
+The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-sg13g2` itself, because a shell on the development machines can carry another kit's name. The Python dependencies are numpy, scipy, jinja2 and klayout (the KLayout Python module, which reads the GDS for the ring check), with pytest for the tests, all taken from PyPI as named.
 
 ## Sign-off
 
@@ -44,12 +46,52 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 |---|---|---|---|
 | common-centroid pair | `ennet.pair.diffpair` | D1 D2 G1 G2 S B | one row of fingers in ABBA order, one finger a letter, sharing diffusion, with one dummy at each end |
 | ratioed mirror | `ennet.mirror.mirror` | IN OUT1..OUTn S B | pairs of fingers sharing a drain, placed in a palindromic order about the centre, with one dummy at each end |
+| MIM capacitor array | `ennet.caps.cap_array` | T1 B1 T2 B2 VSS | square cap_cmim units in columns of one capacitor each, the columns in a palindromic order, inside a ring of dummy units on VSS |
+| substrate guard ring | `ennet.ring.Ring` with kind `substrate` | the ring net | p+ tap diffusion, a row of contacts and Metal1, closed on four sides about an inner width and height |
+| n-well guard ring | `ennet.ring.Ring` with kind `nwell` | the ring net | n+ tap diffusion at least 1 um wide in an n-well, a row of contacts and Metal1, closed on four sides |
 
-Both are drawn with `sg13g2::sg13_lv_nmos_draw` or `sg13g2::sg13_lv_pmos_draw` as one multi-finger row inside the generator's own bulk ring. The drains and the source are joined by Metal3 straps across the row, the gates by Metal2 strips above (and, for G2 of the pair, below) the row. Each dummy has its gate on the bulk ring and both of its contacts on one net, so it carries no current. Ports are labelled on metal in the top cell. Each finger is a separate instance in the netlist, since only `m` multiplies in LVS.
+The pair and the mirror are drawn with `sg13g2::sg13_lv_nmos_draw` or `sg13g2::sg13_lv_pmos_draw` as one multi-finger row inside the generator's own bulk ring. The drains and the source are joined by Metal3 straps across the row, the gates by Metal2 strips above (and, for G2 of the pair, below) the row. Each dummy has its gate on the bulk ring and both of its contacts on one net, so it carries no current. Ports are labelled on metal in the top cell. Each finger is a separate instance in the netlist, since only `m` multiplies in LVS.
 
 The pair takes an even number of fingers a side, and each mirror count is an even number of fingers, because two fingers share each drain. The gate length must be at least 0.6 um, where the gate vias clear the diffusion stripes, and the width must hold one Metal3 strap a net. A parameter out of range raises `ennet.kit.ParameterError` naming the parameter and its limit.
 
-The sign-off cells in `ennet/cells.py` are drawn at representative sizes until the gm/ID study sets the VDTA's own. `signoff/primitives.toml` signs them off with the benches `pair` and `mirror`.
+### Capacitor array
+
+Each unit is drawn by `sg13g2::cap_cmim_draw` with `guard 0`, so it is a cap_cmim: a square MIM of side `unit` on a Metal5 bottom plate 0.6 um wider on each side, with its top plate on TopMetal1. The units sit on a grid of pitch `unit` + 1.8 um. C1 and C2 are given as unit counts that `rows` divides, and each column holds one capacitor, so the bottom plates of a column are joined by Metal5 tabs and the top plates by TopMetal1 strips. The columns are placed in a palindromic order (C2 C2 C1 C2 C2 for a ratio of 1 to 4), so both centroids lie on the middle column. At most one capacitor may have an odd number of columns.
+
+The ring of dummy units has both plates joined round the ring and tied together by a TopVia1 beside the lower left dummy, where VSS is labelled. C1 leaves the array at the bottom and C2 at the top: the top plate of each column's last unit goes up on TopVia2 to a TopMetal2 strip, and its bottom plate down on Via4 to a Metal4 strip, both crossing the dummy unit beyond it to a bus outside the ring. T1 and T2 are labelled on the TopMetal2 buses and B1 and B2 on the Metal4 buses, so C1's bottom plate has its own pin (the biquad's HP). The unit must lie between 4 um, which holds the exit vias, and 28.8 um, past which the Metal5 plate needs a slit. The netlist lists every unit, dummies included, as its own cap_cmim instance with the top plate first.
+
+### Guard rings
+
+A ring is drawn as four rectangles of tap diffusion covered by Metal1, each with a strip of contacts along its centre line. The bottom and top sides run the full outer width and the left and right sides the full outer height, so the corners overlap. An n-well ring also paints one n-well over its whole outer box plus 0.31 um, so the well under the ring and any PMOS inside are one well. The ring takes the inner width and height that it must enclose, and `ennet.ring.ring_around` sizes one about a cell already built, 0.5 um clear of its bounding box. It draws the cell again inside with its bulk label renamed to the ring net, and a Metal1 strap joins the cell's own bulk ring to the guard ring.
+
+`make build` writes, beside each layout that has rings, `build/rings/CELL.json` with the kind, net, four sides and enclosed box of each ring that the generator meant to draw. The list is written from the ring's description and not read back from the layout, so a side lost from the drawing is still listed.
+
+### Sign-off cells
+
+The sign-off cells in `ennet/cells.py` are drawn at representative sizes until the gm/ID study sets the VDTA's own. `signoff/primitives.toml` signs them off with the benches `pair`, `mirror` and `caps`.
+
+| cell | contents |
+|---|---|
+| `pair_n`, `pair_p` | NMOS and PMOS pairs, W = 4 um, L = 1 um, two fingers a side |
+| `mirror_n`, `mirror_p` | NMOS mirror 4:4:8 and PMOS mirror 4:4:4, W = 4 um, L = 2 um |
+| `cap_array` | C1:C2 = 2:8 units of 10 um in two rows, 28 sites with the dummies |
+| `ring_sub_pair_n` | `pair_n` inside a substrate ring on VSS, which takes the pair's bulk |
+| `ring_nw_mirror_p` | `mirror_p` inside an n-well ring on VDD, which takes the mirror's bulk |
+
+The capacitor array is extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on a cell with no MOS.
+
+### Ring check
+
+`python3 -m ennet.ring_check build` (or `make check-rings`) reads every ring list in `build/rings/` and the GDS it names with the KLayout Python module. For each listed ring it takes the kit's layers on the ring's listed footprint (the outer box less the inner box) and requires:
+
+- the tap diffusion of its kind (Activ with pSD outside an n-well for a substrate ring, Activ in an n-well without pSD for an n-well ring) to form one loop whose hole holds the box the ring encloses,
+- Metal1 to form such a loop as well,
+- contact cuts on diffusion and Metal1 along every side, no two neighbouring cuts and no end of a side more than 1 um from the next cut,
+- at least one device (a gate or a MIM) inside the enclosed box.
+
+It prints each ring with its verdict and a last line `RING CHECK PASS` or `RING CHECK FAIL`, and exits 1 on any open or missing ring. It also fails when it cannot run: no ring list, a list that is not JSON or whose four sides do not form a closed frame, a missing or unreadable GDS. The tests in `tests/test_ring_check.py` draw their layouts with KLayout at test time from `tests/cases/ring_layouts.py`.
+
+The fault `ring_segment_deleted` in `signoff/primitives.toml` applies `tests/faults/ring_segment_deleted.patch`, which makes the generator skip the right side of every ring, rebuilds, and expects the ring check to fail. R-C extraction cannot see the lost side. A run of `signoff run signoff/primitives.toml --only drc,lvs,pex` on a copy with the patch applied passed DRC, LVS and extraction on all seven cells, while the ring check reported both rings open.
 
 ## Models
 
@@ -65,9 +107,10 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 |---|---|---|
 | `pair` | `pair_n`, `pair_p` | `imbalance_pct` of each pair with equal gate and drain voltages, `offset_mv` of the NMOS pair |
 | `mirror` | `mirror_n`, `mirror_p` | `ratio_err_pct` of each output held at the reference drain voltage |
+| `caps` | `cap_array` | `c1_pf` and `c2_pf`, each capacitor driven alone at 1 MHz with every other pin at AC ground, and `ratio_err_pct`, the magnitude of C2/(4·C1) − 1 |
 | `ac` | `khn_biquad` | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
 
-The `pair` and `mirror` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`). The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
+The `pair`, `mirror` and `caps` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`), and `caps` also with C2 above four times C1 and with C1 open, which fails. The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
 
 The `tune` bench is not built yet. It will report `f0_high_mhz` as the lower of the LP and BP pole frequencies at the highest bias and `f0_low_mhz` as the higher of the two at the lowest bias, so that the tuning row holds for both outputs.
 
