@@ -34,11 +34,11 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 ### Run times
 
-`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the run of `.ci/run` on a clean clone of main with the pair and mirror cells, on an 8-core development machine. CI on two cores takes longer.
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the run of `.ci/run` on a clean clone of main with the seven primitive cells (pair, mirror, capacitor array and ringed cells), on an 8-core development machine. CI on two cores takes longer.
 
-| configuration | drc | lvs | pex | spec | whole `.ci/run` |
-|---|---|---|---|---|---|
-| `signoff/primitives.toml` | 6.1 s | 0.5 s | 1.0 s | 3.7 s | 19 s |
+| configuration | drc | lvs | pex | spec | faults | whole `.ci/run` |
+|---|---|---|---|---|---|---|
+| `signoff/primitives.toml` | 7.5 s | 0.8 s | 1.8 s | 5.6 s | 5.1 s | 28 s |
 
 ## Primitives
 
