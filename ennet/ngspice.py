@@ -15,6 +15,22 @@ class SimulationError(RuntimeError):
     pass
 
 
+def models():
+    return Path(kit.pdk_root()) / kit.KIT / "libs.tech" / "ngspice"
+
+
+def corner(process="tt", temp=27, cap=None):
+    """Model lines of one corner of the thin-oxide devices and the MIM, with its temperature."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SimulationError(f"process corner '{process}' is unknown")
+    if cap not in (None, "typ", "wcs", "bcs"):
+        raise SimulationError(f"capacitor corner '{cap}' is unknown")
+    folder = models() / "models"
+    return (f".lib {folder / 'cornerMOSlv.lib'} mos_{process}\n"
+            f".lib {folder / 'cornerCAP.lib'} cap_{cap or 'typ'}\n"
+            f".temp {temp}\n")
+
+
 def render(bench, includes=(), vdd=1.2, params=None):
     """Return the deck text of a bench with its includes and parameters after the title line."""
     lines = Path(bench).read_text().splitlines()
@@ -38,12 +54,17 @@ def render(bench, includes=(), vdd=1.2, params=None):
     return "\n".join([lines[0], *head, *body]) + "\n"
 
 
-def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=()):
+def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=(), header=None):
     """Run a bench in batch mode in its own folder and return its name = number figures.
 
-    A name in repeated may be printed more than once and maps to the list of its values.
+    A name in repeated may be printed more than once and maps to the list of its values. A header,
+    such as the lines of corner(), goes after the title, and the kit's .spiceinit is then copied
+    into the run folder so that ngspice loads the kit's compiled device models.
     """
     deck = render(bench, includes, vdd, params)
+    if header:
+        title, _, rest = deck.partition("\n")
+        deck = f"{title}\n{header}{rest}"
 
     # prepare a fresh run folder
     run_dir = Path(run_dir)
@@ -51,9 +72,13 @@ def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=
     if any(run_dir.iterdir()):
         raise SimulationError(f"run folder {run_dir} is not empty")
     (run_dir / "deck.sp").write_text(deck)
+    if header:
+        (run_dir / ".spiceinit").write_text((models() / ".spiceinit").read_text())
 
     # run ngspice
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)
+    if header:
+        env["PDK_ROOT"] = kit.pdk_root()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
