@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest check-rings signoff clean
+.PHONY: all deps build test pytest check-rings signoff gmid sizing clean
 
 all: deps build
 
@@ -21,6 +21,15 @@ build:
 pytest: build
 	@echo "== pytest"
 	$(PYTHON) -m pytest -q
+
+# design steps, run by hand: the gm/ID tables, then the sizing, which simulates the schematic
+gmid:
+	@echo "== gm/ID sweeps into build/gmid/"
+	$(PYTHON) -m ennet.gmid --build build
+
+sizing: gmid build
+	@echo "== sizing of the biquad"
+	$(PYTHON) -m ennet.blocks.sizing --build build
 
 # reads the layouts and ring lists in build/, so run it after make build
 check-rings:

@@ -1,7 +1,6 @@
 KHN biquad AC response
 
-.param ibias = 10u
-.param vcm = 0.68
+* IBIAS and VCM come from the sizing, in build/spice/khn_bias.spice.
 
 * supply, bias and reference
 vdd VDD 0 {vdd}

@@ -45,9 +45,13 @@ is still to come, its pending key is given, and you find it in the list that
      - Pairs in moderate inversion, so that gm follows current (about 20 to
        30 to 1). The fixed bias list is derived from ss_hot and ff_cold with
        5 % margin.
-     - Not run yet. The ``tune`` bench at 11 corners comes with step 3 on the
-       schematic netlist and step 5 on the extracted one. Keys
-       ``khn:spec:tune_f0_low`` and ``khn:spec:tune_f0_high``.
+     - In part. The sizing script places the ends of its list by the ``ac``
+       bench on the schematic: LP reaches 2.09 MHz at ss_hot with 30.3 µA and
+       BP falls to 0.238 MHz at ff_cold with 0.63 µA, a span of 48 to 1 (the
+       sizing report, Calibration on the schematic). Not run yet is the
+       ``tune`` bench over the whole list at 11 corners on the schematic and
+       the extracted netlists. Keys ``khn:spec:tune_f0_low`` and
+       ``khn:spec:tune_f0_high``.
    * - 3
      - Mirror poles at 10·f0 raise Q and split f0_lp from f0_bp.
      - One pole at 10·f0 in each stage, shared by all of its copies, gives
@@ -82,8 +86,10 @@ is still to come, its pending key is given, and you find it in the list that
      - L of about 2 µm on every mirror device at p, z and LP, and a budget of
        8 nA with flicker on its own line. Contributions per device are
        reported at design time and weighed against finding 3.
-     - Not run yet. The ``noise`` bench at 11 corners and its method check on
-       a resistor and on one device of known noise current come with step 3.
+     - In part. The sizing report estimates 7.5 to 7.8 nA over the corners,
+       5.2 nA of it flicker at tt, from every device behind the copies into
+       p, z and LP. Not run yet are the ``noise`` bench at 11 corners and its
+       method check on a resistor and on one device of known noise current.
        Keys ``khn:spec:lp_noise`` and ``ennet:bench_methods``.
    * - 5
      - The THD budget assumed strong loop suppression.
@@ -93,9 +99,11 @@ is still to come, its pending key is given, and you find it in the list that
      - Blocks the THD row.
      - C2 = 4·C1 and gm2 = 2·gm1, with the gm2 tail at 20 µA (four times the
        signal peak). The x copy into p and the LP copy are drawn alike.
-     - Not run yet. The ``thd`` bench at 11 corners and its method check on a
-       tanh transconductor (0.42 times its open-loop HD3) come with step 3.
-       Keys ``khn:spec:lp_thd`` and ``ennet:bench_methods``.
+     - In part. The sizing report puts the gm2 tail at 11.5 µA and estimates
+       0.72 % at ss and 85 °C, from the pair's 1.28 % open-loop HD3 at the
+       swing of node z. Not run yet are the ``thd`` bench at 11 corners and its
+       method check on a tanh transconductor. Keys ``khn:spec:lp_thd`` and
+       ``ennet:bench_methods``.
    * - 6
      - The supply-current formula left out both flip branches.
      - The draw is 3.5·It1 + 3·It2 + IBIAS, which is 137.5 µA at gm/ID 8. A
@@ -104,8 +112,9 @@ is still to come, its pending key is given, and you find it in the list that
      - Costs margin on the supply row.
      - The corrected formula gives 105 µA at the starting point. No cascode
        branch is added unless it is budgeted.
-     - Not run yet. The ``supply`` bench at 11 corners, compared once with the
-       hand count, comes with step 3. Key ``khn:spec:idd``.
+     - In part. The sizing counts 60.4 µA at IBIAS = 5.75 µA with the
+       corrected formula. Not run yet is the ``supply`` bench at 11 corners,
+       compared once with the hand count. Key ``khn:spec:idd``.
    * - 7
      - The ``supply`` bench could not run in ``signoff run``.
      - Device probes (``@n.xdut...[vdss]``) fail on the extracted netlist,

@@ -5,7 +5,11 @@ import sys
 from pathlib import Path
 
 from . import magic
+from .blocks import khn
 from .cells import CELLS
+
+# Blocks whose netlists are built from the sizing; their layouts are not drawn yet
+BLOCKS = {"vdta": khn.vdta, "khn_biquad": khn.khn_biquad}
 
 
 def main(argv=None):
@@ -18,12 +22,19 @@ def main(argv=None):
     build = Path(args.build)
     for folder in ("spice", "rings"):
         (build / folder).mkdir(parents=True, exist_ok=True)
-    names = args.cells or list(CELLS)
+    names = args.cells or list(CELLS) + list(BLOCKS)
     for name in names:
-        if name not in CELLS:
+        if name not in CELLS and name not in BLOCKS:
             parser.error(f"unknown cell {name}")
 
+    # bias of the biquad's benches, from the sizing
+    sizing = khn.load_sizing()
+    (build / "spice" / "khn_bias.spice").write_text(khn.bias(sizing))
     for name in names:
+        if name in BLOCKS:
+            (build / "spice" / f"{name}.spice").write_text(BLOCKS[name](sizing, name))
+            print(f"netlist {name}", flush=True)
+            continue
         spice, tcl, *rings = CELLS[name](name, build)
         (build / "spice" / f"{name}.spice").write_text(spice)
         print(f"netlist {name}", flush=True)

@@ -14,14 +14,14 @@ import numpy as np
 from . import kit, ngspice
 
 DEVICES = ("nmos", "pmos")
-LENGTHS = (0.5, 1.0, 2.0, 4.0)
+LENGTHS = (0.5, 0.8, 1.0, 2.0, 4.0)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-20, 27, 85)
 
 WIDTH = 10.0
 VDD = 1.2
 VDS = 0.6
-VGS_START = 0.1
+VGS_START = 0.0
 VGS_STOP = 1.2
 VGS_STEP = 0.005
 POINTS = round((VGS_STOP - VGS_START) / VGS_STEP) + 1
@@ -325,6 +325,21 @@ def lookup(table, device, corner, temp, l, gm_id):
         raise TableError(f"gm/ID = {gm_id:g} 1/V lies outside the table's {ratio[0]:.4g} to "
                          f"{ratio[-1]:.4g} 1/V for {label}")
     return {name: float(np.interp(gm_id, ratio, values)) for name, values in branch.items()}
+
+
+def at_density(table, device, corner, temp, l, id_w):
+    """Interpolate every column of one sweep at a current density ID/W in uA/um.
+
+    The density rises steadily with VGS, so the whole sweep is used in log scale.
+    """
+    rows = curve(table, device, corner, temp, l)
+    density = rows["id_w_ua_um"]
+    if not np.all(np.diff(density) > 0):
+        raise TableError(f"ID/W of {device} {corner} {temp:g} C L={l:g} um does not rise steadily")
+    if not density[0] <= id_w <= density[-1]:
+        raise TableError(f"ID/W = {id_w:g} uA/um lies outside the table's {density[0]:.4g} to "
+                         f"{density[-1]:.4g} uA/um for {device} {corner} {temp:g} C L={l:g} um")
+    return {name: float(np.interp(np.log(id_w), np.log(density), values)) for name, values in rows.items()}
 
 
 def main(argv=None):

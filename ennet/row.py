@@ -12,6 +12,24 @@ GUARD_Y = 0.6
 BULK = "B"
 
 
+def stripe_coverage(w):
+    # Keep the stripe tops well over one M2 space below the gate via boxes
+    return int(100 * (w - 0.5) / (w - 0.15))
+
+
+def stripe_half(w):
+    return stripe_coverage(w) / 100 * (w - 0.15) / 2
+
+
+def strap_width(count):
+    """Narrowest finger, on a 0.05 um step, whose contact stripes reach every one of count straps."""
+    span = (count * STRAP_PITCH - (STRAP_PITCH - STRAP_WIDTH)) / 2 + 0.05
+    width = 1.0
+    while span > stripe_half(width):
+        width = kit.snap(width + 0.05)
+    return width
+
+
 @dataclass
 class Row:
     """One row of unit fingers sharing diffusion, and the nets of its contacts and gates."""
@@ -56,23 +74,17 @@ class Row:
         return rows
 
     def stripe_coverage(self, w=None):
-        # Keep the stripe tops well over one M2 space below the gate via boxes
-        w = self.w if w is None else w
-        return int(100 * (w - 0.5) / (w - 0.15))
+        return stripe_coverage(self.w if w is None else w)
 
     def stripe_half(self, w=None):
-        w = self.w if w is None else w
-        return self.stripe_coverage(w) / 100 * (w - 0.15) / 2
+        return stripe_half(self.w if w is None else w)
 
     def strap_y(self, index):
         return ((len(self.straps) - 1) / 2 - index) * STRAP_PITCH
 
     def check_straps(self):
-        span = (len(self.straps) * STRAP_PITCH - (STRAP_PITCH - STRAP_WIDTH)) / 2 + 0.05
-        if span > self.stripe_half():
-            need = self.w
-            while span > self.stripe_half(need):
-                need = kit.snap(need + 0.05)
+        need = strap_width(len(self.straps))
+        if self.w < need:
             raise kit.ParameterError(
                 f"w = {self.w} um cannot carry {len(self.straps)} straps: it needs w >= {need:.2f} um")
 

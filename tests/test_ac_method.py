@@ -11,6 +11,7 @@ from ennet import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ac.sp"
 MODEL = ROOT / "models" / "khn_ideal.sp"
+BIAS = ROOT / "tests" / "cases" / "bench_bias.sp"
 FIGURES = ["f0_lp_mhz", "f0_bp_mhz", "q_bp", "f0_split_pct", "lp_gain_db", "peak_above_5mhz_db"]
 
 # Design-review finding 3, for one and for two mirror poles at 10 f0 in each stage
@@ -86,7 +87,7 @@ def check_figure(name, measured, expected):
 def test_ac_bench_against_hand(tmp_path, f0, q, fpole, poles):
     print(f"running benches/ac.sp on the ideal model at f0 = {f0 / 1e6} MHz, Q = {q:.4f}, "
           f"{poles} pole(s) at {fpole / 1e6} MHz in each stage")
-    values = ngspice.run(BENCH, tmp_path / "run", includes=[MODEL], figures=FIGURES,
+    values = ngspice.run(BENCH, tmp_path / "run", includes=[BIAS, MODEL], figures=FIGURES,
                          params={"ideal_f0": f0, "ideal_q": q, "ideal_fpole": fpole,
                                  "ideal_poles": poles})
     hand = hand_figures(f0, q, fpole, poles)
@@ -112,7 +113,7 @@ def test_pole_reproduces_finding(poles):
 def test_missing_model_raises(tmp_path):
     print("running the bench on a model file that does not exist")
     with pytest.raises(FileNotFoundError):
-        ngspice.run(BENCH, tmp_path / "run", includes=[tmp_path / "missing.sp"], figures=FIGURES)
+        ngspice.run(BENCH, tmp_path / "run", includes=[BIAS, tmp_path / "missing.sp"], figures=FIGURES)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -126,7 +127,7 @@ def test_garbled_model_raises(tmp_path, old, new):
     garbled = tmp_path / "khn_ideal.sp"
     garbled.write_text(text.replace(old, new))
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(BENCH, tmp_path / "run", includes=[garbled], figures=FIGURES)
+        ngspice.run(BENCH, tmp_path / "run", includes=[BIAS, garbled], figures=FIGURES)
 
 
 def test_reversed_lp_sense_raises(tmp_path):
@@ -136,4 +137,4 @@ def test_reversed_lp_sense_raises(tmp_path):
     bench = tmp_path / "ac_reversed.sp"
     bench.write_text(text.replace("vlp LP VCM dc 0", "vlp VCM LP dc 0"))
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(bench, tmp_path / "run", includes=[MODEL], figures=FIGURES)
+        ngspice.run(bench, tmp_path / "run", includes=[BIAS, MODEL], figures=FIGURES)

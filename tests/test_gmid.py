@@ -185,7 +185,7 @@ def drop_a_field(text):
 
 @pytest.mark.parametrize("garble, words", [
     (cut_mid_line, "ends in the middle of a line"),
-    (cut_at_a_row, "has 191 points, not 221"),
+    (cut_at_a_row, f"has {gmid.POINTS - 30} points, not {gmid.POINTS}"),
     (spoil_a_number, "line 6: gds_s = '1.2.3' is not a number"),
     (drop_a_field, "line 8 has 13 fields, not 14"),
 ])

@@ -6,6 +6,7 @@ import pytest
 from ennet import kit, magic
 from ennet.mirror import mirror, mirror_row, unit_order
 from ennet.caps import CapArray, cap_array
+from ennet.cascode import cascode_mirror
 from ennet.pair import diffpair, pair_row
 from ennet.ring import Ring, ring_around
 
@@ -221,3 +222,31 @@ def test_cap_limits_just_inside():
     print("smallest and largest units")
     cap_array("c", 4.0, (2, 8), 2)
     cap_array("c", 28.8, (2, 8), 2)
+
+
+# cascoded mirror
+def test_cascode_mirror_stacks_its_reference():
+    spice = cascode_mirror("flip_x", "nmos", 2.4, 2.0, 1.0, 2, [2, 4])
+    print(spice)
+    lines = [line.split() for line in spice.splitlines() if line.startswith("X")]
+    assert ".subckt flip_x IN OUT1 OUT2 S B" in spice
+    assert len(lines) == 2 * (2 + 2 + 4)
+
+    # the reference is a cascode diode on the mirror diode, and every output a cascode on a copy
+    assert ["R", "R", "S"] == lines[0][1:4] and ["IN", "IN", "R"] == lines[1][1:4]
+    out2 = [line for line in lines if line[1] == "OUT2"]
+    assert len(out2) == 4 and all(line[2:4] == ["IN", "M2"] and "l=1.0u" in line for line in out2)
+    assert all(line[1:4] == ["M2", "R", "S"] for line in lines if line[1] == "M2")
+    assert not re.search(r"\sm\s*=", spice)
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 1.0, 3, [2]), "IN has 3 unit fingers"),
+    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 1.0, 2, []), "at least one output"),
+    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 0.5, 2, [2]), "l = 0.5 um is below 0.6 um"),
+    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 1.0, 2, [2], kit_name="nokit"), "kit 'nokit'"),
+])
+def test_bad_cascode_parameters(call, words):
+    print(f"expecting: {words}")
+    with pytest.raises(kit.ParameterError, match=re.escape(words)):
+        call()

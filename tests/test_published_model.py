@@ -14,7 +14,8 @@ PAPER_F0_KHZ = 198.39
 def test_published_f0_and_q(tmp_path):
     print("running benches/ac.sp on the published model")
     values = ngspice.run(ROOT / "benches" / "ac.sp", tmp_path / "run",
-                         includes=[ROOT / "models" / "khn_published.sp",
+                         includes=[ROOT / "tests" / "cases" / "bench_bias.sp",
+                                   ROOT / "models" / "khn_published.sp",
                                    ROOT / "tests" / "cases" / "published_pins.sp"],
                          figures=["f0_lp_mhz", "q_bp"])
     f0_khz = 1000 * values["f0_lp_mhz"]

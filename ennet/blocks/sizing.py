@@ -1,0 +1,522 @@
+# KHN biquad sizing
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .. import gmid
+from ..row import strap_width
+
+ROOT = Path(__file__).resolve().parents[2]
+SIZING = ROOT / "ennet" / "blocks" / "khn_sizing.toml"
+REPORT = ROOT / "doc" / "reports" / "sizing.md"
+LIMITS = ROOT / "signoff" / "khn.limits.toml"
+
+VDD = 1.2
+VCM = 0.70
+F0 = 1.0e6
+Q = 1 / math.sqrt(2)
+PEAK = 5e-6
+TONE = 100e3
+BOLTZMANN = 1.380649e-23
+
+# MIM density and perimeter term of the kit's cap_cmim model, and its corner factors
+MIM_AREA_F_UM2 = 1.5
+MIM_EDGE_F_UM = 0.04
+CAP_CORNER = {None: 1.0, "typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+
+# The bias current of the gm1 tail at scale 1, and the scale chosen from the trade table
+IBIAS_UNIT_UA = 5.0
+SCALE = 1.15
+TRADE_SCALES = (0.9, 1.0, 1.1, 1.15, 1.2, 1.3)
+
+# Gate lengths in um. The PMOS loads are short to keep their mirror pole high, and the NMOS
+# flips and sinks long for flicker noise.
+LENGTH = {"pair": 1.0, "load": 0.8, "flip": 2.0, "cascode": 1.0, "tail": 2.0}
+DEVICE = {"pair": "nmos", "load": "pmos", "flip": "nmos", "cascode": "nmos", "tail": "nmos"}
+
+# gm/ID of each group at the top of the tuning range at ss and 85 C, which sets its width. The
+# plan asks for 10. The loads, flips and tails are held nearer 8, which keeps them narrow enough
+# for the mirror poles and the noise at the nominal bias, and their margins are read by simulation.
+GM_ID_TOP = {"load": 8.0, "flip": 8.0, "cascode": 10.0, "tail": 8.5}
+
+# gm/ID of the pair devices at the nominal bias at tt, moderate inversion, so gm follows current
+GM_ID_PAIR = 24.0
+
+# Fingers of one unit device of the gm1 stage; the gm2 stage takes two units of every device.
+FINGERS = {"pair": 2, "load": 2, "flip": 2, "cascode": 2, "tail": 4}
+
+# Metal3 straps across the widest row of each group: D1 S D2 of a pair, IN, three copies and S of
+# the first gm1 load, IN, both tails and S of the bias mirror. The cascoded flips are drawn apart.
+STRAPS = {"pair": 3, "load": 5, "tail": 4}
+
+# Capacitor units: C1 and C2 in columns of ten
+CAP_UNITS = (10, 40)
+CAP_ROWS = 10
+
+# Targets of the tuning list with 5 % margin on the row: the LP f0 at the top at ss and 85 C,
+# the BP f0 at the bottom at ff and -20 C, the harder of the two at each end
+F0_TOP_TARGET = 2.0e6 * 1.05
+F0_BOTTOM_TARGET = 0.25e6 / 1.05
+TUNE_POINTS = 9
+
+# Rounds of the calibration on the schematic, and the slope of f0 on bias that each round assumes
+CALIBRATION_ROUNDS = 4
+CALIBRATION_SLOPE = 0.7
+
+
+def corners():
+    """Corners of the locked limits file, as (name, process, temperature, capacitor corner)."""
+    limits = tomllib.loads(LIMITS.read_text())
+    return [(corner["name"], corner["process"], corner["temp"], corner.get("cap"))
+            for corner in limits["corner"]]
+
+
+def snap(value, grid=0.05):
+    return round(round(value / grid) * grid, 4)
+
+
+class Design:
+    """Widths, capacitors and bias of one scale of the biquad, with hand estimates of each row."""
+
+    def __init__(self, table, scale=SCALE, calibration=None):
+        self.table = table
+        self.scale = scale
+        self.calibration = dict(calibration or {"f0": 1.0})
+        self.ibias = IBIAS_UNIT_UA * 1e-6 * scale
+        self.unit_current = self.ibias / 2
+
+        # pair width from its nominal gm/ID
+        density = gmid.lookup(table, "nmos", "tt", 27, LENGTH["pair"], GM_ID_PAIR)["id_w_ua_um"]
+        self.width = {"pair": self.finger("pair", self.unit_current * 1e6 / density / FINGERS["pair"])}
+
+        # capacitors from gm2 at tt
+        self.gm1 = self.gm("pair", "tt", 27, 1.0)
+        c2 = 2 * self.gm1 / (Q * 2 * math.pi * F0) * self.calibration["f0"]
+        self.unit = self.cap_unit(c2 / 4 / CAP_UNITS[0])
+
+        # tuning ends, then every other width at the top end
+        self.k_top = self.calibration.get("top") or self.solve_k("ss", 85, "wcs", F0_TOP_TARGET)
+        self.k_bottom = self.calibration.get("bottom") or self.solve_k("ff", -20, "bcs", F0_BOTTOM_TARGET)
+        for group, target in GM_ID_TOP.items():
+            current = self.unit_current * self.k_top * (2 if group == "tail" else 1)
+            density = gmid.lookup(table, DEVICE[group], "ss", 85, LENGTH[group], target)["id_w_ua_um"]
+            self.width[group] = self.finger(group, current * 1e6 / density / FINGERS[group])
+
+    # devices
+    @staticmethod
+    def finger(group, width):
+        """Finger width on the grid, at least what the group's straps need."""
+        return max(snap(width), strap_width(STRAPS[group]) if group in STRAPS else 0.0)
+
+    def unit_width(self, group):
+        return self.width[group] * FINGERS[group]
+
+    def point(self, group, corner, temp, k, stage=1):
+        """Operating point of one unit device of a group at bias factor k."""
+        current = self.unit_current * k * (2 if group == "tail" else 1)
+        density = current * 1e6 / self.unit_width(group)
+        row = gmid.at_density(self.table, DEVICE[group], corner, temp, LENGTH[group], density)
+        row["width_um"] = self.unit_width(group) * stage
+        row["current"] = current * stage
+        row["gm"] = row["gm_id_per_v"] * current * stage
+        return row
+
+    def gm(self, group, corner, temp, k):
+        return self.point(group, corner, temp, k)["gm"]
+
+    # capacitors
+    @staticmethod
+    def cap_unit(value):
+        """Side of a square MIM unit of the given capacitance, on the 0.01 um grid."""
+        a, b, c = MIM_AREA_F_UM2 * 1e-15, 4 * MIM_EDGE_F_UM * 1e-15, -value
+        return round((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a), 2)
+
+    def unit_cap(self, cap=None):
+        return CAP_CORNER[cap] * MIM_AREA_F_UM2 * 1e-15 * self.unit**2 + 4 * MIM_EDGE_F_UM * 1e-15 * self.unit
+
+    def caps(self, cap=None):
+        return CAP_UNITS[0] * self.unit_cap(cap), CAP_UNITS[1] * self.unit_cap(cap)
+
+    # rows
+    def f0(self, corner, temp, cap, k):
+        """Hand f0 with the measured correction, from gm1 and gm2 = 2 gm1."""
+        c1, c2 = self.caps(cap)
+        gm1 = self.gm("pair", corner, temp, k)
+        return math.sqrt(gm1 * 2 * gm1 / (c1 * c2)) / (2 * math.pi) * self.calibration["f0"]
+
+    def solve_k(self, corner, temp, cap, target):
+        """Bias factor at which the hand f0 reaches a target, by bisection over a fixed count."""
+        low, high = 0.05, 10.0
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if self.f0(corner, temp, cap, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
+    def tune_list(self):
+        """IBIAS list in uA, geometric from the bottom to the top end, which it includes."""
+        ends = (self.k_bottom * self.ibias * 1e6, self.k_top * self.ibias * 1e6)
+        return [round(value, 3) for value in np.geomspace(ends[0], ends[1], TUNE_POINTS)]
+
+    def supply(self):
+        it1, it2 = self.ibias, 2 * self.ibias
+        return 3.5 * it1 + 3 * it2 + self.ibias
+
+    def device_noise(self, group, corner, temp, stage, frequency):
+        """Drain current noise density of one unit device, thermal and flicker, in A^2/Hz."""
+        row = self.point(group, corner, temp, 1.0, stage)
+        kelvin = temp + 273.15
+        thermal = 4 * BOLTZMANN * kelvin * (2 / 3) * row["gm"]
+        flicker = row["sfl_1k_a2hz"] * row["width_um"] / gmid.WIDTH * 1000 / frequency
+        return thermal, flicker
+
+    def noise(self, corner="tt", temp=27, cap=None):
+        """Integrated LP noise from 1 kHz to 2 MHz in A rms, as (total, flicker part).
+
+        Each device's drain noise reaches the copies that mirror it. The pair and the loads of a
+        stage reach its plus and minus copies with opposite signs, a flip only the copy that it
+        sinks, and a copy's own PMOS device and NMOS sink only that copy. Node p sees the minus
+        copies of both stages, node z the plus copy of gm1, and LP the plus copy of gm2 directly.
+        """
+        frequency = np.geomspace(1e3, 2e6, 4000)
+        s = 2j * math.pi * frequency
+        c1, c2 = self.caps(cap)
+        gm1 = self.gm("pair", corner, temp, 1.0)
+        gm2 = 2 * gm1
+        denominator = s**2 * c1 * c2 + s * gm1 * c2 + gm1 * gm2
+        into_p = gm1 * gm2 / denominator
+        into_z = gm2 * (s * c1 + gm1) / denominator
+        direct = np.ones_like(frequency)
+
+        # (stage, groups of the source, transfer of its noise to LP)
+        sources = [
+            (1, ["pair", "pair", "load", "load"], into_z - into_p),
+            (1, ["load", "flip"], into_p), (1, ["load", "flip"], into_z),
+            (1, ["load", "flip"], into_z), (1, ["load", "flip"], into_p),
+            (2, ["pair", "pair", "load", "load"], direct - into_p),
+            (2, ["load", "flip"], into_p), (2, ["load", "flip"], direct),
+            (2, ["load", "flip"], direct), (2, ["load", "flip"], into_p),
+        ]
+        total = flicker_total = 0.0
+        for stage, groups, transfer in sources:
+            thermal = flicker = 0.0
+            for group in groups:
+                t, f = self.device_noise(group, corner, temp, stage, frequency)
+                thermal = thermal + t
+                flicker = flicker + f
+            gain = np.abs(transfer) ** 2
+            total += np.trapezoid((thermal + flicker) * gain, frequency)
+            flicker_total += np.trapezoid(flicker * gain, frequency)
+        return math.sqrt(total), math.sqrt(flicker_total)
+
+    def pair_hd3(self, corner="ss", temp=85):
+        """Open-loop HD3 of the gm2 pair at the swing of node z that gives a 5 uA fundamental."""
+        rows = gmid.curve(self.table, "nmos", corner, temp, LENGTH["pair"])
+        scale = 2 * self.unit_width("pair") / gmid.WIDTH
+        vgs, current = rows["vgs_v"], rows["id_a"] * scale
+        tail = 2 * self.ibias
+
+        def output(vd):
+            # source voltage by bisection so that the two drains share the tail
+            low, high = VCM - 1.0, VCM
+            for _ in range(60):
+                source = (low + high) / 2
+                total = np.interp(VCM + vd / 2 - source, vgs, current) + np.interp(VCM - vd / 2 - source, vgs, current)
+                low, high = (source, high) if total > tail else (low, source)
+            return (np.interp(VCM + vd / 2 - source, vgs, current)
+                    - np.interp(VCM - vd / 2 - source, vgs, current))
+
+        phase = np.arange(256) * 2 * math.pi / 256
+
+        def harmonics(amplitude):
+            wave = np.array([output(amplitude * math.sin(angle)) for angle in phase])
+            spectrum = np.abs(np.fft.rfft(wave)) * 2 / len(wave)
+            return spectrum[1], spectrum[3]
+
+        low, high = 1e-4, 0.3
+        for _ in range(40):
+            middle = (low + high) / 2
+            low, high = (middle, high) if harmonics(middle)[0] < PEAK else (low, middle)
+        first, third = harmonics(low)
+        return third / first, low
+
+    def thd(self):
+        """LP THD estimate at ss and 85 C: the pair's HD3 times the loop's 3 w / (Q w0)."""
+        hd3, swing = self.pair_hd3()
+        f0 = self.f0("ss", 85, "wcs", 1.0)
+        return hd3 * 3 * TONE / (Q * f0), hd3, swing
+
+    def poles(self, corner, temp, k):
+        """Lowest mirror pole in Hz at one corner and bias, from the devices' fT and fan-out."""
+        lowest = math.inf
+        for group, fanout in (("load", 4), ("flip", 3), ("cascode", 3)):
+            row = self.point(group, corner, temp, k)
+            lowest = min(lowest, row["ft_hz"] / fanout)
+        return lowest
+
+    def headroom(self, corner="ss", temp=85, k=None):
+        """Margins VDS - VDSAT in V of each group at one corner and bias, from the tables."""
+        k = self.k_top if k is None else k
+        point = {group: self.point(group, corner, temp, k) for group in LENGTH}
+        source = VCM - point["pair"]["vgs_v"]
+        drain = VDD - point["load"]["vgs_v"]
+        flip_top = point["flip"]["vgs_v"] + point["cascode"]["vgs_v"]
+        return {
+            "tail": source - point["tail"]["vdsat_v"],
+            "pair": drain - source - point["pair"]["vdsat_v"],
+            "load copy": VDD - VCM - point["load"]["vdsat_v"],
+            "flip copy": VDD - flip_top - point["load"]["vdsat_v"],
+            "sink cascode": VCM - point["flip"]["vgs_v"] - point["cascode"]["vdsat_v"],
+            "sink and diode": point["flip"]["vgs_v"] - point["flip"]["vdsat_v"],
+        }
+
+    def sensitivity(self):
+        """S = d ln f0 / d ln IBIAS at tt and the nominal bias, from the pair's gm."""
+        step = 0.01
+        up, down = self.gm("pair", "tt", 27, 1 + step), self.gm("pair", "tt", 27, 1 - step)
+        return math.log(up / down) / math.log((1 + step) / (1 - step))
+
+    def area(self):
+        """Estimated layout area in um^2: the capacitor array and the VDTA's devices."""
+        pitch = self.unit + 1.8
+        columns, rows = CAP_UNITS[0] // CAP_ROWS + CAP_UNITS[1] // CAP_ROWS + 2, CAP_ROWS + 2
+        caps = (columns * pitch) * (rows * pitch + 2 * 4.0)
+
+        # Each finger takes its width plus the generator's ring by its length plus contacts,
+        # and rings, straps and routing are taken as three times the fingers' area.
+        fingers = {"pair": 6, "load": 26, "flip": 28, "cascode": 28, "tail": 12}
+        devices = sum(count / FINGERS[group] * FINGERS[group] * (self.width[group] + 1.2) * (LENGTH[group] + 0.38)
+                      for group, count in fingers.items())
+        return caps + 3 * devices, caps
+
+    def sizing(self):
+        """The sizing as a TOML text."""
+        lines = [
+            "# KHN biquad sizing",
+            "# Generated by python3 -m ennet.blocks.sizing from the gm/ID tables in build/gmid.",
+            "# Do not edit: change the script and run it again.",
+            "",
+            "[bias]",
+            f"ibias_ua = {self.ibias * 1e6:.4g}",
+            f"vcm_v = {VCM}",
+            f"tune_ua = [{', '.join(f'{value:g}' for value in self.tune_list())}]",
+            "",
+            "[caps]",
+            f"unit_um = {self.unit:g}",
+            f"counts = [{CAP_UNITS[0]}, {CAP_UNITS[1]}]",
+            f"rows = {CAP_ROWS}",
+        ]
+        for group in LENGTH:
+            lines += ["", f"[{group}]", f'device = "{DEVICE[group]}"', f"w_um = {self.width[group]:g}",
+                      f"l_um = {LENGTH[group]:g}", f"fingers = {FINGERS[group]}"]
+        return "\n".join(lines) + "\n"
+
+
+def report(design, trade, history, final, run):
+    """The sizing report as Markdown."""
+    c1, c2 = design.caps()
+    noise, flicker = design.noise()
+    thd, hd3, swing = design.thd()
+    worst_noise = max((design.noise(process, temp, cap)[0], name) for name, process, temp, cap in corners())
+    margins = design.headroom()
+    low_margins = design.headroom("ff", 85, design.k_bottom)
+    pole_ratio = min((design.poles(process, temp, k) / design.f0(process, temp, cap, k), name, k)
+                     for name, process, temp, cap in corners() for k in (design.k_bottom, 1.0, design.k_top))
+    area, caps_area = design.area()
+    lines = [
+        "# KHN biquad sizing",
+        "",
+        f"This report was written by `python3 -m ennet.blocks.sizing` ({run}). Every figure in it is a hand "
+        "estimate from the gm/ID tables of `build/gmid`, except where a simulation is named.",
+        "",
+        "## Design point",
+        "",
+        f"The gm1 tail carries IBIAS = {design.ibias * 1e6:.2f} uA and the gm2 tail twice that, so gm2 = 2·gm1 "
+        f"and C2 = 4·C1 give Q = 0.707. VCM is {VCM} V. The pair runs at gm/ID = {GM_ID_PAIR:g} at tt and "
+        f"27 C, which gives gm1 = {design.gm1 * 1e6:.1f} uS and gm2 = {2 * design.gm1 * 1e6:.1f} uS. "
+        f"C1 and C2 are {CAP_UNITS[0]} and {CAP_UNITS[1]} units of {design.unit:g} um, "
+        f"{c1 * 1e12:.2f} pF and {c2 * 1e12:.2f} pF at the typical MIM corner.",
+        "",
+        "| group | device | W of a finger (um) | L (um) | fingers of a unit | gm/ID at tt, nominal | gm/ID at ss 85 C, top |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for group in LENGTH:
+        nominal = design.point(group, "tt", 27, 1.0)["gm_id_per_v"]
+        top = design.point(group, "ss", 85, design.k_top)["gm_id_per_v"]
+        lines.append(f"| {group} | {DEVICE[group]} | {design.width[group]:g} | {LENGTH[group]:g} | "
+                     f"{FINGERS[group]} | {nominal:.1f} | {top:.1f} |")
+    lines += [
+        "",
+        "The gm2 stage takes two units of every gm1 device. The tails have four fingers a unit, so the gm2 "
+        "tail has eight.",
+        "",
+        "## Estimates against the rows",
+        "",
+        "| row | limit | estimate | how |",
+        "|---|---|---|---|",
+        f"| f0 at tt | 0.95 to 1.05 MHz | {design.f0('tt', 27, None, 1.0) / 1e6:.3f} MHz | sqrt(gm1·gm2/(C1·C2)) "
+        f"times {design.calibration['f0']:.3f}, the simulated over hand ratio |",
+        f"| Q | 0.60 to 0.85 | 0.707 | gm2/gm1 = 2 and C2/C1 = 4 by construction |",
+        f"| tuning | 0.25 to 2 MHz | {design.tune_list()[0]:.3f} to {design.tune_list()[-1]:.2f} uA of IBIAS | "
+        f"f0 = {F0_BOTTOM_TARGET / 1e6:.3f} MHz at ff, -20 C, small MIM and {F0_TOP_TARGET / 1e6:.3f} MHz at ss, 85 C, "
+        f"large MIM, a span of {design.k_top / design.k_bottom:.1f} to 1 |",
+        f"| LP noise | 10 nA rms | {noise * 1e9:.2f} nA at tt, {worst_noise[0] * 1e9:.2f} nA at {worst_noise[1]}; "
+        f"flicker {flicker * 1e9:.2f} nA at tt | every device behind the copies into p, z and LP, with the signs "
+        "that the pair and loads of a stage carry to its plus and minus copies |",
+        f"| LP THD | 1 % | {100 * thd:.2f} % at ss, 85 C | open-loop HD3 {100 * hd3:.2f} % at a swing of "
+        f"{1000 * swing:.1f} mV at z, times 3ω/(Q·ω0) |",
+        f"| supply | 150 uA | {design.supply() * 1e6:.1f} uA | 3.5·It1 + 3·It2 + IBIAS |",
+        f"| area (stretch) | 60000 um^2 | {area:.0f} um^2 | capacitor array {caps_area:.0f} um^2, VDTA from its fingers |",
+        "",
+        f"The lowest mirror pole over the corners and the tuning ends is {pole_ratio[0]:.1f}·f0 "
+        f"({pole_ratio[1]}, bias factor {pole_ratio[2]:.3g}), from the devices' fT, which leaves out the "
+        "overlap capacitance, over their fan-out. The predicted f0 sensitivity to IBIAS at tt is "
+        f"S = {design.sensitivity():.3f}.",
+        "",
+        f"Margins VDS − VDSAT at the top of the tuning range at ss and 85 C (bias factor {design.k_top:.2f}), "
+        f"and at the bottom at ff and 85 C (bias factor {design.k_bottom:.3f}), where the mirrors run in weak inversion:",
+        "",
+        "| device | top, ss 85 C (mV) | bottom, ff 85 C (mV) |",
+        "|---|---|---|",
+    ]
+    for name, margin in margins.items():
+        lines.append(f"| {name} | {1000 * margin:.0f} | {1000 * low_margins[name]:.0f} |")
+    lines += [
+        "",
+        "## Calibration on the schematic",
+        "",
+        "The hand f0 leaves out the mirrors' excess phase and the tails' and pairs' drain voltages, so the "
+        "script runs the `ac` bench on the schematic (`signoff sim signoff/khn.toml ac --schematic`, no "
+        "mismatch) at tt at the nominal bias, at ss_hot at the top and at ff_cold at the bottom of the "
+        "tuning list. Each round scales the capacitors by the mean of the two f0 figures at tt, and moves "
+        f"each end of the list by the ratio of its target to its harder f0 figure, taken to the power "
+        f"1/{CALIBRATION_SLOPE}.",
+        "",
+        "| round | capacitor factor | top factor | bottom factor | tt f0 LP / BP (MHz) | ss_hot top LP / BP (MHz) | ff_cold bottom LP / BP (MHz) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for index, (calibration, nominal, top, bottom) in enumerate(history + [(dict(design.calibration, top=design.k_top, bottom=design.k_bottom), *final)], start=1):
+        label = str(index) if index <= len(history) else "final"
+        lines.append(f"| {label} | {calibration['f0']:.3f} | {calibration['top']:.3f} | {calibration['bottom']:.4f} | "
+                     f"{nominal[0] / 1e6:.4f} / {nominal[1] / 1e6:.4f} | {top[0] / 1e6:.4f} / {top[1] / 1e6:.4f} | "
+                     f"{bottom[0] / 1e6:.4f} / {bottom[1] / 1e6:.4f} |")
+    nominal = final[0]
+    lines += [
+        "",
+        f"On the final sizing the `ac` bench at tt gives f0 = {nominal[0] / 1e6:.4f} MHz (LP) and "
+        f"{nominal[1] / 1e6:.4f} MHz (BP), a split of {200 * (nominal[1] - nominal[0]) / (nominal[0] + nominal[1]):.2f} %, "
+        f"and Q = {nominal[2]:.4f}, against the hand 1.000 MHz and 0.707. The tuning targets are "
+        f"{F0_TOP_TARGET / 1e6:.3f} MHz for LP at the top and {F0_BOTTOM_TARGET / 1e6:.4f} MHz for BP at the bottom.",
+        "",
+        "## Trade",
+        "",
+        "Scaling every current, width and capacitor by the same factor keeps f0, Q and the poles. Noise grows "
+        "with the square root of the scale, and HD3 falls with its square.",
+        "",
+        "| scale | IBIAS (uA) | supply (uA) | C1 + C2 (pF) | noise at tt (nA) | THD at ss 85 C (%) | area (um^2) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for other in trade:
+        c1, c2 = other.caps()
+        lines.append(f"| {other.scale:g} | {other.ibias * 1e6:.2f} | {other.supply() * 1e6:.1f} | "
+                     f"{(c1 + c2) * 1e12:.1f} | {other.noise()[0] * 1e9:.2f} | {100 * other.thd()[0]:.2f} | "
+                     f"{other.area()[0]:.0f} |")
+    lines += [
+        "",
+        f"Scale {SCALE:g} is chosen. Below it the THD estimate nears the row's 1 %, and above it the area "
+        "nears the stretch row's 60000 um^2 while the noise grows.",
+        "",
+        "## Open points",
+        "",
+        f"- The f0 split at tt on the schematic ({200 * (nominal[1] - nominal[0]) / (nominal[0] + nominal[1]):.1f} %) "
+        "is over the plan's budget of 3 %, though both figures lie inside the f0 row. Shorter PMOS loads "
+        "narrow it and raise their flicker noise.",
+        "- The noise estimate leaves out the gate-induced noise of the PSP model and the cascodes, so it "
+        "reads low. The margins come from the tables at VDS = 0.6 V, and the sink and diode margin at the "
+        "bottom of the list at ff and 85 C is below 50 mV, as in probe case P5. Both are for the benches "
+        "and the headroom report on the schematic to settle.",
+        "- A PMOS-input pair with NMOS loads was not compared.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(design, build, corner, ibias_ua):
+    """f0 of LP and BP in Hz from the ac bench on the schematic of this design at one corner."""
+    from . import khn
+    sizing = tomllib.loads(design.sizing())
+    spice = Path(build) / "spice"
+    spice.mkdir(parents=True, exist_ok=True)
+    (spice / "vdta.spice").write_text(khn.vdta(sizing))
+    (spice / "khn_biquad.spice").write_text(khn.khn_biquad(sizing))
+    (spice / "khn_bias.spice").write_text(khn.bias(sizing))
+    command = ["signoff", "sim", "signoff/khn.toml", "ac", "--schematic", "--corner", corner,
+               "--samples", "0", "--at", f"ibias={ibias_ua:.6g}u"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    match = re.search(r"^ac \S+.*?f0_lp_mhz=(\S+), f0_bp_mhz=(\S+), q_bp=([^,]+),", result.stdout, re.MULTILINE)
+    # signoff sim exits 1 when a row is missed at this point, which the calibration expects
+    if not match or "Not a sign-off" not in result.stdout:
+        raise RuntimeError(f"{' '.join(command)} failed:\n{result.stdout[-800:]}{result.stderr[-800:]}")
+    lp, bp, q = (float(value) for value in match.groups())
+    print(f"sizing: ac at {corner}, IBIAS {ibias_ua:.4g} uA: f0 LP {lp:.4f} MHz, BP {bp:.4f} MHz, Q {q:.4f}",
+          flush=True)
+    return lp * 1e6, bp * 1e6, q
+
+
+def calibrate(table, build):
+    """Centre f0 at tt and find the tuning ends on the schematic, over a fixed count of rounds."""
+    design = Design(table)
+    history = []
+    for round_number in range(1, CALIBRATION_ROUNDS + 1):
+        print(f"sizing: calibration round {round_number} of {CALIBRATION_ROUNDS}", flush=True)
+        nominal = simulate(design, build, "tt", design.ibias * 1e6)
+        top = simulate(design, build, "ss_hot", design.k_top * design.ibias * 1e6)
+        bottom = simulate(design, build, "ff_cold", design.k_bottom * design.ibias * 1e6)
+        history.append((dict(design.calibration, top=design.k_top, bottom=design.k_bottom), nominal, top, bottom))
+
+        # The capacitors follow the mean of the two f0 figures, and each end its harder figure.
+        mean = (nominal[0] + nominal[1]) / 2
+        calibration = {
+            "f0": design.calibration["f0"] * mean / F0,
+            "top": design.k_top * (F0_TOP_TARGET / min(top[:2])) ** (1 / CALIBRATION_SLOPE),
+            "bottom": design.k_bottom * (F0_BOTTOM_TARGET / max(bottom[:2])) ** (1 / CALIBRATION_SLOPE),
+        }
+        design = Design(table, calibration=calibration)
+    return design, history
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the KHN biquad from the gm/ID tables")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--run", default="a run of python3 -m ennet.blocks.sizing",
+                        help="words that name the run in the report")
+    args = parser.parse_args(argv)
+
+    print("sizing: reading the gm/ID tables", flush=True)
+    table = gmid.load(args.build)
+    design, history = calibrate(table, args.build)
+    print(f"sizing: IBIAS {design.ibias * 1e6:.2f} uA, unit {design.unit} um, "
+          f"tuning {design.k_bottom:.3f} to {design.k_top:.2f}", flush=True)
+
+    # check the last round on the schematic
+    final = (simulate(design, args.build, "tt", design.ibias * 1e6),
+             simulate(design, args.build, "ss_hot", design.k_top * design.ibias * 1e6),
+             simulate(design, args.build, "ff_cold", design.k_bottom * design.ibias * 1e6))
+    trade = [Design(table, scale, design.calibration) for scale in TRADE_SCALES]
+    print("sizing: trade table done", flush=True)
+    SIZING.write_text(design.sizing())
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text(report(design, trade, history, final, args.run))
+    print(f"sizing: wrote {SIZING.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,7 +11,7 @@ make         # installs the Python dependencies and builds every netlist and lay
 make test    # builds, runs pytest, the ring check and `signoff run` on every configuration, then prints signoff/pending
 ```
 
-`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`.
+`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`. Two design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, and `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`.
 
 `.ci/run` installs what CI needs and calls `make test`. Everything generated goes to `build/`, which is never committed.
 
@@ -93,6 +93,28 @@ It prints each ring with its verdict and a last line `RING CHECK PASS` or `RING 
 
 The fault `ring_segment_deleted` in `signoff/primitives.toml` applies `tests/faults/ring_segment_deleted.patch`, which makes the generator skip the right side of every ring, rebuilds, and expects the ring check to fail. R-C extraction cannot see the lost side. A run of `signoff run signoff/primitives.toml --only drc,lvs,pex` on a copy with the patch applied passed DRC, LVS and extraction on all seven cells, while the ring check reported both rings open.
 
+## Blocks
+
+The VDTA and the biquad are netlists for now, rendered by `ennet.blocks.khn` from the committed sizing in `ennet/blocks/khn_sizing.toml`. `make build` writes `build/spice/vdta.spice`, `build/spice/khn_biquad.spice` and `build/spice/khn_bias.spice`, which holds the nominal IBIAS and VCM that the biquad's benches read. Their layouts are not drawn yet, so `signoff/khn.toml` lists both cells with `layout = ""` and holds every row to the schematic.
+
+| pin | VDTA | biquad |
+|---|---|---|
+| VDD, VSS | supply | supply |
+| IBIAS | bias current sunk into an NMOS diode that sets both tails | the same |
+| VCM | the gm2 stage's reference input | the VDTA's VCM and its N input |
+| P, N | the gm1 stage's inputs | P is node p, which is the IN pin |
+| Z, ZC, ZN | gm1·(VP − VN) into Z and ZC, and its negative into ZN | Z into C2, ZC is BP, ZN into p |
+| XP, XN | gm2·(VZ − VCM) into XP, and its negative into XN | XP is LP, XN into p |
+| LP, BP, HP | | outputs; HP is C1's bottom plate |
+
+Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail. Each side's PMOS diode load is a ratioed mirror whose copies feed the outputs and an NMOS flip, and each flip is a cascoded mirror (`ennet.cascode.cascode_mirror`) whose reference is a cascode diode stacked on the mirror diode. The cascode gates then sit one gate voltage above the mirror's, so every NMOS sink holds its diode's VDS at any output voltage above about 0.5 V. A plus copy adds a PMOS copy of one side to an NMOS sink of the other, and a minus copy does the reverse. The gm2 stage takes two units of every gm1 device, so gm2 = 2·gm1 at any inversion level. The bias mirror's IBIAS diode feeds the gm1 tail at 1 to 1 and the gm2 tail at 1 to 2, the latter with eight fingers. The cascoded mirror has a netlist only so far, and is drawn with the VDTA.
+
+### Sizing
+
+`python3 -m ennet.blocks.sizing` sizes the biquad from the gm/ID tables and writes the sizing file and `doc/reports/sizing.md`. It sizes the pairs for gm/ID = 24 at tt and the other devices for their gm/ID at the top of the tuning range at ss and 85 C, no narrower than their Metal3 straps need. It takes C1 and C2 from gm2/(Q·ω0), and estimates noise, THD, supply, mirror poles, margins and area at every corner. It then runs the `ac` bench on the schematic through `signoff sim` at tt, ss_hot and ff_cold, four rounds, to centre f0 at tt and to place the ends of the tuning list. The report gives the design point, the estimates against every row, the calibration runs and a table of the trade against the bias scale.
+
+`python3 -m ennet.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.8, 1, 2 and 4 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.gmid.lookup` and `ennet.gmid.at_density` interpolate them at a gm/ID or a current density.
+
 ## Models
 
 `models/khn_published.sp` is the single-VDTA KHN of Current-mode KHN Filter Using Single VDTA (section The proposed current-mode KHN filter) as G-sources, with gm = IB/2VT at 27 °C, C1 = C2 = 1 nF, IB1 = 50 µA and IB2 = 150 µA. It gives f0 = 266.45 kHz and Q = 1.732, and its test allows 0.5 %. The paper prints 198.39 kHz, which the test shows beside its result and does not judge.
@@ -108,7 +130,7 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `pair` | `pair_n`, `pair_p` | `imbalance_pct` of each pair with equal gate and drain voltages, `offset_mv` of the NMOS pair |
 | `mirror` | `mirror_n`, `mirror_p` | `ratio_err_pct` of each output held at the reference drain voltage |
 | `caps` | `cap_array` | `c1_pf` and `c2_pf`, each capacitor driven alone at 1 MHz with every other pin at AC ground, and `ratio_err_pct`, the magnitude of C2/(4·C1) − 1 |
-| `ac` | `khn_biquad` | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
+| `ac` | `khn_biquad` at the sizing's nominal IBIAS and VCM | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
 
 The `pair`, `mirror` and `caps` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`), and `caps` also with C2 above four times C1 and with C1 open, which fails. The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
 
