@@ -45,13 +45,13 @@ is still to come, its pending key is given, and you find it in the list that
      - Pairs in moderate inversion, so that gm follows current (about 20 to
        30 to 1). The fixed bias list is derived from ss_hot and ff_cold with
        5 % margin.
-     - In part. The sizing script places the ends of its list by the ``ac``
-       bench on the schematic: LP reaches 2.09 MHz at ss_hot with 30.3 µA and
-       BP falls to 0.238 MHz at ff_cold with 0.63 µA, a span of 48 to 1 (the
-       sizing report, Calibration on the schematic). Not run yet is the
-       ``tune`` bench over the whole list at 11 corners on the schematic and
-       the extracted netlists. Keys ``khn:spec:tune_f0_low`` and
-       ``khn:spec:tune_f0_high``.
+     - On the schematic. The sizing script places the ends of its list by
+       the ``ac`` bench on the schematic, 0.63 to 30.3 µA, a span of 48 to 1,
+       because the pairs leave moderate inversion at the top. ``tune`` at 11
+       corners reads f0_high of 2.095 MHz at ss_hot and f0_low of 0.238 MHz
+       at ff_cold, both binding, and Q from 0.708 to 0.725 over the list
+       (``doc/reports/schematic.md``). Not run yet on the extracted netlist.
+       Keys ``khn:spec:tune_f0_low`` and ``khn:spec:tune_f0_high``.
    * - 3
      - Mirror poles at 10·f0 raise Q and split f0_lp from f0_bp.
      - One pole at 10·f0 in each stage, shared by all of its copies, gives
@@ -86,11 +86,13 @@ is still to come, its pending key is given, and you find it in the list that
      - L of about 2 µm on every mirror device at p, z and LP, and a budget of
        8 nA with flicker on its own line. Contributions per device are
        reported at design time and weighed against finding 3.
-     - In part. The sizing report estimates 7.5 to 7.8 nA over the corners,
-       5.2 nA of it flicker at tt, from every device behind the copies into
-       p, z and LP. Not run yet are the ``noise`` bench at 11 corners and its
-       method check on a resistor and on one device of known noise current.
-       Keys ``khn:spec:lp_noise`` and ``ennet:bench_methods``.
+     - On the schematic. ``noise`` at 11 corners reads 8.52 to 9.23 nA rms
+       (``doc/reports/schematic.md``), against the sizing report's estimate of
+       7.5 to 7.8 nA, 5.2 nA of it flicker at tt, which leaves out the
+       gate-induced noise. The row holds and the budget of 8 nA does not. The
+       method check on a resistor and on a diode's shot noise is in
+       ``tests/test_bench_methods.py``. Not run yet on the extracted netlist.
+       Key ``khn:spec:lp_noise``.
    * - 5
      - The THD budget assumed strong loop suppression.
      - The gm2 pair's HD3 reaches LP scaled by 0.42 at 100 kHz. A 10 µA tail
@@ -99,11 +101,12 @@ is still to come, its pending key is given, and you find it in the list that
      - Blocks the THD row.
      - C2 = 4·C1 and gm2 = 2·gm1, with the gm2 tail at 20 µA (four times the
        signal peak). The x copy into p and the LP copy are drawn alike.
-     - In part. The sizing report puts the gm2 tail at 11.5 µA and estimates
-       0.72 % at ss and 85 °C, from the pair's 1.28 % open-loop HD3 at the
-       swing of node z. Not run yet are the ``thd`` bench at 11 corners and its
-       method check on a tanh transconductor. Keys ``khn:spec:lp_thd`` and
-       ``ennet:bench_methods``.
+     - On the schematic. The sizing puts the gm2 tail at 11.5 µA, and
+       ``thd`` at 11 corners reads at most 0.67 % (ss_hot), against the
+       sizing report's estimate of 0.72 % from the pair's 1.28 % open-loop
+       HD3 at the swing of node z. The method check on a tanh
+       transconductor is in ``tests/test_bench_methods.py``. Not run yet on
+       the extracted netlist. Key ``khn:spec:lp_thd``.
    * - 6
      - The supply-current formula left out both flip branches.
      - The draw is 3.5·It1 + 3·It2 + IBIAS, which is 137.5 µA at gm/ID 8. A
@@ -112,9 +115,10 @@ is still to come, its pending key is given, and you find it in the list that
      - Costs margin on the supply row.
      - The corrected formula gives 105 µA at the starting point. No cascode
        branch is added unless it is budgeted.
-     - In part. The sizing counts 60.4 µA at IBIAS = 5.75 µA with the
-       corrected formula. Not run yet is the ``supply`` bench at 11 corners,
-       compared once with the hand count. Key ``khn:spec:idd``.
+     - On the schematic. The sizing counts 60.4 µA at IBIAS = 5.75 µA with
+       the corrected formula, and ``supply`` reads 65.2 µA at tt, 8 % above
+       the count, and 60.3 to 69.9 µA over the corners. Not run yet on the
+       extracted netlist. Key ``khn:spec:idd``.
    * - 7
      - The ``supply`` bench could not run in ``signoff run``.
      - Device probes (``@n.xdut...[vdss]``) fail on the extracted netlist,
@@ -123,9 +127,10 @@ is still to come, its pending key is given, and you find it in the list that
      - Blocks the supply row in CI.
      - ``supply`` prints ``idd_ua`` from source currents only. Saturation
        margins are read at design time with ``signoff sim --schematic``.
-     - Not run yet, because the ``supply`` bench is not built. ``signoff run``
-       must print ``supply.idd_ua`` at 11 corners with no ngspice error,
-       which comes with step 5. Key ``khn:spec:idd``.
+     - On the schematic. ``supply`` reads source currents only, and
+       ``signoff run signoff/khn.toml`` prints ``supply.idd_ua`` at 11 corners
+       with no ngspice error. The extracted netlist comes with the layout
+       (step 5). Key ``khn:spec:idd``.
    * - 8
      - The sensor configuration can never pass.
      - Every row of the sensor's limits is stretch. A trial configuration
@@ -183,3 +188,62 @@ is still to come, its pending key is given, and you find it in the list that
      - Minor.
      - Every script sets PDK=ihp-sg13g2 itself.
      - In place now. Every script of the first step sets it.
+
+Transistor-level probe
+----------------------
+
+After the review a transistor-level probe of the plan was simulated at all 11
+corners with ideal capacitors. Its five cases are below, each with the run of
+the project's own sizing that covers it. That run is ``signoff run
+signoff/khn.toml`` on the schematic, whose figures ``doc/reports/schematic.md``
+gives at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and what it shows on the project's sizing
+   * - P1
+     - Tails of 10 and 20 µA gave 11.5 to 11.8 nA of LP noise.
+     - The bias scale is chosen between noise and THD.
+     - ``noise`` at 11 corners. The sizing puts the gm2 tail at 11.5 µA and
+       the gm1 tail at 5.75 µA, and the LP noise reads 8.52 to 9.23 nA rms,
+       worst at ff_hot. It meets the row but misses the plan's budget of
+       8 nA. The sizing report's trade table gives the scale.
+   * - P2
+     - PMOS mirrors of L = 2 µm split f0_lp and f0_bp to 0.945 and
+       1.066 MHz, and even L = 1 µm split them by 5 %.
+     - PMOS loads near 1 µm, NMOS flips near 2 µm, the nominal bias set on
+       the mean of the two.
+     - ``ac`` at tt and ``tune``. With PMOS loads of L = 0.8 µm and the
+       capacitors set on the mean, f0 reads 0.978 MHz (LP) and 1.021 MHz
+       (BP) at tt, a split of 4.3 %, over the plan's budget of 3 % but inside
+       the f0 row. ``f0_split_pct`` is 3.7 to 5.1 % over the corners and
+       ``f0_split_top_pct`` 4.8 to 6.6 %.
+   * - P3
+     - Uncascoded NMOS copies ran 26 to 30 % above their diodes and put
+       about −10 µA of DC current on LP.
+     - NMOS sinks cascoded, at no extra branch.
+     - ``supply`` prints ``lp_dc_ua`` beside ``idd_ua``. Each flip is a
+       cascoded mirror whose reference is a cascode diode stacked on the
+       mirror diode, so it adds no branch, and LP carries −0.46 to +0.11 µA
+       with no input over the corners.
+   * - P4
+     - THD was 0.64 % at tt, mostly HD2 (0.54 %), from flip copies at a VSD
+       of 0.93 V against 0.42 V on their diodes.
+     - Every copy held near the VDS of its diode.
+     - ``thd`` prints HD2 and HD3. The stacked reference holds the flip
+       copies about two gate voltages below VDD. HD2 reads 0.19 to 0.25 %
+       and HD3 0.32 to 0.63 %, so HD3 dominates, and THD is at most 0.67 %
+       (ss_hot).
+   * - P5
+     - At the bottom of the tuning range at ff and 85 °C the cascoded sinks
+       sat 9 mV past VDSAT, in deep weak inversion.
+     - The 50 mV rule stands.
+     - Not run on the schematic yet. The sizing report's estimate from the
+       gm/ID tables puts the sink and diode margin at −64 mV at ff and 85 °C
+       at the bottom of the list. The headroom report over corners and
+       tuning ends is to settle it. Key ``ennet:headroom``.

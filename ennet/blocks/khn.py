@@ -10,6 +10,9 @@ from ..render import render
 
 SIZING = Path(__file__).resolve().parent / "khn_sizing.toml"
 
+# points of the tune bench's IBIAS list
+TUNE_POINTS = 9
+
 
 def load_sizing(path=SIZING):
     return tomllib.loads(Path(path).read_text())
@@ -57,8 +60,13 @@ def khn_biquad(sizing, name="khn_biquad"):
 
 
 def bias(sizing):
-    """Parameters of the biquad's benches: the nominal IBIAS and VCM."""
+    """Parameters of the biquad's benches: the nominal IBIAS, VCM and the tuning list."""
     values = sizing["bias"]
-    return ("* bias of the KHN biquad benches, written by ennet.build from ennet/blocks/khn_sizing.toml\n"
-            f".param ibias = {values['ibias_ua']:g}u\n"
-            f".param vcm = {values['vcm_v']:g}\n")
+    tune = values["tune_ua"]
+    if len(tune) != TUNE_POINTS or tune != sorted(tune):
+        raise ValueError(f"the tune bench takes {TUNE_POINTS} rising IBIAS values, not {tune}")
+    lines = ["* bias of the KHN biquad benches, written by ennet.build from ennet/blocks/khn_sizing.toml",
+             f".param ibias = {values['ibias_ua']:g}u",
+             f".param vcm = {values['vcm_v']:g}"]
+    lines += [f".param tune_{index} = {value:g}u" for index, value in enumerate(tune, start=1)]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,34 @@
+KHN biquad supply current
+
+* IBIAS and VCM come from the sizing, in build/spice/khn_bias.spice.
+* Only source currents are read, because devices are renumbered in the
+* extracted netlist.
+
+* supply, bias and reference
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ibias VDD IBIAS dc {ibias}
+vref VCM VSS dc {vcm}
+
+* no input
+iin VCM IN dc 0
+
+* output loads, each current positive out of its pin
+vlp LP VCM dc 0
+vbp BP VCM dc 0
+vhp HP VSS dc 0
+
+xdut VDD VSS IBIAS VCM IN LP BP HP khn_biquad
+
+.control
+set num_threads=1
+op
+
+* The supply source delivers its current out of its positive node. It feeds the
+* IBIAS source too, so the figure counts IBIAS, as the hand count does.
+let idd_ua = -1e6 * i(vdd)
+let lp_dc_ua = 1e6 * i(vlp)
+print idd_ua lp_dc_ua
+.endc
+
+.end

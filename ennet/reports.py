@@ -1,0 +1,191 @@
+# Sign-off figure reports
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class ReportError(ValueError):
+    pass
+
+
+def read_limits(path):
+    """Corners and rows of a limits file, rows by name."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+        corners = [corner["name"] for corner in limits["corner"]]
+        rows = {row["name"]: row for row in limits["spec"]}
+    except FileNotFoundError:
+        raise
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} is not a limits file: {error}") from None
+    return corners, rows
+
+
+def read_values(path):
+    """Every value of a values.csv, as {row: [(where, value, netlist)]}."""
+    path = Path(path)
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ReportError(f"{path} lacks the columns row, where, value and netlist")
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path} line {number}: '{record['value']}' is not a number") from None
+            if not math.isfinite(value):
+                raise ReportError(f"{path} line {number}: {value} is not finite")
+            values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    if not values:
+        raise ReportError(f"{path} holds no values")
+    return values
+
+
+def margin(row, value):
+    """Distance of a value inside its nearer limit, negative outside, in the row's unit."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if not sides:
+        raise ReportError(f"row {row['name']} has no limit")
+    return min(sides)
+
+
+def worst(row, entries):
+    """The entry with the least margin, and that margin."""
+    return min(((margin(row, value), where, value) for where, value, _ in entries), key=lambda item: item[0])
+
+
+def bench_figures(spec, bench, names, corners):
+    """Figures that a bench prints beside its rows, read from each corner's run log."""
+    figures = {}
+    for corner in corners:
+        log = Path(spec) / bench / corner / "run.log"
+        found = {}
+        for line in log.read_text().splitlines():
+            key, _, number = line.partition("=")
+            if key.strip() in names and number.strip():
+                try:
+                    found[key.strip()] = float(number.split()[0])
+                except ValueError:
+                    raise ReportError(f"{log}: '{line}' is not a figure") from None
+        lost = [name for name in names if name not in found]
+        if lost:
+            raise ReportError(f"{log} does not print {', '.join(lost)}")
+        figures[corner] = found
+    return figures
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+
+
+def schematic(values_path, limits_path, run, ibias_ua=None):
+    """Markdown of every binding figure at every corner, with the binding corner and margin of each row."""
+    corners, rows = read_limits(limits_path)
+    values = read_values(values_path)
+    binding = [name for name, row in rows.items() if not row.get("stretch")]
+    missing = [name for name in binding if name not in values]
+    if missing:
+        raise ReportError(f"{values_path} has no value for the rows {', '.join(missing)}")
+
+    # one column a row measured at every corner
+    per_corner = [name for name in binding if "samples" not in rows[name]]
+    lines = [
+        "# Biquad on the schematic",
+        "",
+        f"This report is written by `python3 -m ennet.reports` from `{Path(values_path).as_posix()}`, "
+        f"the figures of {run}. Every figure is from the schematic netlist, before any layout.",
+        "",
+        "| corner | " + " | ".join(per_corner) + " |",
+        "|---|" + "---|" * len(per_corner),
+    ]
+    for corner in corners:
+        cells = []
+        for name in per_corner:
+            found = [value for where, value, _ in values[name] if where == corner]
+            cells.append(f"{found[0]:.4g}" if found else "")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+
+    lines += [
+        "",
+        "| row | limit | unit | worst | where | margin | margin of the limit |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name in binding:
+        row = rows[name]
+        least, where, value = worst(row, values[name])
+        nearer = [limit for key, limit in (("min", row.get("min")), ("max", row.get("max")))
+                  if limit is not None and abs(margin({key: limit, "name": name}, value) - least) < 1e-12]
+        scale = abs(nearer[0])
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {value:.4g} | {where} | "
+                     f"{least:.3g} | {100 * least / scale:.1f} % |")
+
+    # stretch rows
+    stretch = [name for name, row in rows.items() if row.get("stretch") and name in values]
+    if stretch:
+        lines += ["", "Stretch rows, printed only:", ""]
+        for name in stretch:
+            least, where, value = worst(rows[name], values[name])
+            lines.append(f"- {name}: {value:.4g} {rows[name].get('unit', '')} at {where} "
+                         f"({limit_text(rows[name])})")
+
+    # figures printed beside the rows
+    extra = [("ac", ["f0_split_pct", "peak_above_5mhz_db"]), ("thd", ["lp_hd2_pct", "lp_hd3_pct"]),
+             ("tune", ["f0_split_top_pct", "s_f0_ib"]), ("supply", ["lp_dc_ua"])]
+    spec = Path(values_path).parent
+    printed = {bench: bench_figures(spec, bench, names, [c for c in corners if (spec / bench / c).is_dir()])
+               for bench, names in extra if (spec / bench).is_dir()}
+    if printed:
+        columns = [(bench, name) for bench, names in extra if bench in printed for name in names]
+        lines += ["", "Figures the benches print beside the rows:", "",
+                  "| corner | " + " | ".join(f"{bench}.{name}" for bench, name in columns) + " |",
+                  "|---|" + "---|" * len(columns)]
+        for corner in corners:
+            cells = [f"{printed[bench][corner][name]:.4g}" if corner in printed[bench] else ""
+                     for bench, name in columns]
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+
+    # supply against the hand count
+    if ibias_ua is not None and "idd" in values:
+        hand = 10.5 * ibias_ua
+        typical = [value for where, value, _ in values["idd"] if where == "tt"]
+        if not typical:
+            raise ReportError(f"{values_path} has no supply current at tt")
+        lines += ["", f"The supply current at tt is {typical[0]:.2f} uA against the hand count "
+                  f"3.5·It1 + 3·It2 + IBIAS = 10.5·IBIAS = {hand:.2f} uA at IBIAS = {ibias_ua:g} uA, "
+                  f"{100 * (typical[0] / hand - 1):+.1f} %."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the biquad's schematic report from a sign-off run")
+    parser.add_argument("--values", default="build/signoff/khn/spec/values.csv")
+    parser.add_argument("--limits", default="signoff/khn.limits.toml")
+    parser.add_argument("--ibias-ua", type=float, help="nominal IBIAS, for the supply's hand count")
+    parser.add_argument("--run", required=True, help="words that name the run that made the values")
+    parser.add_argument("--output", default="doc/reports/schematic.md")
+    args = parser.parse_args(argv)
+    try:
+        text = schematic(args.values, args.limits, args.run, args.ibias_ua)
+    except (OSError, ReportError) as error:
+        print(f"report: {error}", flush=True)
+        return 1
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"report: wrote {args.output}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -131,10 +131,14 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `mirror` | `mirror_n`, `mirror_p` | `ratio_err_pct` of each output held at the reference drain voltage |
 | `caps` | `cap_array` | `c1_pf` and `c2_pf`, each capacitor driven alone at 1 MHz with every other pin at AC ground, and `ratio_err_pct`, the magnitude of C2/(4·C1) − 1 |
 | `ac` | `khn_biquad` at the sizing's nominal IBIAS and VCM | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
+| `noise` | `khn_biquad` | `lp_noise_na`, the LP current noise integrated by `.noise` over 1 kHz to 2 MHz, the sense source's current turned into a voltage by a unit CCVS |
+| `thd` | `khn_biquad` | `lp_thd_pct` of a 5 µA peak sine at 100 kHz, from harmonics 2 to 5 over the two whole periods after 30 µs of settling, with `lp_hd2_pct`, `lp_hd3_pct` and `lp_peak_ua` |
+| `tune` | `khn_biquad`, once for each IBIAS of the sizing's list and at 0.95 and 1.05 times the nominal | `f0_low_mhz` (the higher of the LP and BP f0 at the lowest bias), `f0_high_mhz` (the lower of the two at the highest), `q_min`, `q_max`, `f0_split_top_pct` and `s_f0_ib` (d ln f0_bp / d ln IBIAS at the nominal bias) |
+| `supply` | `khn_biquad` | `idd_ua`, the current out of the VDD source, which feeds the IBIAS source too, and `lp_dc_ua`, the LP current with no input; source currents only, so it runs on the extracted netlist |
 
 The `pair`, `mirror` and `caps` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`), and `caps` also with C2 above four times C1 and with C1 open, which fails. The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
 
-The `tune` bench is not built yet. It will report `f0_high_mhz` as the lower of the LP and BP pole frequencies at the highest bias and `f0_low_mhz` as the higher of the two at the lowest bias, so that the tuning row holds for both outputs.
+The biquad's benches read the nominal IBIAS, VCM and the nine values `tune_1` to `tune_9` of the tuning list from `build/spice/khn_bias.spice`, which `make build` writes from the sizing, so no bench retypes them. The noise, THD, tuning and supply methods are checked in `tests/test_bench_methods.py`.
 
 ## Known misses
 
