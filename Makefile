@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest check-rings signoff gmid sizing clean
+.PHONY: all deps build test pytest check-rings signoff gmid sizing headroom sensitivity clean
 
 all: deps build
 
@@ -36,13 +36,23 @@ check-rings:
 	@echo "== ring continuity"
 	$(PYTHON) -m ennet.ring_check build
 
+# saturation margins of the biquad's schematic at every corner and tuning end
+headroom: build
+	@echo "== headroom"
+	$(PYTHON) -m ennet.headroom --build build --report build/headroom.md
+
+# measured f0 sensitivity, from the last signoff run, against the gm/ID tables
+sensitivity: gmid
+	@echo "== f0 sensitivity"
+	$(PYTHON) -m ennet.sensitivity --build build
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps build pytest check-rings signoff
+test: deps build pytest check-rings headroom signoff sensitivity
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -23,11 +23,30 @@ xdut VDD VSS IBIAS VCM IN LP BP HP khn_biquad
 
 .control
 set num_threads=1
-noise v(lp_sense) iin dec 50 1k 2meg
-
-* integrated output noise over exactly 1 kHz to 2 MHz
-setplot noise2
-let lp_noise_na = 1e9 * onoise_total
+* The sweep runs past 2 MHz, since a decade grid from 1 kHz does not land on
+* it, and the density is integrated by trapezoids up to exactly 2 MHz.
+noise v(lp_sense) iin dec 50 1k 2.1meg
+setplot noise1
+let frequency_hz = real(frequency)
+let density = real(onoise_spectrum)^2
+let last = length(frequency_hz) - 1
+let power = 0
+let k = 0
+while k < last
+  let f_low = frequency_hz[k]
+  let f_high = frequency_hz[k + 1]
+  let d_low = density[k]
+  let d_high = density[k + 1]
+  if f_high > 2e6
+    let d_high = d_low + (d_high - d_low) * (2e6 - f_low) / (f_high - f_low)
+    let f_high = 2e6
+  end
+  if f_low < 2e6
+    let power = power + (d_low + d_high) / 2 * (f_high - f_low)
+  end
+  let k = k + 1
+end
+let lp_noise_na = 1e9 * sqrt(power)
 print lp_noise_na
 .endc
 

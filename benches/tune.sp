@@ -57,18 +57,21 @@ vbp11 bp11 VCM dc 0
 set num_threads=1
 ac dec 200 10k 100meg
 
-* LP phase crossing and BP half-power points of every point, as in the ac bench
+* LP phase crossing and BP half-power points of every point, as in the ac bench.
+* Every measure takes a name of its point's own, so one that fails leaves no
+* value behind from the point before.
 foreach point 1 2 3 4 5 6 7 8 9 10 11
   let lp_phase = 180/pi*cph(i(vlp$point))
   let bp_mag = mag(i(vbp$point))
   meas ac f_lp_$point when lp_phase=-90 fall=1 > /dev/null
-  meas ac bp_peak max bp_mag > /dev/null
-  meas ac f_peak max_at bp_mag > /dev/null
-  let bp_rel = bp_mag/bp_peak
-  meas ac f_lo when bp_rel=0.70710678 cross=last to=$&f_peak > /dev/null
-  meas ac f_hi when bp_rel=0.70710678 cross=1 from=$&f_peak > /dev/null
-  let f_bp_$point = sqrt(f_lo*f_hi)
-  let q_$point = sqrt(f_lo*f_hi)/(f_hi-f_lo)
+  meas ac bp_peak_$point max bp_mag > /dev/null
+  meas ac f_peak_$point max_at bp_mag > /dev/null
+  let bp_rel = bp_mag/bp_peak_$point
+  let peak_hz = f_peak_$point
+  meas ac f_lo_$point when bp_rel=0.70710678 cross=last to=$&peak_hz > /dev/null
+  meas ac f_hi_$point when bp_rel=0.70710678 cross=1 from=$&peak_hz > /dev/null
+  let f_bp_$point = sqrt(f_lo_$point * f_hi_$point)
+  let q_$point = sqrt(f_lo_$point * f_hi_$point) / (f_hi_$point - f_lo_$point)
 end
 
 * The tuning row must hold for both outputs: the higher of the two f0 figures at

@@ -74,9 +74,12 @@ def bench_figures(spec, bench, names, corners):
             key, _, number = line.partition("=")
             if key.strip() in names and number.strip():
                 try:
-                    found[key.strip()] = float(number.split()[0])
+                    value = float(number.split()[0])
                 except ValueError:
                     raise ReportError(f"{log}: '{line}' is not a figure") from None
+                if not math.isfinite(value):
+                    raise ReportError(f"{log}: '{line}' is not finite")
+                found[key.strip()] = value
         lost = [name for name in names if name not in found]
         if lost:
             raise ReportError(f"{log} does not print {', '.join(lost)}")

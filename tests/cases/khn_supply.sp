@@ -1,0 +1,16 @@
+* Supply stand-in with known pin currents
+.param supply_sink = 100u
+.param supply_lp = 20u
+
+.subckt khn_biquad vdd vss ibias vcm in lp bp hp
+
+* sink from VDD to VSS
+isink vdd vss dc {supply_sink}
+
+* current out of LP, drawn from VCM
+ilp vcm lp dc {supply_lp}
+
+* pin loads
+ribias ibias vss 50k
+rin in vcm 1meg
+.ends khn_biquad

@@ -1,0 +1,10 @@
+* IBIAS list of the tune bench for the stand-ins, lowest first
+.param tune_1 = 2u
+.param tune_2 = 2.5u
+.param tune_3 = 3u
+.param tune_4 = 4u
+.param tune_5 = 5u
+.param tune_6 = 6u
+.param tune_7 = 8u
+.param tune_8 = 10u
+.param tune_9 = 12u

@@ -115,6 +115,12 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 
 `python3 -m ennet.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.8, 1, 2 and 4 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.gmid.lookup` and `ennet.gmid.at_density` interpolate them at a gm/ID or a current density.
 
+### Headroom and sensitivity
+
+`python3 -m ennet.headroom` (run by `make test` as `make headroom`) reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the PSP model's operating point, at every corner of `signoff/khn.limits.toml`, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways (scaled with IBIAS at the ends of the list). It runs its own op decks, one thread and one folder each in `build/headroom/`, because device probes do not survive extraction. It prints the five least margins and a verdict: `HEADROOM PASS` when every margin is at least 50 mV, `HEADROOM OPEN` while `ennet:headroom` stands in `signoff/pending`, and `HEADROOM FAIL` otherwise or when it cannot run. `doc/reports/headroom.md` gives each device's least margin, and `doc/reports/headroom_attempts.md` records the attempts at the misses.
+
+`python3 -m ennet.sensitivity` (run by `make test` after `signoff run`) reads `s_f0_ib` that the `tune` bench printed at tt, ss_hot and ff_cold, predicts the same figure from the pair's gm in the gm/ID tables, and writes `doc/reports/sensitivity.md`. `python3 -m ennet.reports` writes `doc/reports/schematic.md` from a sign-off run's `values.csv` and run logs.
+
 ## Models
 
 `models/khn_published.sp` is the single-VDTA KHN of Current-mode KHN Filter Using Single VDTA (section The proposed current-mode KHN filter) as G-sources, with gm = IB/2VT at 27 °C, C1 = C2 = 1 nF, IB1 = 50 µA and IB2 = 150 µA. It gives f0 = 266.45 kHz and Q = 1.732, and its test allows 0.5 %. The paper prints 198.39 kHz, which the test shows beside its result and does not judge.
