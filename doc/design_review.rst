@@ -31,10 +31,17 @@ is still to come, its pending key is given, and you find it in the list that
        tuning range, and pairs at 12 to 18 at the nominal bias. Every device
        is sized first at ss and 85 °C, one VCM serves all corners, and
        PMOS-input pairs are compared.
-     - Not run yet. The headroom report (``signoff sim --schematic``, 11
-       corners, both ends of the tuning list, node z displaced by its swing,
-       every margin at least 50 mV) comes with the gm/ID study (step 3).
-       Key ``ennet:headroom``.
+     - Run on the schematic, and open. ``python3 -m ennet.headroom`` reads
+       every margin at 11 corners, both ends of the tuning list and the
+       nominal bias, with node z displaced by its swing
+       (``doc/reports/headroom.md``). With one VCM of 0.70 V for all corners
+       the least margin is 47 mV at the nominal bias (ff_hot, a gm2 flip
+       diode), −37 mV at the top (ss_hot, the gm2 flip's PMOS copy) and
+       −33 mV at the bottom (ff_hot, the IBIAS diode in weak inversion).
+       ``doc/reports/headroom_attempts.md`` records three sizings. The loads,
+       flips and tails are sized for gm/ID of 8 to 8.5 at the top rather
+       than 10, and PMOS-input pairs were not compared. Key
+       ``ennet:headroom``.
    * - 2
      - The tuning range needs 28 to 1 of bias at tt and about 72 to 1 over
        the corners, not 20 to 1.

@@ -49,6 +49,10 @@ def parse_subcircuits(text):
             if len(nets) < 2:
                 raise HeadroomError(f"line {number}: instance {words[0]} has no cell")
             cells[current][1].append((words[0], nets[:-1], nets[-1]))
+
+        # A MOS written as a bare element could not be probed by its kit name, so it is refused.
+        elif current and head[0] in "mn":
+            raise HeadroomError(f"line {number}: {words[0]} in {current} is a bare MOS element, not a kit device")
     if current:
         raise HeadroomError(f".subckt {current} is never closed")
     return cells
@@ -64,7 +68,7 @@ def devices(text, top="khn_biquad", path="xdut"):
     def walk(cell, prefix, label):
         for instance, nets, child in cells[cell][1]:
             if child in MODELS:
-                drain, gate, source = nets[0], nets[1], nets[2]
+                drain, gate, source = (net.lower() for net in nets[:3])
                 if drain != source:
                     found.append((f"{prefix}.{instance}".lower(), child, f"{label}{instance}", drain == gate))
             elif child in cells:
@@ -109,16 +113,17 @@ def deck(found):
 
 def corners(limits):
     values = tomllib.loads(Path(limits).read_text())
-    return [(corner["name"], corner["process"], corner["temp"], corner.get("cap")) for corner in values["corner"]]
+    return [(corner["name"], corner["process"], corner["temp"], corner.get("cap"), corner["vdd"])
+            for corner in values["corner"]]
 
 
 def run_point(work, deck_path, netlist, found, point):
-    corner, process, temp, cap = point["corner"]
+    corner, process, temp, cap, vdd = point["corner"]
     folder = work / f"{corner}_{point['bias']}_{point['displacement']:+g}ua"
     shutil.rmtree(folder, ignore_errors=True)
     params = {"ibias": f"{point['ibias_ua']:g}u", "vcm": point["vcm"], "displacement": f"{point['displacement']:g}u"}
     names = [f"{kind}_{index}" for index in range(len(found)) for kind in ("vds", "vdsat")]
-    figures = ngspice.run(deck_path, folder, includes=[netlist], figures=names, params=params,
+    figures = ngspice.run(deck_path, folder, includes=[netlist], figures=names, params=params, vdd=vdd,
                           header=ngspice.corner(process, temp, cap))
     return [(figures[f"vds_{index}"] - figures[f"vdsat_{index}"], figures[f"vds_{index}"],
              figures[f"vdsat_{index}"]) for index in range(len(found))]
@@ -179,6 +184,12 @@ def report(records, run):
         f"{len(failing)} of {len(ranked)} devices fall below {LIMIT_MV:g} mV somewhere.",
         "",
     ]
+    lines += ["| bias | least margin (mV) | device | corner | into IN (uA) |", "|---|---|---|---|---|"]
+    for bias in ("lowest", "nominal", "highest"):
+        least = min((record for record in records if record["bias"] == bias), key=lambda record: record["margin"])
+        lines.append(f"| {bias} | {1000 * least['margin']:.0f} | {least['device']} | {least['corner']} | "
+                     f"{least['displacement']:+g} |")
+    lines.append("")
     diodes = [record for record in failing if record["diode"]]
     copies = [record for record in failing if not record["diode"]]
     if diodes:
@@ -243,7 +254,7 @@ def main(argv=None):
         print(f"HEADROOM PASS: {summary}", flush=True)
         return 0
     if PENDING_KEY in pending:
-        print(f"HEADROOM OPEN: {summary}; {PENDING_KEY} stands in signoff/pending", flush=True)
+        print(f"HEADROOM OPEN: {summary}; {PENDING_KEY} stands in {args.pending}", flush=True)
         return 0
     print(f"HEADROOM FAIL: {summary}", flush=True)
     return 1

@@ -4,6 +4,12 @@ This report is written by `python3 -m ennet.headroom` (python3 -m ennet.headroom
 
 64 of 118 devices fall below 50 mV somewhere.
 
+| bias | least margin (mV) | device | corner | into IN (uA) |
+|---|---|---|---|---|
+| lowest | -33 | Xvdta/Xbias/XM3 | ff_hot | -0.5452 |
+| nominal | 47 | Xvdta/Xflip2a/XMIN_0 | ff_hot | -5 |
+| highest | -37 | Xvdta/Xload2a/XM3 | ss_hot | +26.3861 |
+
 28 of them are diode-connected, so their VDS is their VGS. At their worst point (Xvdta/Xbias/XM3, ff_hot, lowest bias) VGS is 98 mV while the model's VDSAT is 131 mV, which in weak inversion stays near 4kT/q whatever the current. Only a higher current density raises VGS there.
 
 36 of them are not diode-connected, so the node each one drives sets its VDS. The least is Xvdta/Xload2a/XM3 at ss_hot, highest bias, with +26.3861 uA into IN: VDS 220 mV against VDSAT 256 mV.
