@@ -34,11 +34,14 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 ### Run times
 
-`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the run of `.ci/run` on a clean clone of main with the seven primitive cells (pair, mirror, capacitor array and ringed cells), on an 8-core development machine. CI on two cores takes longer.
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the run of `.ci/run` on a clean clone of main at 4d6ac20, restricted to two cores with `taskset -c 0,1`, as CI has. The primitives' row covers the seven primitive cells, and the biquad's the five benches at 11 corners on the schematic with 40 mismatch samples of `ac`. Of its 208 s, the `thd` transients take the most, about 18 s a corner on one core.
 
-| configuration | drc | lvs | pex | spec | faults | whole `.ci/run` |
-|---|---|---|---|---|---|---|
-| `signoff/primitives.toml` | 7.5 s | 0.8 s | 1.8 s | 5.6 s | 5.1 s | 28 s |
+| configuration | drc | lvs | pex | spec | faults |
+|---|---|---|---|---|---|
+| `signoff/primitives.toml` | 11.9 s | 5.8 s | 5.8 s | 16.2 s | 3.7 s |
+| `signoff/khn.toml` | | | | 208.4 s | |
+
+The whole `.ci/run`, with pytest, the ring check, the headroom study and the sensitivity comparison, took 302 s.
 
 ## Primitives
 
