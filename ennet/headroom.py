@@ -111,12 +111,6 @@ def deck(found):
     return "\n".join(lines) + "\n"
 
 
-def corners(limits):
-    values = tomllib.loads(Path(limits).read_text())
-    return [(corner["name"], corner["process"], corner["temp"], corner.get("cap"), corner["vdd"])
-            for corner in values["corner"]]
-
-
 def run_point(work, deck_path, netlist, found, point):
     corner, process, temp, cap, vdd = point["corner"]
     folder = work / f"{corner}_{point['bias']}_{point['displacement']:+g}ua"
@@ -144,7 +138,7 @@ def study(netlist, sizing, limits, work, jobs=None):
     deck_path.write_text(deck(found))
     points = [{"corner": corner, "bias": name, "ibias_ua": value,
                "displacement": round(displacement * value / biases["nominal"], 4), "vcm": bias["vcm_v"]}
-              for corner in corners(limits) for name, value in biases.items() for displacement in DISPLACEMENTS_UA]
+              for corner in ngspice.corners(limits) for name, value in biases.items() for displacement in DISPLACEMENTS_UA]
 
     records = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from . import kit
@@ -52,6 +53,13 @@ def render(bench, includes=(), vdd=1.2, params=None):
 
     body = [line.replace("{vdd}", str(vdd)) for line in lines[1:]]
     return "\n".join([lines[0], *head, *body]) + "\n"
+
+
+def corners(limits):
+    """Corners of a limits file as (name, process, temperature, capacitor corner, supply)."""
+    values = tomllib.loads(Path(limits).read_text())
+    return [(corner["name"], corner["process"], corner["temp"], corner.get("cap"), corner["vdd"])
+            for corner in values["corner"]]
 
 
 def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=(), header=None):

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import gmid, reports
+from . import gmid, ngspice, reports
 
 # The tuning row binds at these corners: f0_high at ss_hot and f0_low at ff_cold.
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -76,10 +76,9 @@ def main(argv=None):
     try:
         sizing = tomllib.loads(Path(args.sizing).read_text())
         table = gmid.load(args.build)
-        corners = {corner["name"]: corner for corner in tomllib.loads(Path(args.limits).read_text())["corner"]}
+        corners = {name: (process, temp) for name, process, temp, _, _ in ngspice.corners(args.limits)}
         values = measured(args.spec, CORNERS)
-        rows = [(name, values[name], predicted(table, sizing, corners[name]["process"], corners[name]["temp"]))
-                for name in CORNERS]
+        rows = [(name, values[name], predicted(table, sizing, *corners[name])) for name in CORNERS]
     except (OSError, ValueError, KeyError) as error:
         print(f"SENSITIVITY FAIL: cannot run: {error}", flush=True)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import gmid
+from .. import gmid, ngspice
 from ..row import strap_width
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -68,13 +68,6 @@ TUNE_POINTS = 9
 # Rounds of the calibration on the schematic, and the slope of f0 on bias that each round assumes
 CALIBRATION_ROUNDS = 4
 CALIBRATION_SLOPE = 0.7
-
-
-def corners():
-    """Corners of the locked limits file, as (name, process, temperature, capacitor corner)."""
-    limits = tomllib.loads(LIMITS.read_text())
-    return [(corner["name"], corner["process"], corner["temp"], corner.get("cap"))
-            for corner in limits["corner"]]
 
 
 def snap(value, grid=0.05):
@@ -325,11 +318,11 @@ def report(design, trade, history, final, run):
     c1, c2 = design.caps()
     noise, flicker = design.noise()
     thd, hd3, swing = design.thd()
-    worst_noise = max((design.noise(process, temp, cap)[0], name) for name, process, temp, cap in corners())
+    worst_noise = max((design.noise(process, temp, cap)[0], name) for name, process, temp, cap, _ in ngspice.corners(LIMITS))
     margins = design.headroom()
     low_margins = design.headroom("ff", 85, design.k_bottom)
     pole_ratio = min((design.poles(process, temp, k) / design.f0(process, temp, cap, k), name, k)
-                     for name, process, temp, cap in corners() for k in (design.k_bottom, 1.0, design.k_top))
+                     for name, process, temp, cap, _ in ngspice.corners(LIMITS) for k in (design.k_bottom, 1.0, design.k_top))
     area, caps_area = design.area()
     lines = [
         "# KHN biquad sizing",
