@@ -25,26 +25,26 @@ pytest: build
 # design steps, run by hand: the gm/ID tables, then the sizing, which simulates the schematic
 gmid:
 	@echo "== gm/ID sweeps into build/gmid/"
-	$(PYTHON) -m ennet.gmid --build build
+	$(PYTHON) -m ennet.design.gmid --build build
 
 sizing: gmid build
 	@echo "== sizing of the biquad"
-	$(PYTHON) -m ennet.blocks.sizing --build build
+	$(PYTHON) -m ennet.design.sizing --build build
 
 # reads the layouts and ring lists in build/, so run it after make build
 check-rings:
 	@echo "== ring continuity"
-	$(PYTHON) -m ennet.ring_check build
+	$(PYTHON) -m ennet.checks.ring_check build
 
 # saturation margins of the biquad's schematic at every corner and tuning end
 headroom: build
 	@echo "== headroom"
-	$(PYTHON) -m ennet.headroom --build build --report build/headroom.md
+	$(PYTHON) -m ennet.design.headroom --build build --report build/headroom.md
 
 # measured f0 sensitivity, from the last signoff run, against the gm/ID tables
 sensitivity: gmid
 	@echo "== f0 sensitivity"
-	$(PYTHON) -m ennet.sensitivity --build build
+	$(PYTHON) -m ennet.design.sensitivity --build build
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

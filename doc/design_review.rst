@@ -31,7 +31,7 @@ is still to come, its pending key is given, and you find it in the list that
        tuning range, and pairs at 12 to 18 at the nominal bias. Every device
        is sized first at ss and 85 °C, one VCM serves all corners, and
        PMOS-input pairs are compared.
-     - Run on the schematic, and open. ``python3 -m ennet.headroom`` reads
+     - Run on the schematic, and open. ``python3 -m ennet.design.headroom`` reads
        every margin at 11 corners, both ends of the tuning list and the
        nominal bias, with node z displaced by its swing
        (``doc/reports/headroom.md``). With one VCM of 0.70 V for all corners

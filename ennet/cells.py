@@ -2,10 +2,10 @@
 from pathlib import Path
 
 from . import layout
-from .caps import cap_array
-from .mirror import mirror
-from .pair import diffpair
-from .ring import ring_around
+from .primitives.caps import cap_array
+from .primitives.mirror import mirror
+from .primitives.pair import diffpair
+from .primitives.ring import ring_around
 
 # Representative sizes until the gm/ID study fixes the VDTA's own
 PAIR = {"w": 4.0, "l": 1.0, "fingers": 2}

@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from ennet import gmid, kit, ngspice
+from ennet import kit, ngspice
+from ennet.design import gmid
 
 CORNER = "fs"
 TEMP = -20

@@ -4,11 +4,11 @@ import re
 import pytest
 
 from ennet import kit, magic
-from ennet.mirror import mirror, mirror_row, unit_order
-from ennet.caps import CapArray, cap_array
-from ennet.cascode import cascode_mirror
-from ennet.pair import diffpair, pair_row
-from ennet.ring import Ring, ring_around
+from ennet.primitives.mirror import mirror, mirror_row, unit_order
+from ennet.primitives.caps import CapArray, cap_array
+from ennet.primitives.cascode import cascode_mirror
+from ennet.primitives.pair import diffpair, pair_row
+from ennet.primitives.ring import Ring, ring_around
 
 
 def centroid(row, gate=None, drain=None):

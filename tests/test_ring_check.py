@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ennet import magic, ring_check
-from ennet.ring import Ring
+from ennet import magic
+from ennet.checks import ring_check
+from ennet.primitives.ring import Ring
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import ring_layouts  # noqa: E402

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from ennet import gmid, sensitivity
+from ennet.design import gmid, sensitivity
 
 SIZING = {"bias": {"ibias_ua": 5.0, "vcm_v": 0.7, "tune_ua": [1.0, 10.0]},
           "pair": {"device": "nmos", "w_um": 4.0, "l_um": 1.0, "fingers": 2}}

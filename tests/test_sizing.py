@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from ennet import gmid
-from ennet.blocks import sizing
+from ennet.design import gmid
+from ennet.design import sizing
 
 
 @pytest.fixture(scope="module")

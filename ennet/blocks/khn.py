@@ -2,10 +2,10 @@
 import tomllib
 from pathlib import Path
 
-from ..caps import cap_array
-from ..cascode import cascode_mirror
-from ..mirror import mirror
-from ..pair import diffpair
+from ..primitives.caps import cap_array
+from ..primitives.cascode import cascode_mirror
+from ..primitives.mirror import mirror
+from ..primitives.pair import diffpair
 from ..render import render
 
 SIZING = Path(__file__).resolve().parent / "khn_sizing.toml"

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ennet.layout import LAYERS
-from ennet.ring import Ring
+from ennet.primitives.ring import Ring
 
 CELL = "ring_case"
 GATE = (-1.0, -0.5, 1.0, 0.5)

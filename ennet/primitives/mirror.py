@@ -1,7 +1,7 @@
 # Ratioed current mirror
-from . import kit
+from .. import kit
+from ..render import render
 from .row import Row
-from .render import render
 
 
 def unit_order(pairs):

@@ -1,7 +1,7 @@
 # Interleaved MIM capacitor array
-from . import kit
+from .. import kit
+from ..render import render
 from .mirror import unit_order
-from .render import render
 
 # Unit geometry of sg13g2::cap_cmim_draw: Metal5 plate 0.6 um beyond the MIM, TopMetal1 plate 0.2 um inside
 PLATE_SURROUND = 0.6

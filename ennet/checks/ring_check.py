@@ -6,8 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import layout
-from .ring import KINDS, SIDES
+from .. import layout
+from ..primitives.ring import KINDS, SIDES
 
 # Neighbouring contact cuts along a side may lie at most this far apart, centre to centre
 MAX_CONTACT_GAP = 1.0

@@ -1,6 +1,6 @@
 # Cascoded current mirror
-from . import kit
-from .render import render
+from .. import kit
+from ..render import render
 
 
 def cascode_devices(reference, outputs, l, cascode_l):

@@ -1,8 +1,8 @@
 # Guard rings
 from dataclasses import dataclass
 
-from . import kit
-from .render import render
+from .. import kit
+from ..render import render
 
 # Diffusion and contact types of each kind, and the narrowest ring the kit's deck takes
 KINDS = {

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice
+from .. import kit, ngspice
 
 DEVICES = ("nmos", "pmos")
 LENGTHS = (0.5, 0.8, 1.0, 2.0, 4.0)
@@ -225,7 +225,7 @@ def sweep(build="build", jobs=None, devices=DEVICES, lengths=LENGTHS, corners=CO
 def read_table(path):
     """Parse and check one device table, returning its columns as arrays."""
     if not path.is_file():
-        raise TableError(f"{path} is missing: run python3 -m ennet.gmid to make it")
+        raise TableError(f"{path} is missing: run python3 -m ennet.design.gmid to make it")
     text = path.read_text()
     if not text.endswith("\n"):
         raise TableError(f"{path} ends in the middle of a line, so it is truncated")

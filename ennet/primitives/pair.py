@@ -1,7 +1,7 @@
 # Common-centroid differential pair
-from . import kit
+from .. import kit
+from ..render import render
 from .row import Row
-from .render import render
 
 
 def pair_row(device, w, l, fingers):

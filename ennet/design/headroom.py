@@ -7,9 +7,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit, ngspice
+from .. import kit, ngspice
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 LIMIT_MV = 50.0
 PENDING_KEY = "ennet:headroom"
 
@@ -168,7 +168,7 @@ def report(records, run):
     lines = [
         "# Saturation margins",
         "",
-        f"This report is written by `python3 -m ennet.headroom` ({run}). It reads VDS and VDSAT of every MOS "
+        f"This report is written by `python3 -m ennet.design.headroom` ({run}). It reads VDS and VDSAT of every MOS "
         "of the schematic of `khn_biquad` from the model's operating point at every corner of the "
         "specification, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with "
         "±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways. "
@@ -221,7 +221,7 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--report", help="write the report here")
-    parser.add_argument("--run", default="a run of python3 -m ennet.headroom")
+    parser.add_argument("--run", default="a run of python3 -m ennet.design.headroom")
     args = parser.parse_args(argv)
 
     try:

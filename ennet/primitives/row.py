@@ -1,7 +1,7 @@
 # Finger row
 from dataclasses import dataclass, field
 
-from . import kit
+from .. import kit
 
 STRAP_WIDTH = 0.3
 STRAP_PITCH = 0.6

@@ -5,7 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import gmid, ngspice, reports
+from .. import ngspice, reports
+from . import gmid
 
 # The tuning row binds at these corners: f0_high at ss_hot and f0_low at ff_cold.
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -39,7 +40,7 @@ def report(rows, run):
     lines = [
         "# f0 sensitivity to IBIAS",
         "",
-        f"This report is written by `python3 -m ennet.sensitivity` from {run}. The measured S = d ln f0 / "
+        f"This report is written by `python3 -m ennet.design.sensitivity` from {run}. The measured S = d ln f0 / "
         "d ln IBIAS is the `tune` bench's `s_f0_ib`, the BP centre frequency at 0.95 and 1.05 times the "
         "nominal IBIAS on the schematic. The predicted S is the pair's d ln gm / d ln ID over the same "
         "steps, from the gm/ID tables at VDS = 0.6 V, since f0 goes as sqrt(gm1·gm2) and gm2 = 2·gm1 at "

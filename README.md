@@ -47,11 +47,11 @@ The whole `.ci/run`, with pytest, the ring check, the headroom study and the sen
 
 | primitive | function | ports | layout |
 |---|---|---|---|
-| common-centroid pair | `ennet.pair.diffpair` | D1 D2 G1 G2 S B | one row of fingers in ABBA order, one finger a letter, sharing diffusion, with one dummy at each end |
-| ratioed mirror | `ennet.mirror.mirror` | IN OUT1..OUTn S B | pairs of fingers sharing a drain, placed in a palindromic order about the centre, with one dummy at each end |
-| MIM capacitor array | `ennet.caps.cap_array` | T1 B1 T2 B2 VSS | square cap_cmim units in columns of one capacitor each, the columns in a palindromic order, inside a ring of dummy units on VSS |
-| substrate guard ring | `ennet.ring.Ring` with kind `substrate` | the ring net | p+ tap diffusion, a row of contacts and Metal1, closed on four sides about an inner width and height |
-| n-well guard ring | `ennet.ring.Ring` with kind `nwell` | the ring net | n+ tap diffusion at least 1 um wide in an n-well, a row of contacts and Metal1, closed on four sides |
+| common-centroid pair | `ennet.primitives.pair.diffpair` | D1 D2 G1 G2 S B | one row of fingers in ABBA order, one finger a letter, sharing diffusion, with one dummy at each end |
+| ratioed mirror | `ennet.primitives.mirror.mirror` | IN OUT1..OUTn S B | pairs of fingers sharing a drain, placed in a palindromic order about the centre, with one dummy at each end |
+| MIM capacitor array | `ennet.primitives.caps.cap_array` | T1 B1 T2 B2 VSS | square cap_cmim units in columns of one capacitor each, the columns in a palindromic order, inside a ring of dummy units on VSS |
+| substrate guard ring | `ennet.primitives.ring.Ring` with kind `substrate` | the ring net | p+ tap diffusion, a row of contacts and Metal1, closed on four sides about an inner width and height |
+| n-well guard ring | `ennet.primitives.ring.Ring` with kind `nwell` | the ring net | n+ tap diffusion at least 1 um wide in an n-well, a row of contacts and Metal1, closed on four sides |
 
 The pair and the mirror are drawn with `sg13g2::sg13_lv_nmos_draw` or `sg13g2::sg13_lv_pmos_draw` as one multi-finger row inside the generator's own bulk ring. The drains and the source are joined by Metal3 straps across the row, the gates by Metal2 strips above (and, for G2 of the pair, below) the row. Each dummy has its gate on the bulk ring and both of its contacts on one net, so it carries no current. Ports are labelled on metal in the top cell. Each finger is a separate instance in the netlist, since only `m` multiplies in LVS.
 
@@ -65,7 +65,7 @@ The ring of dummy units has both plates joined round the ring and tied together 
 
 ### Guard rings
 
-A ring is drawn as four rectangles of tap diffusion covered by Metal1, each with a strip of contacts along its centre line. The bottom and top sides run the full outer width and the left and right sides the full outer height, so the corners overlap. An n-well ring also paints one n-well over its whole outer box plus 0.31 um, so the well under the ring and any PMOS inside are one well. The ring takes the inner width and height that it must enclose, and `ennet.ring.ring_around` sizes one about a cell already built, 0.5 um clear of its bounding box. It draws the cell again inside with its bulk label renamed to the ring net, and a Metal1 strap joins the cell's own bulk ring to the guard ring.
+A ring is drawn as four rectangles of tap diffusion covered by Metal1, each with a strip of contacts along its centre line. The bottom and top sides run the full outer width and the left and right sides the full outer height, so the corners overlap. An n-well ring also paints one n-well over its whole outer box plus 0.31 um, so the well under the ring and any PMOS inside are one well. The ring takes the inner width and height that it must enclose, and `ennet.primitives.ring.ring_around` sizes one about a cell already built, 0.5 um clear of its bounding box. It draws the cell again inside with its bulk label renamed to the ring net, and a Metal1 strap joins the cell's own bulk ring to the guard ring.
 
 `make build` writes, beside each layout that has rings, `build/rings/CELL.json` with the kind, net, four sides and enclosed box of each ring that the generator meant to draw. The list is written from the ring's description and not read back from the layout, so a side lost from the drawing is still listed.
 
@@ -85,7 +85,7 @@ The capacitor array is extracted with capacitance only (`parasitics = "c"`), bec
 
 ### Ring check
 
-`python3 -m ennet.ring_check build` (or `make check-rings`) reads every ring list in `build/rings/` and the GDS it names with the KLayout Python module. For each listed ring it takes the kit's layers on the ring's listed footprint (the outer box less the inner box) and requires:
+`python3 -m ennet.checks.ring_check build` (or `make check-rings`) reads every ring list in `build/rings/` and the GDS it names with the KLayout Python module. For each listed ring it takes the kit's layers on the ring's listed footprint (the outer box less the inner box) and requires:
 
 - the tap diffusion of its kind (Activ with pSD outside an n-well for a substrate ring, Activ in an n-well without pSD for an n-well ring) to form one loop whose hole holds the box the ring encloses,
 - Metal1 to form such a loop as well,
@@ -110,19 +110,19 @@ The VDTA and the biquad are netlists for now, rendered by `ennet.blocks.khn` fro
 | XP, XN | gm2·(VZ − VCM) into XP, and its negative into XN | XP is LP, XN into p |
 | LP, BP, HP | | outputs; HP is C1's bottom plate |
 
-Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail. Each side's PMOS diode load is a ratioed mirror whose copies feed the outputs and an NMOS flip, and each flip is a cascoded mirror (`ennet.cascode.cascode_mirror`) whose reference is a cascode diode stacked on the mirror diode. The cascode gates then sit one gate voltage above the mirror's, so every NMOS sink holds its diode's VDS at any output voltage above about 0.5 V. A plus copy adds a PMOS copy of one side to an NMOS sink of the other, and a minus copy does the reverse. The gm2 stage takes two units of every gm1 device, so gm2 = 2·gm1 at any inversion level. The bias mirror's IBIAS diode feeds the gm1 tail at 1 to 1 and the gm2 tail at 1 to 2, the latter with eight fingers. The cascoded mirror has a netlist only so far, and is drawn with the VDTA.
+Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail. Each side's PMOS diode load is a ratioed mirror whose copies feed the outputs and an NMOS flip, and each flip is a cascoded mirror (`ennet.primitives.cascode.cascode_mirror`) whose reference is a cascode diode stacked on the mirror diode. The cascode gates then sit one gate voltage above the mirror's, so every NMOS sink holds its diode's VDS at any output voltage above about 0.5 V. A plus copy adds a PMOS copy of one side to an NMOS sink of the other, and a minus copy does the reverse. The gm2 stage takes two units of every gm1 device, so gm2 = 2·gm1 at any inversion level. The bias mirror's IBIAS diode feeds the gm1 tail at 1 to 1 and the gm2 tail at 1 to 2, the latter with eight fingers. The cascoded mirror has a netlist only so far, and is drawn with the VDTA.
 
 ### Sizing
 
-`python3 -m ennet.blocks.sizing` sizes the biquad from the gm/ID tables and writes the sizing file and `doc/reports/sizing.md`. It sizes the pairs for gm/ID = 24 at tt and the other devices for their gm/ID at the top of the tuning range at ss and 85 C, no narrower than their Metal3 straps need. It takes C1 and C2 from gm2/(Q·ω0), and estimates noise, THD, supply, mirror poles, margins and area at every corner. It then runs the `ac` bench on the schematic through `signoff sim` at tt, ss_hot and ff_cold, four rounds, to centre f0 at tt and to place the ends of the tuning list. The report gives the design point, the estimates against every row, the calibration runs and a table of the trade against the bias scale.
+`python3 -m ennet.design.sizing` sizes the biquad from the gm/ID tables and writes the sizing file and `doc/reports/sizing.md`. It sizes the pairs for gm/ID = 24 at tt and the other devices for their gm/ID at the top of the tuning range at ss and 85 C, no narrower than their Metal3 straps need. It takes C1 and C2 from gm2/(Q·ω0), and estimates noise, THD, supply, mirror poles, margins and area at every corner. It then runs the `ac` bench on the schematic through `signoff sim` at tt, ss_hot and ff_cold, four rounds, to centre f0 at tt and to place the ends of the tuning list. The report gives the design point, the estimates against every row, the calibration runs and a table of the trade against the bias scale.
 
-`python3 -m ennet.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.8, 1, 2 and 4 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.gmid.lookup` and `ennet.gmid.at_density` interpolate them at a gm/ID or a current density.
+`python3 -m ennet.design.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.8, 1, 2 and 4 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.design.gmid.lookup` and `ennet.design.gmid.at_density` interpolate them at a gm/ID or a current density.
 
 ### Headroom and sensitivity
 
-`python3 -m ennet.headroom` (run by `make test` as `make headroom`) reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the PSP model's operating point, at every corner of `signoff/khn.limits.toml`, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways (scaled with IBIAS at the ends of the list). It runs its own op decks, one thread and one folder each in `build/headroom/`, because device probes do not survive extraction. It prints the five least margins and a verdict: `HEADROOM PASS` when every margin is at least 50 mV, `HEADROOM OPEN` while `ennet:headroom` stands in `signoff/pending`, and `HEADROOM FAIL` otherwise or when it cannot run. `doc/reports/headroom.md` gives each device's least margin, and `doc/reports/headroom_attempts.md` records the attempts at the misses.
+`python3 -m ennet.design.headroom` (run by `make test` as `make headroom`) reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the PSP model's operating point, at every corner of `signoff/khn.limits.toml`, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways (scaled with IBIAS at the ends of the list). It runs its own op decks, one thread and one folder each in `build/headroom/`, because device probes do not survive extraction. It prints the five least margins and a verdict: `HEADROOM PASS` when every margin is at least 50 mV, `HEADROOM OPEN` while `ennet:headroom` stands in `signoff/pending`, and `HEADROOM FAIL` otherwise or when it cannot run. `doc/reports/headroom.md` gives each device's least margin, and `doc/reports/headroom_attempts.md` records the attempts at the misses.
 
-`python3 -m ennet.sensitivity` (run by `make test` after `signoff run`) reads `s_f0_ib` that the `tune` bench printed at tt, ss_hot and ff_cold, predicts the same figure from the pair's gm in the gm/ID tables, and writes `doc/reports/sensitivity.md`. `python3 -m ennet.reports` writes `doc/reports/schematic.md` from a sign-off run's `values.csv` and run logs.
+`python3 -m ennet.design.sensitivity` (run by `make test` after `signoff run`) reads `s_f0_ib` that the `tune` bench printed at tt, ss_hot and ff_cold, predicts the same figure from the pair's gm in the gm/ID tables, and writes `doc/reports/sensitivity.md`. `python3 -m ennet.reports` writes `doc/reports/schematic.md` from a sign-off run's `values.csv` and run logs.
 
 ## Models
 

@@ -1,6 +1,6 @@
 # Saturation margins
 
-This report is written by `python3 -m ennet.headroom` (python3 -m ennet.headroom on main at the committed sizing, 2026-12-24). It reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the model's operating point at every corner of the specification, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways. At the ends of the list the input scales with IBIAS. Shorted dummies are left out. Every margin VDS − VDSAT must be at least 50 mV.
+This report is written by `python3 -m ennet.design.headroom` (python3 -m ennet.design.headroom on main at the committed sizing, 2026-12-24). It reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the model's operating point at every corner of the specification, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways. At the ends of the list the input scales with IBIAS. Shorted dummies are left out. Every margin VDS − VDSAT must be at least 50 mV.
 
 64 of 118 devices fall below 50 mV somewhere.
 

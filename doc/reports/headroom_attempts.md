@@ -2,7 +2,7 @@
 
 The headroom report (`doc/reports/headroom.md`) finds margins below 50 mV at both ends of the tuning list. At the top, at ss_hot with 30.3 uA of IBIAS and 26.4 uA into IN, the gm2 stage's PMOS copy into its flip (`Xvdta/Xload2a`) has 220 mV of VSD against a VDSAT of 256 mV. The flip's stacked diodes then carry 43 uA and take two gate voltages off VDD. At the bottom, at ff_hot with 0.63 uA of IBIAS, every NMOS diode (the IBIAS diode `Xvdta/Xbias` and the flips' diodes) sits at a VGS of 86 to 124 mV, and the model's VDSAT stays near 4kT/q, 130 mV, in weak inversion. A diode's VDS is its VGS, so only a higher current density can raise it there, and a higher density costs headroom at the top of the list, which spans 48 to 1. At the nominal bias the least margin is 47 mV, on a diode of the gm2 flips at ff_hot with −5 uA into IN.
 
-The sizing script sets each group's width from its gm/ID at the top of the list at ss and 85 C. Three sets of those targets were run through `python3 -m ennet.blocks.sizing` and `python3 -m ennet.headroom` on 2026-12-24, with the noise and `ac` benches at ff_hot through `signoff sim --schematic`.
+The sizing script sets each group's width from its gm/ID at the top of the list at ss and 85 C. Three sets of those targets were run through `python3 -m ennet.design.sizing` and `python3 -m ennet.design.headroom` on 2026-12-24, with the noise and `ac` benches at ff_hot through `signoff sim --schematic`.
 
 | attempt | gm/ID at the top (load, flip, cascode, tail) | least margin at the top | least margin at the bottom | LP noise at ff_hot | f0 split at ff_hot |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # f0 sensitivity to IBIAS
 
-This report is written by `python3 -m ennet.sensitivity` from signoff run signoff/khn.toml in .ci/run on a clean clone of main at 4d6ac20, on two cores, 2026-12-24. The measured S = d ln f0 / d ln IBIAS is the `tune` bench's `s_f0_ib`, the BP centre frequency at 0.95 and 1.05 times the nominal IBIAS on the schematic. The predicted S is the pair's d ln gm / d ln ID over the same steps, from the gm/ID tables at VDS = 0.6 V, since f0 goes as sqrt(gm1·gm2) and gm2 = 2·gm1 at one density. The tuning row binds at ss_hot (highest f0) and at ff_cold (lowest f0).
+This report is written by `python3 -m ennet.design.sensitivity` from signoff run signoff/khn.toml in .ci/run on a clean clone of main at 4d6ac20, on two cores, 2026-12-24. The measured S = d ln f0 / d ln IBIAS is the `tune` bench's `s_f0_ib`, the BP centre frequency at 0.95 and 1.05 times the nominal IBIAS on the schematic. The predicted S is the pair's d ln gm / d ln ID over the same steps, from the gm/ID tables at VDS = 0.6 V, since f0 goes as sqrt(gm1·gm2) and gm2 = 2·gm1 at one density. The tuning row binds at ss_hot (highest f0) and at ff_cold (lowest f0).
 
 | corner | measured | predicted | measured − predicted |
 |---|---|---|---|

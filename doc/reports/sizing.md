@@ -1,6 +1,6 @@
 # KHN biquad sizing
 
-This report was written by `python3 -m ennet.blocks.sizing` (the sizing run of 2026-12-24 on main, after the gm/ID sweep of the same day). Every figure in it is a hand estimate from the gm/ID tables of `build/gmid`, except where a simulation is named.
+This report was written by `python3 -m ennet.design.sizing` (the sizing run of 2026-12-24 on main, after the gm/ID sweep of the same day). Every figure in it is a hand estimate from the gm/ID tables of `build/gmid`, except where a simulation is named.
 
 ## Design point
 
