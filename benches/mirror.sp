@@ -1,9 +1,13 @@
 mirror: ratio of the bias and load mirrors
 * A reference current into IN, each output held at the reference drain voltage
 * by a follower and sensed by a 0 V source. mirror_n is drawn 4:4:8, so OUT1
-* should carry the reference current and OUT2 twice it. mirror_p is drawn 4:4:4.
+* should carry the reference current and OUT2 twice it. mirror_p is drawn 4:4:4
+* and the cascoded cascode_n 2:2:2.
 
-.param iref=10u
+* the nominal IBIAS, which the bias mirror and each gm2 load carry, and the
+* current of each gm1 flip
+.param iref=5.75u
+.param icas=2.875u
 
 Vdd vdd 0 {vdd}
 
@@ -25,6 +29,15 @@ Epo2 po2x 0 pin 0 1
 Vpo2 po2 po2x 0
 Xdutp pin po1 po2 vdd vdd mirror_p
 
+* NMOS cascoded flip, outputs held at its stacked diode
+Icas vdd cinx {icas}
+Vcin cinx cin 0
+Eco1 co1x 0 cin 0 1
+Vco1 co1x co1 0
+Eco2 co2x 0 cin 0 1
+Vco2 co2x co2 0
+Xdutc cin co1 co2 0 0 cascode_n
+
 .control
 set num_threads=1
 op
@@ -35,6 +48,10 @@ let error4 = 100 * abs(i(vpo2) / i(vpin) - 1)
 echo "ratio_err_pct = $&error1"
 echo "ratio_err_pct = $&error2"
 echo "ratio_err_pct = $&error3"
+let error5 = 100 * abs(i(vco1) / i(vcin) - 1)
+let error6 = 100 * abs(i(vco2) / i(vcin) - 1)
 echo "ratio_err_pct = $&error4"
+echo "ratio_err_pct = $&error5"
+echo "ratio_err_pct = $&error6"
 .endc
 .end

@@ -40,6 +40,8 @@ def main(argv=None):
         print(f"netlist {name}", flush=True)
         if args.no_layout:
             continue
+        if callable(tcl):
+            tcl = tcl(build)
         magic.draw(name, tcl, build)
         print(f"layout  {name}", flush=True)
 

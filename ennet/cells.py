@@ -2,15 +2,25 @@
 from pathlib import Path
 
 from . import layout
+from .blocks import khn
 from .primitives.caps import cap_array
+from .primitives.cascode import cascode_mirror
 from .primitives.mirror import mirror
 from .primitives.pair import diffpair
 from .primitives.ring import ring_around
 
-# Representative sizes until the gm/ID study fixes the VDTA's own
-PAIR = {"w": 4.0, "l": 1.0, "fingers": 2}
-MIRROR_N = {"w": 4.0, "l": 2.0, "reference": 4, "outputs": [4, 8]}
-MIRROR_P = {"w": 4.0, "l": 2.0, "reference": 4, "outputs": [4, 4]}
+
+def sizes(role):
+    """Arguments of one of the VDTA's cells, less its device type."""
+    _, arguments = khn.vdta_parts(khn.load_sizing())[role]
+    return {key: value for key, value in arguments.items() if key != "device"}
+
+
+# the VDTA's gm1 pair, gm2 load, bias mirror (1:1:2) and gm1 flip (1:1:1)
+PAIR = sizes("pair1")
+MIRROR_P = sizes("load2a")
+MIRROR_N = sizes("bias")
+CASCODE_N = sizes("flip1b")
 
 # The biquad's ratio C1:C2 = 1:4, small enough to extract quickly
 CAPS = {"unit": 10.0, "counts": (2, 8), "rows": 2}
@@ -33,6 +43,7 @@ CELLS = {
     "pair_p": lambda name, build: diffpair(name, "pmos", **PAIR),
     "mirror_n": lambda name, build: mirror(name, "nmos", **MIRROR_N),
     "mirror_p": lambda name, build: mirror(name, "pmos", **MIRROR_P),
+    "cascode_n": lambda name, build: cascode_mirror(name, "nmos", **CASCODE_N),
     "cap_array": lambda name, build: cap_array(name, **CAPS),
     "ring_sub_pair_n": lambda name, build: ringed(
         name, build, "substrate", "VSS", "pair_n",

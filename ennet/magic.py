@@ -25,6 +25,9 @@ def draw(cell, body, build):
     mag = (build / "mag").resolve()
     gds = (build / "gds").resolve() / f"{cell}.gds"
     script = build / "tcl" / f"{cell}.tcl"
+
+    # Erasing paint leaves the instances of an earlier run, so the cell starts from no file.
+    (mag / f"{cell}.mag").unlink(missing_ok=True)
     script.write_text(
         f"# {cell}, written by ennet\n"
         "drc off\n"

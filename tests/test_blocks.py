@@ -56,13 +56,10 @@ def test_gm2_stage_doubles_every_gm1_device(sizing):
     cells = subcircuits(khn.vdta(sizing))
     for first, second in (("vdta_pair1", "vdta_pair2"), ("vdta_load1b", "vdta_load2b"),
                           ("vdta_flip1a", "vdta_flip2a")):
-        one, two = len(cells[first]["lines"]), len(cells[second]["lines"])
-        print(f"{first} {one} devices, {second} {two}")
-        if not first.startswith("vdta_flip"):
-            # the pairs and the loads carry one dummy at each end of their row
-            assert two - 2 == 2 * (one - 2)
-        else:
-            assert two == 2 * one
+        # dummies, with their gates on the bulk, are left out of the count
+        one, two = ([line for line in cells[name]["lines"] if line.split()[2] != "B"] for name in (first, second))
+        print(f"{first} {len(one)} active devices, {second} {len(two)}")
+        assert len(two) == 2 * len(one)
 
 
 def test_gm2_tail_fingers_come_in_fours(sizing):

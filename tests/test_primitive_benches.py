@@ -28,7 +28,7 @@ def test_mirror_bench(tmp_path):
     figures = ngspice.run(ROOT / "benches" / "mirror.sp", tmp_path, includes=[CELLS],
                           figures=["ratio_err_pct"], repeated=["ratio_err_pct"])
     print(figures)
-    assert figures["ratio_err_pct"] == pytest.approx([1.0, 0.5, 2.0, 0.3], rel=1e-3)
+    assert figures["ratio_err_pct"] == pytest.approx([1.0, 0.5, 2.0, 0.3, 0.4, 0.8], rel=1e-3)
 
 
 def test_bench_without_its_cell_fails(tmp_path):

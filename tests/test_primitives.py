@@ -6,7 +6,7 @@ import pytest
 from ennet import kit, magic
 from ennet.primitives.mirror import mirror, mirror_row, unit_order
 from ennet.primitives.caps import CapArray, cap_array
-from ennet.primitives.cascode import cascode_mirror
+from ennet.primitives.cascode import CascodeMirror, cascode_mirror
 from ennet.primitives.pair import diffpair, pair_row
 from ennet.primitives.ring import Ring, ring_around
 
@@ -226,25 +226,57 @@ def test_cap_limits_just_inside():
 
 # cascoded mirror
 def test_cascode_mirror_stacks_its_reference():
-    spice = cascode_mirror("flip_x", "nmos", 2.4, 2.0, 1.0, 2, [2, 4])
+    spice, _ = cascode_mirror("flip_x", "nmos", 2.45, 2.0, 1.0, 2, [2, 4])
     print(spice)
     lines = [line.split() for line in spice.splitlines() if line.startswith("X")]
     assert ".subckt flip_x IN OUT1 OUT2 S B" in spice
-    assert len(lines) == 2 * (2 + 2 + 4)
+    active = [line for line in lines if line[2] != "B"]
+    assert len(active) == 2 * (2 + 2 + 4)
 
     # the reference is a cascode diode on the mirror diode, and every output a cascode on a copy
-    assert ["R", "R", "S"] == lines[0][1:4] and ["IN", "IN", "R"] == lines[1][1:4]
-    out2 = [line for line in lines if line[1] == "OUT2"]
+    assert sum(line[1:4] == ["R", "R", "S"] for line in active) == 2
+    assert sum(line[1:4] == ["IN", "IN", "R"] for line in active) == 2
+    out2 = [line for line in active if line[1] == "OUT2"]
     assert len(out2) == 4 and all(line[2:4] == ["IN", "M2"] and "l=1.0u" in line for line in out2)
-    assert all(line[1:4] == ["M2", "R", "S"] for line in lines if line[1] == "M2")
+    assert sum(line[1:4] == ["M2", "R", "S"] and "l=2.0u" in line for line in active) == 4
     assert not re.search(r"\sm\s*=", spice)
+
+    # Dummies are off. Those inside the cascode row part two sources of one voltage.
+    dummies = [line for line in lines if line[2] == "B"]
+    assert all(line[1] in ("S", "R", "M1", "M2") and line[3] in ("S", "R", "M1", "M2") for line in dummies)
+    print(f"{len(active)} active fingers, {len(dummies)} dummies")
+
+
+def test_cascode_rows_line_up():
+    cell = CascodeMirror("nmos", 2.45, 2.0, 1.0, 4, [4, 8])
+    print("mirror", cell.mirror.contacts)
+    print("cascode", cell.cascode.contacts)
+
+    # both rows hold every branch about one centre, and the cascode exits clear the mirror's
+    for row in (cell.mirror, cell.cascode):
+        for net in ("IN", "OUT1", "OUT2"):
+            drain = {"IN": "R", "OUT1": "M1", "OUT2": "M2"}[net] if row is cell.mirror else net
+            places = [index for index in range(row.fingers) if index not in row.dummies
+                      and drain in row.contacts[index:index + 2]]
+            assert sum(places) / len(places) == pytest.approx((row.fingers - 1) / 2)
+    shift = cell.cascode_offset()
+    for x_a, net_a in cell.exits(cell.mirror):
+        for x_b, net_b in cell.exits(cell.cascode, shift):
+            assert net_a == net_b or abs(x_a - x_b) >= 0.45
+
+
+def test_cascode_mirror_needs_room_for_its_straps():
+    print("three outputs and the reference need four straps over the cascodes")
+    with pytest.raises(kit.ParameterError, match="cannot carry 4 straps"):
+        cascode_mirror("c", "nmos", 2.45, 2.0, 1.0, 2, [2, 2, 2])
+    cascode_mirror("c", "nmos", 2.75, 2.0, 1.0, 2, [2, 2, 2])
 
 
 @pytest.mark.parametrize("call, words", [
-    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 1.0, 3, [2]), "IN has 3 unit fingers"),
-    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 1.0, 2, []), "at least one output"),
-    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 0.5, 2, [2]), "l = 0.5 um is below 0.6 um"),
-    (lambda: cascode_mirror("c", "nmos", 2.4, 2.0, 1.0, 2, [2], kit_name="nokit"), "kit 'nokit'"),
+    (lambda: cascode_mirror("c", "nmos", 2.45, 2.0, 1.0, 3, [2]), "IN has 3 unit fingers"),
+    (lambda: cascode_mirror("c", "nmos", 2.45, 2.0, 1.0, 2, []), "at least one output"),
+    (lambda: cascode_mirror("c", "nmos", 2.45, 2.0, 0.5, 2, [2]), "l = 0.5 um is below 0.6 um"),
+    (lambda: cascode_mirror("c", "nmos", 2.45, 2.0, 1.0, 2, [2], kit_name="nokit"), "kit 'nokit'"),
 ])
 def test_bad_cascode_parameters(call, words):
     print(f"expecting: {words}")

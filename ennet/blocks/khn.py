@@ -18,38 +18,43 @@ def load_sizing(path=SIZING):
     return tomllib.loads(Path(path).read_text())
 
 
-def vdta_cells(sizing):
-    """Netlists of the primitive cells of the VDTA by role, the gm2 stage at twice the gm1 units."""
+def vdta_parts(sizing):
+    """Primitive function and arguments of each cell of the VDTA by role, the gm2 stage at twice the gm1 units."""
     pair, load, flip, cascode, tail = (sizing[group] for group in ("pair", "load", "flip", "cascode", "tail"))
-    units = {}
+    parts = {}
     for stage in (1, 2):
         pair_fingers = pair["fingers"] * stage
         load_fingers = load["fingers"] * stage
         flip_fingers = flip["fingers"] * stage
-        units[f"pair{stage}"] = diffpair(f"vdta_pair{stage}", "nmos", pair["w_um"], pair["l_um"], pair_fingers)[0]
+        parts[f"pair{stage}"] = (diffpair, dict(device="nmos", w=pair["w_um"], l=pair["l_um"],
+                                                fingers=pair_fingers))
 
         # The gm1 stage's first load feeds its flip, Z and ZC, and the second its flip and ZN.
         # The gm2 stage's loads feed their flips and XP or XN.
         outputs_a = [load_fingers] * (3 if stage == 1 else 2)
-        units[f"load{stage}a"] = mirror(f"vdta_load{stage}a", "pmos", load["w_um"], load["l_um"],
-                                        load_fingers, outputs_a)[0]
-        units[f"load{stage}b"] = mirror(f"vdta_load{stage}b", "pmos", load["w_um"], load["l_um"],
-                                        load_fingers, [load_fingers, load_fingers])[0]
+        for side, outputs in (("a", outputs_a), ("b", [load_fingers, load_fingers])):
+            parts[f"load{stage}{side}"] = (mirror, dict(device="pmos", w=load["w_um"], l=load["l_um"],
+                                                        reference=load_fingers, outputs=outputs))
         outputs_b = [flip_fingers] * (2 if stage == 1 else 1)
-        units[f"flip{stage}a"] = cascode_mirror(f"vdta_flip{stage}a", "nmos", flip["w_um"], flip["l_um"],
-                                                cascode["l_um"], flip_fingers, [flip_fingers])
-        units[f"flip{stage}b"] = cascode_mirror(f"vdta_flip{stage}b", "nmos", flip["w_um"], flip["l_um"],
-                                                cascode["l_um"], flip_fingers, outputs_b)
-    units["bias"] = mirror("vdta_bias", "nmos", tail["w_um"], tail["l_um"], tail["fingers"],
-                           [tail["fingers"], 2 * tail["fingers"]])[0]
-    return units
+        for side, outputs in (("a", [flip_fingers]), ("b", outputs_b)):
+            parts[f"flip{stage}{side}"] = (cascode_mirror, dict(device="nmos", w=flip["w_um"], l=flip["l_um"],
+                                                                cascode_l=cascode["l_um"], reference=flip_fingers,
+                                                                outputs=outputs))
+    parts["bias"] = (mirror, dict(device="nmos", w=tail["w_um"], l=tail["l_um"], reference=tail["fingers"],
+                                  outputs=[tail["fingers"], 2 * tail["fingers"]]))
+    return parts
+
+
+def vdta_cells(sizing):
+    """Netlist and layout of each primitive cell of the VDTA by role."""
+    return {role: function(f"vdta_{role}", **arguments) for role, (function, arguments) in vdta_parts(sizing).items()}
 
 
 def vdta(sizing, name="vdta"):
     """Netlist of the VDTA with its primitive cells, ports VDD VSS IBIAS VCM P N Z ZC ZN XP XN."""
     units = vdta_cells(sizing)
     names = {role: f"vdta_{role}" for role in units}
-    return "".join(units.values()) + render("vdta.spice.j2", name=name, cells=names)
+    return "".join(spice for spice, _ in units.values()) + render("vdta.spice.j2", name=name, cells=names)
 
 
 def khn_biquad(sizing, name="khn_biquad"):

@@ -1,37 +1,185 @@
 # Cascoded current mirror
-from .. import kit
+from pathlib import Path
+
+from .. import kit, layout, magic
 from ..render import render
+from .mirror import unit_order
+from .row import BULK, STRAP_WIDTH, STRIPE_HALF, Row
+
+# kit guard ring diffusion width, the gap between the two rows' rings, and the spacing
+# of Metal2 and Metal3 with some room for the kit's rounding of the contact stripes
+RING = 0.3
+RING_GAP = 0.3
+SPACE = 0.26
+TRACK_PITCH = 0.6
+
+# least centre distance of two Metal2 exits of different nets
+EXIT_CLEAR = 0.45
+
+TAP = {"nmos": "psd", "pmos": "nsd"}
 
 
-def cascode_devices(reference, outputs, l, cascode_l):
-    """Every finger of the mirror and of its cascodes, the reference a stack of two diodes."""
-    branches = [("IN", reference)] + [(f"OUT{index}", count) for index, count in enumerate(outputs, start=1)]
-    for name, count in branches:
-        if count < 2 or count % 2:
-            raise kit.ParameterError(
-                f"{name} has {count} unit fingers: each count must be even, since two fingers share a drain")
-    devices = []
-    for name, count in branches:
-        middle = "R" if name == "IN" else f"M{name[3:]}"
-        for finger in range(count):
-            devices.append({"name": f"{name}_{finger}", "d": middle, "g": "R", "s": "S", "l": l})
-            devices.append({"name": f"{name}_C{finger}", "d": name, "g": "IN", "s": middle, "l": cascode_l})
-    return devices
-
-
-def cascode_mirror(name, device, w, l, cascode_l, reference, outputs, kit_name=kit.KIT):
-    """Netlist of a cascoded mirror with ports IN OUT1..OUTn S B.
+class CascodeMirror:
+    """A mirror row of unit fingers with a row of cascodes stacked on it.
 
     IN takes the reference current into a cascode diode stacked on the mirror diode, so the
     cascode gates sit one gate voltage above the mirror's and each output copies its diode's VDS.
-    Its layout is drawn with the VDTA's.
+    The mirror's drains (R for the diode, M1..Mn for the copies) leave their row upwards on
+    Metal2 and meet the cascodes' sources on Metal3 tracks in the channel between the rows.
+    """
+
+    def __init__(self, device, w, l, cascode_l, reference, outputs):
+        kit.check_device(device)
+        kit.check_size(w, l)
+        kit.check_size(w, cascode_l)
+        if not outputs:
+            raise kit.ParameterError("a mirror needs at least one output")
+        self.device = device
+        self.counts = {"IN": reference}
+        self.middle = {"IN": "R"}
+        for index, count in enumerate(outputs, start=1):
+            self.counts[f"OUT{index}"] = count
+            self.middle[f"OUT{index}"] = f"M{index}"
+        for name, count in self.counts.items():
+            if count < 2 or count % 2:
+                raise kit.ParameterError(
+                    f"{name} has {count} unit fingers: each count must be even, since two fingers share a drain")
+        order = unit_order({name: count // 2 for name, count in self.counts.items()})
+
+        # mirror row: S D S for each finger pair, gates on the diode R below the row
+        contacts, gates = ["S", "S"], [BULK]
+        for name in order:
+            contacts += [self.middle[name], "S"]
+            gates += ["R", "R"]
+        contacts.append("S")
+        gates.append(BULK)
+        self.mirror = Row(device=device, w=w, l=l, contacts=contacts, gates=gates, gate_sides={"R": "bottom"},
+                          straps=["S"], dummies={0, len(gates) - 1})
+
+        # Cascode sources differ from branch to branch, so a dummy parts two branches.
+        first = self.middle[order[0]]
+        contacts, gates, dummies = [first, first], [BULK], {0}
+        for index, name in enumerate(order):
+            if index and name != order[index - 1]:
+                dummies.add(len(gates))
+                gates.append(BULK)
+                contacts.append(self.middle[name])
+            contacts += [name, self.middle[name]]
+            gates += ["IN", "IN"]
+        dummies.add(len(gates))
+        gates.append(BULK)
+        contacts.append(self.middle[order[-1]])
+        self.cascode = Row(device=device, w=w, l=cascode_l, contacts=contacts, gates=gates,
+                           gate_sides={"IN": "top"}, straps=list(self.counts), dummies=dummies)
+        self.cascode.check_straps()
+
+    @property
+    def ports(self):
+        return list(self.counts) + ["S", BULK]
+
+    def devices(self):
+        """Every finger of both rows, drains on the output side, with its own gate length."""
+        devices = []
+        for row in (self.mirror, self.cascode):
+            for device in row.devices():
+                if device["d"] in self.middle.values() and device["s"] in self.counts:
+                    device["d"], device["s"] = device["s"], device["d"]
+                devices.append(dict(device, l=row.l))
+        return devices
+
+    def exits(self, row, offset=0.0):
+        """x and net of every contact of row that leaves it for a track."""
+        return [(offset + row.contact_x(index), net) for index, net in enumerate(row.contacts)
+                if net in self.middle.values()]
+
+    def cascode_offset(self):
+        """Smallest shift of the cascode row that keeps its exits clear of the mirror row's."""
+        below = self.exits(self.mirror)
+        pitch = self.cascode.pitch
+        for step in range(int(pitch / kit.GRID) + 1):
+            for offset in (step * kit.GRID, -step * kit.GRID):
+                above = self.exits(self.cascode, offset)
+                if all(net_a == net_b or abs(x_a - x_b) >= EXIT_CLEAR for x_a, net_a in below for x_b, net_b in above):
+                    return kit.snap(offset)
+        raise kit.ParameterError("no shift of the cascode row keeps its exits clear of the mirror row's")
+
+    def tcl(self, name, build):
+        """Draw both rows as cells of their own, and return the Tcl that stacks and joins them."""
+        build = Path(build)
+        rows = {"mirror": self.mirror, "cascode": self.cascode}
+        boxes = {}
+        for part, row in rows.items():
+            _, gds = magic.draw(f"{name}_{part}", row.tcl(), build)
+            boxes[part] = layout.bbox(gds, "activ")
+
+        # Stack the cascode row on the mirror row. Two rings that overlap put their contact
+        # rows too close, so the rings stand apart and a strip of tap diffusion joins them.
+        nets = list(self.middle.values())
+        low = self.mirror.stripe_half() + SPACE + STRAP_WIDTH / 2
+        need = low + (len(nets) - 1) * TRACK_PITCH + SPACE + STRAP_WIDTH / 2 + self.cascode.stripe_half()
+        merged = boxes["mirror"][3] + RING_GAP - boxes["cascode"][1]
+        lift = kit.snap(max(need, merged) + kit.GRID / 2)
+        shift = self.cascode_offset()
+        high = lift - self.cascode.stripe_half() - SPACE - STRAP_WIDTH / 2
+        step = (high - low) / (len(nets) - 1) if len(nets) > 1 else 0.0
+        tracks = {net: kit.snap(low + index * step if len(nets) > 1 else (low + high) / 2)
+                  for index, net in enumerate(nets)}
+
+        lines = []
+
+        def paint(layer, x1, y1, x2, y2):
+            lines.append(f"box values {kit.snap(min(x1, x2))}um {kit.snap(min(y1, y2))}um "
+                         f"{kit.snap(max(x1, x2))}um {kit.snap(max(y1, y2))}um")
+            lines.append(f"paint {layer}")
+
+        def port(net, layer, x, y, half):
+            paint(layer, x - half, y - half, x + half, y + half)
+            lines.append(f"label {net} c {layer}")
+            lines.append("port make")
+
+        lines.append("# rows")
+        lines.append("box values 0 0 0 0")
+        lines.append(f"getcell {name}_mirror child 0 0 parent 0um 0um")
+        lines.append(f"getcell {name}_cascode child 0 0 parent {shift}um {lift}um")
+
+        lower, upper = boxes["mirror"], boxes["cascode"]
+        gap_bottom = lower[3] - RING
+        gap_top = lift + upper[1] + RING
+        lines.append("# tap between the two rings")
+        x1, x2 = max(lower[0], upper[0] + shift), min(lower[2], upper[2] + shift)
+        paint(TAP[self.device], x1, gap_bottom, x2, gap_top)
+        paint("metal1", x1, gap_bottom, x2, gap_top)
+
+        lines.append("# drains up and cascode sources down to their tracks")
+        for x, net in self.exits(self.mirror):
+            paint("metal2", x - STRIPE_HALF, 0, x + STRIPE_HALF, tracks[net] + STRAP_WIDTH / 2)
+            paint("via2", x - STRIPE_HALF, tracks[net] - STRAP_WIDTH / 2, x + STRIPE_HALF, tracks[net] + STRAP_WIDTH / 2)
+        for x, net in self.exits(self.cascode, shift):
+            paint("metal2", x - STRIPE_HALF, tracks[net] - STRAP_WIDTH / 2, x + STRIPE_HALF, lift)
+            paint("via2", x - STRIPE_HALF, tracks[net] - STRAP_WIDTH / 2, x + STRIPE_HALF, tracks[net] + STRAP_WIDTH / 2)
+
+        lines.append("# tracks")
+        for net, y in tracks.items():
+            places = [x for x, exit_net in self.exits(self.mirror) + self.exits(self.cascode, shift) if exit_net == net]
+            paint("metal3", min(places) - STRIPE_HALF, y - STRAP_WIDTH / 2, max(places) + STRIPE_HALF, y + STRAP_WIDTH / 2)
+
+        lines.append("# ports on the straps and the ring")
+        left = self.cascode.contact_x(0) - STRIPE_HALF + STRAP_WIDTH / 2
+        for index, net in enumerate(self.cascode.straps):
+            port(net, "metal3", shift + left, lift + self.cascode.strap_y(index), STRAP_WIDTH / 2)
+        port("S", "metal3", self.mirror.contact_x(0) - STRIPE_HALF + STRAP_WIDTH / 2, 0, STRAP_WIDTH / 2)
+        port(BULK, "metal1", lower[0] + RING / 2, 0, 0.08)
+        self.tracks, self.lift, self.shift = tracks, lift, shift
+        return "\n".join(lines) + "\n"
+
+
+def cascode_mirror(name, device, w, l, cascode_l, reference, outputs, kit_name=kit.KIT):
+    """Netlist and layout of a cascoded mirror with ports IN OUT1..OUTn S B.
+
+    The layout is a function of the build folder, since its rows are drawn first as cells of their own.
     """
     kit.check_kit(kit_name)
-    spec = kit.check_device(device)
-    kit.check_size(w, l)
-    kit.check_size(w, cascode_l)
-    if not outputs:
-        raise kit.ParameterError("a mirror needs at least one output")
-    ports = ["IN"] + [f"OUT{index}" for index in range(1, len(outputs) + 1)] + ["S", "B"]
-    return render("cascode_mirror.spice.j2", name=name, ports=ports, model=spec["model"], w=w,
-                  devices=cascode_devices(reference, list(outputs), l, cascode_l))
+    cell = CascodeMirror(device, w, l, cascode_l, reference, list(outputs))
+    spice = render("cascode_mirror.spice.j2", name=name, ports=cell.ports, model=kit.DEVICES[device]["model"],
+                   w=w, devices=cell.devices())
+    return spice, lambda build: cell.tcl(name, build)

@@ -151,14 +151,16 @@ class Row:
         lines.append("select clear")
         lines.append("set ring_top [expr {[lindex $ring 3] - 0.04}]")
 
-        # A dummy's gate goes up to the bulk ring and its outer contact joins its
-        # inner one, so it carries no current even where the kit leaks most.
+        # A dummy's gate goes up to the bulk ring. An end dummy's outer contact joins its
+        # inner one, so it carries no current even where the kit leaks most. A dummy inside
+        # the row parts two nets that sit at one voltage.
         lines.append("# dummies off on the bulk ring")
         for index in sorted(self.dummies):
-            outer, inner = (index, index + 1) if index == 0 else (index + 1, index)
-            if self.gates[index] != BULK or self.contacts[outer] != self.contacts[inner]:
+            ends = index in (0, self.fingers - 1)
+            if self.gates[index] != BULK or (ends and self.contacts[index] != self.contacts[index + 1]):
                 raise kit.ParameterError(
-                    f"dummy finger {index} needs its gate on {BULK} and both contacts on one net")
+                    f"dummy finger {index} needs its gate on {BULK}"
+                    + (" and both contacts on one net" if ends else ""))
             fx = self.finger_x(index)
             lines.append(f"box values {kit.snap(fx - 0.13)}um {kit.snap(pad_y - 0.08)}um "
                          f"{kit.snap(fx + 0.13)}um ${{ring_top}}um")

@@ -26,6 +26,13 @@ gout1 S OUT1 S IN 98u
 gout2 S OUT2 S IN 100.3u
 .ends mirror_p
 
+* Cascoded NMOS mirror: a 10 kohm diode, OUT1 at 1.004 and OUT2 at 0.992 of it
+.subckt cascode_n IN OUT1 OUT2 S B
+gdiode IN S IN S 100u
+gout1 OUT1 S IN S 100.4u
+gout2 OUT2 S IN S 99.2u
+.ends cascode_n
+
 * Capacitor array: C1 of 1 pF and C2 of 4.04 pF, 10 fF from T1 to T2, 5 fF from T1 to VSS
 .subckt cap_array T1 B1 T2 B2 VSS
 c1 T1 B1 1p
