@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest check-rings signoff gmid sizing headroom sensitivity clean
+.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing headroom sensitivity clean
 
 all: deps build
 
@@ -36,6 +36,11 @@ check-rings:
 	@echo "== ring continuity"
 	$(PYTHON) -m ennet.checks.ring_check build
 
+# every drawn cell against its netlist in the kit's KLayout LVS deck
+klayout-lvs: build
+	@echo "== KLayout LVS"
+	$(PYTHON) -m ennet.checks.klayout_lvs build
+
 # saturation margins of the biquad's schematic at every corner and tuning end
 headroom: build
 	@echo "== headroom"
@@ -52,7 +57,7 @@ signoff: build
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps build pytest check-rings headroom signoff sensitivity
+test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

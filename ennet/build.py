@@ -1,15 +1,16 @@
 # Build every netlist and layout
 import argparse
+import functools
 import json
 import sys
 from pathlib import Path
 
 from . import magic
-from .blocks import khn
+from .blocks import khn, vdta_layout
 from .cells import CELLS
 
-# Blocks whose netlists are built from the sizing; their layouts are not drawn yet
-BLOCKS = {"vdta": khn.vdta, "khn_biquad": khn.khn_biquad}
+# Blocks built from the sizing: the netlist, and the layout where it is drawn
+BLOCKS = {"vdta": (khn.vdta, vdta_layout.draw), "khn_biquad": (khn.khn_biquad, None)}
 
 
 def main(argv=None):
@@ -32,16 +33,20 @@ def main(argv=None):
     (build / "spice" / "khn_bias.spice").write_text(khn.bias(sizing))
     for name in names:
         if name in BLOCKS:
-            (build / "spice" / f"{name}.spice").write_text(BLOCKS[name](sizing, name))
-            print(f"netlist {name}", flush=True)
-            continue
-        spice, tcl, *rings = CELLS[name](name, build)
+            netlist, drawing = BLOCKS[name]
+            spice, tcl, rings = netlist(sizing, name), None, []
+            if drawing:
+                tcl = functools.partial(drawing, sizing, name=name)
+        else:
+            spice, tcl, *rings = CELLS[name](name, build)
         (build / "spice" / f"{name}.spice").write_text(spice)
         print(f"netlist {name}", flush=True)
-        if args.no_layout:
+        if args.no_layout or tcl is None:
             continue
         if callable(tcl):
             tcl = tcl(build)
+        if isinstance(tcl, tuple):
+            tcl, *rings = tcl
         magic.draw(name, tcl, build)
         print(f"layout  {name}", flush=True)
 

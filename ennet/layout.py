@@ -6,7 +6,7 @@ import klayout.db as db
 # GDS layer numbers of the kit
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "gatpoly": (5, 0), "cont": (6, 0),
-    "metal1": (8, 0), "metal4": (50, 0), "metal5": (67, 0), "mim": (36, 0), "topmetal1": (126, 0),
+    "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0), "mim": (36, 0), "topmetal1": (126, 0),
     "topmetal2": (134, 0),
 }
 

@@ -260,6 +260,7 @@ def test_cascode_rows_line_up():
                       and drain in row.contacts[index:index + 2]]
             assert sum(places) / len(places) == pytest.approx((row.fingers - 1) / 2)
     shift = cell.cascode_offset()
+    print(f"cascode row shifted by {shift} um")
     for x_a, net_a in cell.exits(cell.mirror):
         for x_b, net_b in cell.exits(cell.cascode, shift):
             assert net_a == net_b or abs(x_a - x_b) >= 0.45

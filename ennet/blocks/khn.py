@@ -13,6 +13,34 @@ SIZING = Path(__file__).resolve().parent / "khn_sizing.toml"
 # points of the tune bench's IBIAS list
 TUNE_POINTS = 9
 
+VDTA_PORTS = ["VDD", "VSS", "IBIAS", "VCM", "P", "N", "Z", "ZC", "ZN", "XP", "XN"]
+
+# Each instance of the VDTA by role, with the net on each port of its primitive
+VDTA = {
+    "bias: the IBIAS diode and both tails, the gm2 tail twice the gm1 tail": {
+        "bias": {"IN": "IBIAS", "OUT1": "S1", "OUT2": "S2", "S": "VSS", "B": "VSS"},
+    },
+    "gm1 stage: pair, PMOS loads and copies, NMOS flips and cascoded sinks": {
+        "pair1": {"D1": "A1", "D2": "B1", "G1": "P", "G2": "N", "S": "S1", "B": "VSS"},
+        "load1a": {"IN": "A1", "OUT1": "FA1", "OUT2": "Z", "OUT3": "ZC", "S": "VDD", "B": "VDD"},
+        "load1b": {"IN": "B1", "OUT1": "FB1", "OUT2": "ZN", "S": "VDD", "B": "VDD"},
+        "flip1a": {"IN": "FA1", "OUT1": "ZN", "S": "VSS", "B": "VSS"},
+        "flip1b": {"IN": "FB1", "OUT1": "Z", "OUT2": "ZC", "S": "VSS", "B": "VSS"},
+    },
+    "gm2 stage: two units of every gm1 device": {
+        "pair2": {"D1": "A2", "D2": "B2", "G1": "Z", "G2": "VCM", "S": "S2", "B": "VSS"},
+        "load2a": {"IN": "A2", "OUT1": "FA2", "OUT2": "XP", "S": "VDD", "B": "VDD"},
+        "load2b": {"IN": "B2", "OUT1": "FB2", "OUT2": "XN", "S": "VDD", "B": "VDD"},
+        "flip2a": {"IN": "FA2", "OUT1": "XN", "S": "VSS", "B": "VSS"},
+        "flip2b": {"IN": "FB2", "OUT1": "XP", "S": "VSS", "B": "VSS"},
+    },
+}
+
+
+def vdta_instances():
+    """Role and nets of every instance of the VDTA."""
+    return {role: nets for group in VDTA.values() for role, nets in group.items()}
+
 
 def load_sizing(path=SIZING):
     return tomllib.loads(Path(path).read_text())
@@ -53,8 +81,9 @@ def vdta_cells(sizing):
 def vdta(sizing, name="vdta"):
     """Netlist of the VDTA with its primitive cells, ports VDD VSS IBIAS VCM P N Z ZC ZN XP XN."""
     units = vdta_cells(sizing)
-    names = {role: f"vdta_{role}" for role in units}
-    return "".join(spice for spice, _ in units.values()) + render("vdta.spice.j2", name=name, cells=names)
+    groups = {title: {role: list(nets.values()) for role, nets in group.items()} for title, group in VDTA.items()}
+    return "".join(spice for spice, _ in units.values()) + render("vdta.spice.j2", name=name, ports=VDTA_PORTS,
+                                                                     groups=groups)
 
 
 def khn_biquad(sizing, name="khn_biquad"):

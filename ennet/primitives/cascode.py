@@ -7,7 +7,7 @@ from .mirror import unit_order
 from .row import BULK, STRAP_WIDTH, STRIPE_HALF, Row
 
 # kit guard ring diffusion width, the gap between the two rows' rings, and the spacing
-# of Metal2 and Metal3 with some room for the kit's rounding of the contact stripes
+# of Metal2 and Metal3 with some room
 RING = 0.3
 RING_GAP = 0.3
 SPACE = 0.26
@@ -107,20 +107,24 @@ class CascodeMirror:
         """Draw both rows as cells of their own, and return the Tcl that stacks and joins them."""
         build = Path(build)
         rows = {"mirror": self.mirror, "cascode": self.cascode}
-        boxes = {}
+        boxes, stripes = {}, {}
         for part, row in rows.items():
             _, gds = magic.draw(f"{name}_{part}", row.tcl(), build)
             boxes[part] = layout.bbox(gds, "activ")
+            stripes[part] = layout.bbox(gds, "metal2")
 
         # Stack the cascode row on the mirror row. Two rings that overlap put their contact
         # rows too close, so the rings stand apart and a strip of tap diffusion joins them.
+        # The kit's contact stripes reach past their nominal coverage, so their ends are read
+        # from the drawn rows: the mirror row has no Metal2 above its stripes, and the
+        # cascode row none below.
         nets = list(self.middle.values())
-        low = self.mirror.stripe_half() + SPACE + STRAP_WIDTH / 2
-        need = low + (len(nets) - 1) * TRACK_PITCH + SPACE + STRAP_WIDTH / 2 + self.cascode.stripe_half()
+        low = stripes["mirror"][3] + SPACE + STRAP_WIDTH / 2
+        need = low + (len(nets) - 1) * TRACK_PITCH + SPACE + STRAP_WIDTH / 2 - stripes["cascode"][1]
         merged = boxes["mirror"][3] + RING_GAP - boxes["cascode"][1]
         lift = kit.snap(max(need, merged) + kit.GRID / 2)
         shift = self.cascode_offset()
-        high = lift - self.cascode.stripe_half() - SPACE - STRAP_WIDTH / 2
+        high = lift + stripes["cascode"][1] - SPACE - STRAP_WIDTH / 2
         step = (high - low) / (len(nets) - 1) if len(nets) > 1 else 0.0
         tracks = {net: kit.snap(low + index * step if len(nets) > 1 else (low + high) / 2)
                   for index, net in enumerate(nets)}
@@ -154,8 +158,16 @@ class CascodeMirror:
         for x, net in self.exits(self.mirror):
             paint("metal2", x - STRIPE_HALF, 0, x + STRIPE_HALF, tracks[net] + STRAP_WIDTH / 2)
             paint("via2", x - STRIPE_HALF, tracks[net] - STRAP_WIDTH / 2, x + STRIPE_HALF, tracks[net] + STRAP_WIDTH / 2)
+        # An exit close to one of its own net from the other row joins it at the track and
+        # shares its via, since two vias or a narrow gap there break the spacing rules.
         for x, net in self.exits(self.cascode, shift):
             paint("metal2", x - STRIPE_HALF, tracks[net] - STRAP_WIDTH / 2, x + STRIPE_HALF, lift)
+            twins = [other for other, other_net in self.exits(self.mirror)
+                     if other_net == net and abs(other - x) < EXIT_CLEAR]
+            if twins:
+                paint("metal2", min(x, *twins) - STRIPE_HALF, tracks[net] - STRAP_WIDTH / 2,
+                      max(x, *twins) + STRIPE_HALF, tracks[net] + STRAP_WIDTH / 2)
+                continue
             paint("via2", x - STRIPE_HALF, tracks[net] - STRAP_WIDTH / 2, x + STRIPE_HALF, tracks[net] + STRAP_WIDTH / 2)
 
         lines.append("# tracks")
