@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing headroom sensitivity clean
+.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing headroom sensitivity vdta-read clean
 
 all: deps build
 
@@ -45,6 +45,11 @@ klayout-lvs: build
 headroom: build
 	@echo "== headroom"
 	$(PYTHON) -m ennet.design.headroom --build build --report build/headroom.md
+
+# the extracted VDTA inside the biquad at tt, run by hand after a signoff run
+vdta-read: build
+	@echo "== extracted VDTA"
+	$(PYTHON) -m ennet.design.vdta_read --build build
 
 # measured f0 sensitivity, from the last signoff run, against the gm/ID tables
 sensitivity: gmid

@@ -254,3 +254,46 @@ gives at every corner.
        gm/ID tables puts the sink and diode margin at −64 mV at ff and 85 °C
        at the bottom of the list. The headroom report over corners and
        tuning ends is to settle it. Key ``ennet:headroom``.
+
+Reading of the floorplan and the hand-over work
+-----------------------------------------------
+
+Before the VDTA was drawn, the floorplan and the work on the layout and the
+hand-over views were read once more against the first sizing's figures. The
+cases below are those of that reading that the VDTA layout covers, each with its
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and what it shows
+   * - L1
+     - A block wire on Metal2 or Metal3 that crosses a pair or mirror shorts
+       to the row's own gate strips or straps, and LVS fails. Routing round
+       every row lengthens the diode-node wires instead.
+     - Metal1 to Metal3 belong to the primitives. The VDTA wires on Metal4
+       (vertical) and Metal5 (horizontal) over them, and on Metal1 and
+       Metal3 only between a cell and the ring of its band.
+     - ``signoff run signoff/khn.toml`` passes DRC, LVS and R-C extraction on
+       ``vdta``, and ``make klayout-lvs`` matches it with the kit's KLayout
+       LVS deck. The wiring refuses two nets closer than 0.21 um on Metal4
+       or Metal5 (``tests/test_vdta_layout.py``).
+   * - L2
+     - The first sizing's split of 4.3 % at tt already misses the plan's
+       3 % budget, which asks for mirror poles near 47·f0, so a layout read
+       that triggered on the budget would send the search to the layout.
+     - The budget stays at 3 %. The layout's own cost is judged by how much
+       the split grows over the schematic's (0.5 points) and how much Q moves
+       (2 %).
+     - ``make vdta-read`` puts the extracted VDTA into the biquad and runs
+       ``ac`` at tt, see ``doc/reports/vdta.md``. The split grows from 4.30
+       to 4.44 % and Q by +0.18 %. A first lane table (the layout of commit
+       bddaea0, read the same way), with each diode trunk 0.6 um from an
+       output's trunk, gave 4.55 % and +0.39 %, and 9 fF from FA2 to XN
+       alone. The diode lanes were moved 1.2 um clear of
+       the outputs, which the layout test now holds. The split against the
+       3 % budget is left to a later sizing study.

@@ -28,6 +28,9 @@ NWELL_RING = 1.0
 WELL_SURROUND = 0.31
 WELL_TO_TAP = 1.5
 
+# the GDS writer grows the tap implant 0.03 um past the substrate ring's diffusion
+IMPLANT = 0.03
+
 # rows from top to bottom, each cell with its side (-1 left, 0 centred, 1 right)
 FLOORPLAN = [
     ("pmos", [("load1a", -1), ("load1b", 1)]),
@@ -102,15 +105,17 @@ def place(cells):
 
 # Trunks on Metal4 by net, x from the block's axis. A net on two trunks joins them on a
 # Metal5 jog, numbered down from the top of the channel between the PMOS band and the pairs.
+# The diode nodes keep to lanes of their own, 1.2 um apart and clear of the outputs' lanes,
+# since a few tens of femtofarads of coupling there lower the mirror poles.
 TRUNKS = {
     "S1": [-0.6], "S2": [0.6],
     "A2": [-1.8], "B2": [1.8],
     "A1": [-3.0], "B1": [3.0],
-    "Z": [-3.6, 6.6], "ZN": [-6.6, 3.6],
-    "ZC": [-4.2, 8.4],
-    "XP": [-4.8, 7.8], "XN": [-7.8, 4.8],
-    "FA1": [-6.0], "FB1": [6.0],
-    "FA2": [-7.2], "FB2": [7.2],
+    "Z": [-4.8, 6.6], "ZN": [-6.6, 4.8],
+    "ZC": [-5.4, 5.4],
+    "XP": [-6.0, 7.2], "XN": [-7.2, 6.0],
+    "FA1": [-9.0], "FB1": [9.0],
+    "FA2": [-10.2], "FB2": [10.2],
     "P": [0.0], "N": [0.0], "VCM": [0.0], "IBIAS": [0.0],
 }
 JOGS = {"Z": 0, "ZN": 1, "ZC": 2, "XP": 3, "XN": 4}
@@ -248,14 +253,8 @@ def supplies(placed, wiring, rings):
                     wiring.add("metal3", net, middle - VIA / 2 * direction, y - WIRE / 2, end, y + WIRE / 2)
 
 
-def draw(sizing, build, name="vdta"):
-    """Draw the VDTA's primitive cells, and return the Tcl of the block and its ring records."""
-    build = Path(build)
-    cells = {}
-    for role, (_, tcl) in khn.vdta_cells(sizing).items():
-        if callable(tcl):
-            tcl = tcl(build)
-        _, cells[role] = magic.draw(f"vdta_{role}", tcl, build)
+def plan(cells):
+    """Places, rings and wiring of the VDTA about its axis, from the drawn primitive cells."""
     placed = place(cells)
 
     # n-well ring round the PMOS band, substrate ring round the whole
@@ -270,9 +269,25 @@ def draw(sizing, build, name="vdta"):
     supplies(placed, wiring, rings)
     channel_top = min(placed[role].box[1] for kind, row in FLOORPLAN if kind == "pmos" for role, _ in row) - SPACE
     labels = route(placed, wiring, channel_top)
+    return placed, rings, wiring, labels, pmos
+
+
+def cell_files(build):
+    return {role: Path(build) / "gds" / f"vdta_{role}.gds" for role in khn.vdta_instances()}
+
+
+def draw(sizing, build, name="vdta"):
+    """Draw the VDTA's primitive cells, and return the Tcl of the block and its ring records."""
+    build = Path(build)
+    for role, (_, tcl) in khn.vdta_cells(sizing).items():
+        if callable(tcl):
+            tcl = tcl(build)
+        magic.draw(f"vdta_{role}", tcl, build)
+    placed, rings, wiring, labels, pmos = plan(cell_files(build))
+    nwell, substrate = rings["pmos"], rings["nmos"]
 
     # lower-left corner at the origin
-    dx, dy = -substrate.outer[0], -substrate.outer[1]
+    dx, dy = IMPLANT - substrate.outer[0], IMPLANT - substrate.outer[1]
     moved = {kind: Ring(ring.kind, ring.net, ring.width, ring.height,
                         (kit.snap(ring.center[0] + dx), kit.snap(ring.center[1] + dy)), ring.diffusion)
              for kind, ring in rings.items()}
@@ -292,7 +307,7 @@ def draw(sizing, build, name="vdta"):
         lines.append(f"box values {x}um {y}um {x}um {y}um")
         lines.append(f"label {net} c {layer}")
         lines.append("port make")
-    records = [moved["pmos"].record(tuple(v + d for v, d in zip(pmos, (dx, dy, dx, dy)))),
-               moved["nmos"].record(tuple(v + d for v, d in zip(union(cell.box for cell in placed.values()),
-                                                                 (dx, dy, dx, dy))))]
+    shift = (dx, dy, dx, dy)
+    records = [moved["pmos"].record(tuple(v + d for v, d in zip(pmos, shift))),
+               moved["nmos"].record(tuple(v + d for v, d in zip(union(cell.box for cell in placed.values()), shift)))]
     return text + "\n".join(lines) + "\n", records

@@ -8,10 +8,25 @@ You run two commands on a fresh machine:
 
 ```
 make         # installs the Python dependencies and builds every netlist and layout into build/
-make test    # builds, runs pytest, the ring check and `signoff run` on every configuration, then prints signoff/pending
+make test    # builds, runs pytest, the ring check, the kit's KLayout LVS and `signoff run` on every configuration, then prints signoff/pending
 ```
 
-`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`. Two design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, and `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`.
+`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`, and `make klayout-lvs` the kit's KLayout LVS deck. Three design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`, and `make vdta-read` puts the extracted VDTA into the biquad and writes `doc/reports/vdta.md`.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `ennet/` | the runners (Magic, ngspice, GDS reading, templates), the kit's facts, the build and the sign-off cells |
+| `ennet/primitives/` | pair, mirror, cascoded mirror, capacitor array, guard ring, and the finger row that the transistor primitives share |
+| `ennet/blocks/` | the VDTA and the biquad (description, netlist and layout) and the committed sizing |
+| `ennet/design/` | the gm/ID sweeps, the sizing, the headroom and sensitivity studies, and the read of the extracted VDTA |
+| `ennet/checks/` | own layout checks: ring continuity and the kit's KLayout LVS deck |
+| `ennet/templates/` | one Jinja2 SPICE template for each primitive and block |
+| `benches/`, `models/` | ngspice testbenches, and the ideal and published models |
+| `signoff/` | one configuration for each design, the locked limits files and the pending list |
+| `doc/` | `design_review.rst` and the reports |
+| `tests/` | pytest, with own inputs in `tests/cases/` and fault patches in `tests/faults/` |
 
 `.ci/run` installs what CI needs and calls `make test`. Everything generated goes to `build/`, which is never committed.
 
@@ -23,7 +38,7 @@ make test    # builds, runs pytest, the ring check and `signoff run` on every co
 | ngspice | the benches and the model tests |
 | Magic | drawing every layout from the Tcl that Ennet writes, with the kit's device generators |
 | netgen | LVS, inside `signoff` |
-| KLayout | the kit's DRC deck inside `signoff`, and the project's own layout checks |
+| KLayout | the kit's DRC deck inside `signoff`, the kit's LVS deck (`run_lvs.py`), and the project's own layout checks |
 | OpenVAF | the Verilog-A model of the biquad |
 
 The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-sg13g2` itself, because a shell on the development machines can carry another kit's name. The Python dependencies are numpy, scipy, jinja2 and klayout (the KLayout Python module, which reads the GDS for the ring check), with pytest for the tests, all taken from PyPI as named.
@@ -49,6 +64,7 @@ The whole `.ci/run`, with pytest, the ring check, the headroom study and the sen
 |---|---|---|---|
 | common-centroid pair | `ennet.primitives.pair.diffpair` | D1 D2 G1 G2 S B | one row of fingers in ABBA order, one finger a letter, sharing diffusion, with one dummy at each end |
 | ratioed mirror | `ennet.primitives.mirror.mirror` | IN OUT1..OUTn S B | pairs of fingers sharing a drain, placed in a palindromic order about the centre, with one dummy at each end |
+| cascoded mirror | `ennet.primitives.cascode.cascode_mirror` | IN OUT1..OUTn S B | a mirror row with a row of cascodes stacked on it, both in the mirror's palindromic order, the cascode diode stacked on the mirror diode |
 | MIM capacitor array | `ennet.primitives.caps.cap_array` | T1 B1 T2 B2 VSS | square cap_cmim units in columns of one capacitor each, the columns in a palindromic order, inside a ring of dummy units on VSS |
 | substrate guard ring | `ennet.primitives.ring.Ring` with kind `substrate` | the ring net | p+ tap diffusion, a row of contacts and Metal1, closed on four sides about an inner width and height |
 | n-well guard ring | `ennet.primitives.ring.Ring` with kind `nwell` | the ring net | n+ tap diffusion at least 1 um wide in an n-well, a row of contacts and Metal1, closed on four sides |
@@ -56,6 +72,12 @@ The whole `.ci/run`, with pytest, the ring check, the headroom study and the sen
 The pair and the mirror are drawn with `sg13g2::sg13_lv_nmos_draw` or `sg13g2::sg13_lv_pmos_draw` as one multi-finger row inside the generator's own bulk ring. The drains and the source are joined by Metal3 straps across the row, the gates by Metal2 strips above (and, for G2 of the pair, below) the row. Each dummy has its gate on the bulk ring and both of its contacts on one net, so it carries no current. Ports are labelled on metal in the top cell. Each finger is a separate instance in the netlist, since only `m` multiplies in LVS.
 
 The pair takes an even number of fingers a side, and each mirror count is an even number of fingers, because two fingers share each drain. The gate length must be at least 0.6 um, where the gate vias clear the diffusion stripes, and the width must hold one Metal3 strap a net. A parameter out of range raises `ennet.kit.ParameterError` naming the parameter and its limit.
+
+### Cascoded mirror
+
+The reference is a cascode diode (gate and drain on IN) stacked on the mirror diode (gate and drain on R), and each output a cascode on a copy (M1..Mn). The mirror row is drawn like the ratioed mirror with its gate strip on R below the row and one Metal3 strap on S. The cascode row above it keeps each branch's pairs in the same order, with its gate strip on IN above the row and Metal3 straps on IN and each output. A cascode's source differs from branch to branch, so a dummy finger with its gate on the bulk parts two branches. Its two sides are mirror drains held at one voltage by the cascodes, so it carries no current.
+
+Each row is drawn as a cell of its own and placed by the cascoded mirror's cell. The mirror's drains leave their row upwards on Metal2, the cascodes' sources leave theirs downwards, and they meet on one Metal3 track a branch in the channel between the rows. The two rows' bulk rings stand 0.3 um apart, because overlapping rings put their contact rows too close, and a strip of tap diffusion and Metal1 joins them. The channel's height is read from the drawn rows, since the kit's contact stripes reach past their nominal coverage. The netlist lists every finger of both rows, the dummies included. The cascode row needs a width that carries one strap for the reference and each output.
 
 ### Capacitor array
 
@@ -71,15 +93,19 @@ A ring is drawn as four rectangles of tap diffusion covered by Metal1, each with
 
 ### Sign-off cells
 
-The sign-off cells in `ennet/cells.py` are drawn at representative sizes until the gm/ID study sets the VDTA's own. `signoff/primitives.toml` signs them off with the benches `pair`, `mirror` and `caps`.
+The sign-off cells in `ennet/cells.py` take their sizes from the VDTA's cells in `ennet/blocks/khn_sizing.toml`. `signoff/primitives.toml` signs them off with the benches `pair`, `mirror` and `caps`.
 
 | cell | contents |
 |---|---|
-| `pair_n`, `pair_p` | NMOS and PMOS pairs, W = 4 um, L = 1 um, two fingers a side |
-| `mirror_n`, `mirror_p` | NMOS mirror 4:4:8 and PMOS mirror 4:4:4, W = 4 um, L = 2 um |
+| `pair_n`, `pair_p` | the gm1 pair (W = 4.1 um, L = 1 um, two fingers a side), and the same in PMOS |
+| `mirror_n` | the bias mirror 4:4:8, W = 2.9 um, L = 2 um |
+| `mirror_p` | the gm2 load 4:4:4, W = 3.6 um, L = 0.8 um |
+| `cascode_n` | the gm1 flip with two outputs 2:2:2, W = 2.45 um, L = 2 um under cascodes of L = 1 um |
 | `cap_array` | C1:C2 = 2:8 units of 10 um in two rows, 28 sites with the dummies |
 | `ring_sub_pair_n` | `pair_n` inside a substrate ring on VSS, which takes the pair's bulk |
 | `ring_nw_mirror_p` | `mirror_p` inside an n-well ring on VDD, which takes the mirror's bulk |
+
+The `mirror` bench holds each output of `mirror_n`, `mirror_p` and `cascode_n` at its reference's drain voltage, at the nominal IBIAS of 5.75 uA for the first two and at the gm1 flip's 2.875 uA for the cascoded mirror. All six outputs are held to the specification's mirror ratio row. At the sizes above the primitives' sign-off run on a clean clone gave a worst ratio error of 0.040 % (`cascode_n`, ss_cold) and a pair offset sigma of 1.764 mV over the 40 samples of the row. `signoff sim signoff/primitives.toml pair --samples 300` gave 1.938 mV over 300 samples, against the 2.0 mV goal.
 
 The capacitor array is extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on a cell with no MOS.
 
@@ -98,7 +124,7 @@ The fault `ring_segment_deleted` in `signoff/primitives.toml` applies `tests/fau
 
 ## Blocks
 
-The VDTA and the biquad are netlists for now, rendered by `ennet.blocks.khn` from the committed sizing in `ennet/blocks/khn_sizing.toml`. `make build` writes `build/spice/vdta.spice`, `build/spice/khn_biquad.spice` and `build/spice/khn_bias.spice`, which holds the nominal IBIAS and VCM that the biquad's benches read. Their layouts are not drawn yet, so `signoff/khn.toml` lists both cells with `layout = ""` and holds every row to the schematic.
+The VDTA is described once in `ennet.blocks.khn` (`VDTA`: each instance by role with the net on each port of its primitive) and sized from the committed sizing in `ennet/blocks/khn_sizing.toml`. The description renders `build/spice/vdta.spice` and places and wires the layout in `ennet.blocks.vdta_layout`. The biquad is a netlist for now. `make build` writes `build/spice/vdta.spice`, `build/spice/khn_biquad.spice`, `build/spice/khn_bias.spice` (the nominal IBIAS and VCM that the biquad's benches read) and the VDTA's layout. `signoff/khn.toml` signs the VDTA's layout off on its own (DRC, LVS and R-C extraction), while the biquad keeps `layout = ""` and every row is held to the schematic.
 
 | pin | VDTA | biquad |
 |---|---|---|
@@ -110,7 +136,25 @@ The VDTA and the biquad are netlists for now, rendered by `ennet.blocks.khn` fro
 | XP, XN | gm2·(VZ − VCM) into XP, and its negative into XN | XP is LP, XN into p |
 | LP, BP, HP | | outputs; HP is C1's bottom plate |
 
-Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail. Each side's PMOS diode load is a ratioed mirror whose copies feed the outputs and an NMOS flip, and each flip is a cascoded mirror (`ennet.primitives.cascode.cascode_mirror`) whose reference is a cascode diode stacked on the mirror diode. The cascode gates then sit one gate voltage above the mirror's, so every NMOS sink holds its diode's VDS at any output voltage above about 0.5 V. A plus copy adds a PMOS copy of one side to an NMOS sink of the other, and a minus copy does the reverse. The gm2 stage takes two units of every gm1 device, so gm2 = 2·gm1 at any inversion level. The bias mirror's IBIAS diode feeds the gm1 tail at 1 to 1 and the gm2 tail at 1 to 2, the latter with eight fingers. The cascoded mirror has a netlist only so far, and is drawn with the VDTA.
+Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail. Each side's PMOS diode load is a ratioed mirror whose copies feed the outputs and an NMOS flip, and each flip is a cascoded mirror (`ennet.primitives.cascode.cascode_mirror`) whose reference is a cascode diode stacked on the mirror diode. The cascode gates then sit one gate voltage above the mirror's, so every NMOS sink holds its diode's VDS at any output voltage above about 0.5 V. A plus copy adds a PMOS copy of one side to an NMOS sink of the other, and a minus copy does the reverse. The gm2 stage takes two units of every gm1 device, so gm2 = 2·gm1 at any inversion level. The bias mirror's IBIAS diode feeds the gm1 tail at 1 to 1 and the gm2 tail at 1 to 2, the latter with eight fingers.
+
+### VDTA layout
+
+The VDTA is drawn symmetric about a vertical axis, the a-side cells on the left and the b-side on the right. Each primitive is its own cell (`vdta_pair1`, `vdta_load1a` and so on, named as the netlist's subcircuits), so LVS compares the VDTA cell by cell.
+
+| band, top to bottom | cells | ring |
+|---|---|---|
+| PMOS | `load1a` and `load1b`, then `load2a` and `load2b` | one n-well ring on VDD, 1 um wide |
+| pairs | `pair1`, then `pair2`, centred | the substrate ring |
+| NMOS | `flip1a` and `flip1b`, the bias mirror centred, then `flip2a` and `flip2b` | the substrate ring |
+
+The substrate ring on VSS, also 1 um wide, encloses the whole, 1.5 um clear of the n-well. Metal1 to Metal3 belong to the primitives. Each cell's bulk ring is tied on Metal1 to the ring of its band on its own side, and a source strap on a supply runs on Metal3 past its cell's ring to a via stack on that tie. Every other net is routed by the explicit table `TRUNKS`: one Metal4 trunk a net at a given distance from the axis, which drops a via stack on each of the net's straps (or gate strips) that it crosses. A net with ports on both sides has two trunks, joined by a Metal5 jog in the channel between the PMOS band and the pairs. The diode nodes (A1, B1, FA1, FB1 and their gm2 twins) have lanes of their own, 1.2 um apart and at least 1.2 um from every output's lane. The wiring refuses two nets closer than 0.21 um on Metal4 or Metal5. Each port is labelled on its Metal4 trunk, VDD and VSS on their rings, and the lower-left corner of the layout is at 0,0.
+
+The VDTA measures 54.4 by 64.6 um (3518 um², `vdta.area_um2`), and signoff's R-C extraction gives 298 fF of wiring capacitance (`vdta.wiring_fF`). `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
+
+### KLayout LVS
+
+`python3 -m ennet.checks.klayout_lvs build` (`make klayout-lvs`, part of `make test`) runs the kit's `run_lvs.py --run_mode=deep` on every cell that a configuration in `signoff/` gives a layout, each in `build/klayout_lvs/CELL/`, two at a time. It writes the CDL from the cell's own netlist, with the kit's devices as M and C elements, since the deck matches nothing to a subcircuit call of a kit device. It leaves out devices with every terminal on one net (the capacitor array's shorted dummies), because the deck purges them from the layout alone, so these dummies are not compared. The deck exits 0 on a mismatch, so the verdict is read from its log and from its `.lvsdb` report, and the two must agree. It prints one line a cell and `KLAYOUT LVS PASS` or `KLAYOUT LVS FAIL`, and fails on a mismatch, a missing layout, netlist, log or report, a report with no verdict, or a run past 600 s. The deck compares W and L. Its tests plant a drain swapped to the other net and a gate 20 % long on `pair_n`, and both are reported as mismatches.
 
 ### Sizing
 
@@ -137,7 +181,7 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | bench | cell | figures |
 |---|---|---|
 | `pair` | `pair_n`, `pair_p` | `imbalance_pct` of each pair with equal gate and drain voltages, `offset_mv` of the NMOS pair |
-| `mirror` | `mirror_n`, `mirror_p` | `ratio_err_pct` of each output held at the reference drain voltage |
+| `mirror` | `mirror_n`, `mirror_p`, `cascode_n` | `ratio_err_pct` of each output held at the reference drain voltage |
 | `caps` | `cap_array` | `c1_pf` and `c2_pf`, each capacitor driven alone at 1 MHz with every other pin at AC ground, and `ratio_err_pct`, the magnitude of C2/(4·C1) − 1 |
 | `ac` | `khn_biquad` at the sizing's nominal IBIAS and VCM | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
 | `noise` | `khn_biquad` | `lp_noise_na`, the LP current noise integrated by `.noise` over 1 kHz to 2 MHz, the sense source's current turned into a voltage by a unit CCVS |
