@@ -295,3 +295,15 @@ def test_dummy_with_mixed_case_nets_left_out():
     found = headroom.devices(text)
     print(f"devices {[device[2] for device in found]}")
     assert "xdummy" not in [device[2] for device in found]
+
+
+def test_dummy_between_two_nets_left_out():
+    print("a dummy that parts two cascode sources, off with its gate on the bulk")
+    text = NESTED.read_text().replace("xdummy VDD VDD VDD VDD", "xdummy branch_a VSS branch_b VSS")
+    found = headroom.devices(text)
+    print(f"devices {[device[2] for device in found]}")
+    assert "xdummy" not in [device[2] for device in found]
+
+    # a device whose gate only shares a name with another bulk stays in
+    text = NESTED.read_text().replace("xdummy VDD VDD VDD VDD", "xdummy branch_a VCM branch_b VSS")
+    assert "xdummy" in [device[2] for device in headroom.devices(text)]

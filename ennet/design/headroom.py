@@ -59,7 +59,7 @@ def parse_subcircuits(text):
 
 
 def devices(text, top="khn_biquad", path="xdut"):
-    """Every MOS of a cell as (probe path, model, name for the report, diode-connected), less shorted dummies."""
+    """Every MOS of a cell as (probe path, model, name for the report, diode-connected), less its dummies."""
     cells = parse_subcircuits(text)
     if top not in cells:
         raise HeadroomError(f"the netlist has no subcircuit {top}")
@@ -68,8 +68,9 @@ def devices(text, top="khn_biquad", path="xdut"):
     def walk(cell, prefix, label):
         for instance, nets, child in cells[cell][1]:
             if child in MODELS:
-                drain, gate, source = (net.lower() for net in nets[:3])
-                if drain != source:
+                # A dummy is off with its gate on its bulk, or shorted, and carries no margin.
+                drain, gate, source, bulk = (net.lower() for net in nets[:4])
+                if drain != source and gate != bulk:
                     found.append((f"{prefix}.{instance}".lower(), child, f"{label}{instance}", drain == gate))
             elif child in cells:
                 walk(child, f"{prefix}.{instance}", f"{label}{instance}/")
@@ -172,7 +173,7 @@ def report(records, run):
         "of the schematic of `khn_biquad` from the model's operating point at every corner of the "
         "specification, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with "
         "±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways. "
-        "At the ends of the list the input scales with IBIAS. Shorted dummies are left out. "
+        "At the ends of the list the input scales with IBIAS. Dummies, whose gates sit on their bulk, are left out. "
         f"Every margin VDS − VDSAT must be at least {LIMIT_MV:g} mV.",
         "",
         f"{len(failing)} of {len(ranked)} devices fall below {LIMIT_MV:g} mV somewhere.",

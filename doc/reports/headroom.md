@@ -1,13 +1,13 @@
 # Saturation margins
 
-This report is written by `python3 -m ennet.design.headroom` (python3 -m ennet.design.headroom on main at the committed sizing, 2026-12-24). It reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the model's operating point at every corner of the specification, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways. At the ends of the list the input scales with IBIAS. Shorted dummies are left out. Every margin VDS − VDSAT must be at least 50 mV.
+This report is written by `python3 -m ennet.design.headroom` (python3 -m ennet.design.headroom on main at the committed sizing, 2026-12-24). It reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the model's operating point at every corner of the specification, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways. At the ends of the list the input scales with IBIAS. Dummies, whose gates sit on their bulk, are left out. Every margin VDS − VDSAT must be at least 50 mV.
 
 64 of 118 devices fall below 50 mV somewhere.
 
 | bias | least margin (mV) | device | corner | into IN (uA) |
 |---|---|---|---|---|
 | lowest | -33 | Xvdta/Xbias/XM3 | ff_hot | -0.5452 |
-| nominal | 47 | Xvdta/Xflip2a/XMIN_0 | ff_hot | -5 |
+| nominal | 47 | Xvdta/Xflip2a/XM1 | ff_hot | -5 |
 | highest | -37 | Xvdta/Xload2a/XM3 | ss_hot | +26.3861 |
 
 28 of them are diode-connected, so their VDS is their VGS. At their worst point (Xvdta/Xbias/XM3, ff_hot, lowest bias) VGS is 98 mV while the model's VDSAT is 131 mV, which in weak inversion stays near 4kT/q whatever the current. Only a higher current density raises VGS there.
@@ -24,62 +24,62 @@ This report is written by `python3 -m ennet.design.headroom` (python3 -m ennet.d
 | Xvdta/Xbias/XM4 | -33 | 98 | 131 | ff_hot | lowest | -0.5452 |
 | Xvdta/Xbias/XM13 | -33 | 98 | 131 | ff_hot | lowest | -0.5452 |
 | Xvdta/Xbias/XM14 | -33 | 98 | 131 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMIN_0 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMIN_1 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMIN_2 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMIN_3 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2b/XMIN_0 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMIN_1 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMIN_2 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMIN_3 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2a/XMIN_C0 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMIN_C1 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMIN_C2 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMIN_C3 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM1 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM2 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM7 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM8 | -25 | 107 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2b/XM1 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM2 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM7 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM8 | -21 | 112 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2a/XM11 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM12 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM19 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM20 | -19 | 112 | 130 | ff_hot | lowest | -0.5452 |
 | Xvdta/Xload2b/XM3 | -15 | 235 | 250 | ss_hot | highest | -26.3861 |
 | Xvdta/Xload2b/XM4 | -15 | 235 | 250 | ss_hot | highest | -26.3861 |
 | Xvdta/Xload2b/XM9 | -15 | 235 | 250 | ss_hot | highest | -26.3861 |
 | Xvdta/Xload2b/XM10 | -15 | 235 | 250 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip2b/XMIN_C0 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMIN_C1 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMIN_C2 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMIN_C3 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1b/XMIN_0 | -11 | 123 | 133 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1b/XMIN_1 | -11 | 123 | 133 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1a/XMIN_0 | -10 | 124 | 134 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip1a/XMIN_1 | -10 | 124 | 134 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMOUT1_0 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMOUT1_1 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMOUT1_2 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMOUT1_3 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2b/XM11 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM12 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM19 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM20 | -14 | 117 | 131 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1b/XM1 | -11 | 123 | 133 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1b/XM2 | -11 | 123 | 133 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1a/XM1 | -10 | 124 | 134 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip1a/XM2 | -10 | 124 | 134 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM3 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM4 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM5 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM6 | -9 | 123 | 132 | ff_hot | lowest | -0.5452 |
 | Xvdta/Xpair2/XM1 | -5 | 184 | 189 | fs_hot | highest | +26.3861 |
 | Xvdta/Xpair2/XM4 | -5 | 184 | 189 | fs_hot | highest | +26.3861 |
 | Xvdta/Xpair2/XM5 | -5 | 184 | 189 | fs_hot | highest | +26.3861 |
 | Xvdta/Xpair2/XM8 | -5 | 184 | 189 | fs_hot | highest | +26.3861 |
-| Xvdta/Xflip1b/XMOUT1_C0 | -5 | 190 | 194 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip1b/XMOUT1_C1 | -5 | 190 | 194 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip2b/XMOUT1_0 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMOUT1_1 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMOUT1_2 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip2b/XMOUT1_3 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1b/XMIN_C0 | -3 | 128 | 131 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1b/XMIN_C1 | -3 | 128 | 131 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1a/XMIN_C0 | -2 | 130 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip1a/XMIN_C1 | -2 | 130 | 132 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip1b/XMOUT1_0 | 4 | 137 | 133 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip1b/XMOUT1_1 | 4 | 137 | 133 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip1b/XMOUT2_0 | 5 | 138 | 133 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1b/XMOUT2_1 | 5 | 138 | 133 | ff_hot | lowest | +0.5452 |
-| Xvdta/Xflip1a/XMOUT1_0 | 6 | 139 | 134 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip1a/XMOUT1_1 | 6 | 139 | 134 | ff_hot | lowest | -0.5452 |
-| Xvdta/Xflip2a/XMOUT1_C0 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
-| Xvdta/Xflip2a/XMOUT1_C1 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
-| Xvdta/Xflip2a/XMOUT1_C2 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
-| Xvdta/Xflip2a/XMOUT1_C3 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
-| Xvdta/Xflip2b/XMOUT1_C0 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip2b/XMOUT1_C1 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip2b/XMOUT1_C2 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip2b/XMOUT1_C3 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip1b/XM12 | -5 | 190 | 194 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip1b/XM13 | -5 | 190 | 194 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip2b/XM3 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM4 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM5 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip2b/XM6 | -5 | 128 | 132 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1b/XM9 | -3 | 128 | 131 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1b/XM10 | -3 | 128 | 131 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1a/XM7 | -1 | 130 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip1a/XM8 | -1 | 130 | 132 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip1b/XM3 | 4 | 137 | 133 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip1b/XM4 | 4 | 137 | 133 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip1b/XM5 | 5 | 138 | 133 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1b/XM6 | 5 | 138 | 133 | ff_hot | lowest | +0.5452 |
+| Xvdta/Xflip1a/XM3 | 6 | 140 | 134 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip1a/XM4 | 6 | 140 | 134 | ff_hot | lowest | -0.5452 |
+| Xvdta/Xflip2a/XM14 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
+| Xvdta/Xflip2a/XM15 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
+| Xvdta/Xflip2a/XM16 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
+| Xvdta/Xflip2a/XM17 | 6 | 220 | 214 | ss_hot | highest | +26.3861 |
+| Xvdta/Xflip2b/XM14 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip2b/XM15 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip2b/XM16 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip2b/XM17 | 19 | 229 | 209 | ss_hot | highest | -26.3861 |
 | Xvdta/Xbias/XM1 | 65 | 285 | 220 | ss_hot | highest | -26.3861 |
 | Xvdta/Xbias/XM2 | 65 | 285 | 220 | ss_hot | highest | -26.3861 |
 | Xvdta/Xbias/XM7 | 65 | 285 | 220 | ss_hot | highest | -26.3861 |
@@ -92,10 +92,10 @@ This report is written by `python3 -m ennet.design.headroom` (python3 -m ennet.d
 | Xvdta/Xpair2/XM3 | 70 | 255 | 186 | fs_hot | highest | -26.3861 |
 | Xvdta/Xpair2/XM6 | 70 | 255 | 186 | fs_hot | highest | -26.3861 |
 | Xvdta/Xpair2/XM7 | 70 | 255 | 186 | fs_hot | highest | -26.3861 |
-| Xvdta/Xflip1b/XMOUT2_C0 | 72 | 264 | 192 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip1b/XMOUT2_C1 | 72 | 264 | 192 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip1a/XMOUT1_C0 | 75 | 265 | 190 | ss_hot | highest | -26.3861 |
-| Xvdta/Xflip1a/XMOUT1_C1 | 75 | 265 | 190 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip1b/XM15 | 72 | 264 | 192 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip1b/XM16 | 72 | 264 | 192 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip1a/XM10 | 75 | 265 | 190 | ss_hot | highest | -26.3861 |
+| Xvdta/Xflip1a/XM11 | 75 | 265 | 190 | ss_hot | highest | -26.3861 |
 | Xvdta/Xload1b/XM3 | 83 | 307 | 224 | ss_hot | highest | -26.3861 |
 | Xvdta/Xload1b/XM4 | 83 | 307 | 224 | ss_hot | highest | -26.3861 |
 | Xvdta/Xload1a/XM3 | 91 | 312 | 222 | ss_hot | highest | +26.3861 |
