@@ -53,12 +53,13 @@ GM_ID_PAIR = 24.0
 FINGERS = {"pair": 2, "load": 2, "flip": 2, "cascode": 2, "tail": 4}
 
 # Metal3 straps across the widest row of each group: D1 S D2 of a pair, IN, three copies and S of
-# the first gm1 load, IN, both tails and S of the bias mirror. The cascoded flips are drawn apart.
-STRAPS = {"pair": 3, "load": 5, "tail": 4}
+# the first gm1 load, IN, both tails and S of the bias mirror, and IN and both copies on the cascode
+# row of the first gm1 flip, which is drawn at the flip's width.
+STRAPS = {"pair": 3, "load": 5, "flip": 3, "tail": 4}
 
-# Capacitor units: C1 and C2 in columns of ten
+# Capacitor units: C1 and C2 in columns of five, so the array is wide and low and the VDTA sits beside it
 CAP_UNITS = (10, 40)
-CAP_ROWS = 10
+CAP_ROWS = 5
 
 # Targets of the tuning list with 5 % margin on the row: the LP f0 at the top at ss and 85 C,
 # the BP f0 at the bottom at ff and -20 C, the harder of the two at each end
