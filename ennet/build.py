@@ -6,11 +6,14 @@ import sys
 from pathlib import Path
 
 from . import magic
-from .blocks import khn, vdta_layout
+from .blocks import khn, khn_layout, vdta_layout
 from .cells import CELLS
 
 # Blocks built from the sizing: the netlist, and the layout where it is drawn
-BLOCKS = {"vdta": (khn.vdta, vdta_layout.draw), "khn_biquad": (khn.khn_biquad, None)}
+BLOCKS = {"vdta": (khn.vdta, vdta_layout.draw), "khn_biquad": (khn.khn_biquad, khn_layout.draw)}
+
+# blocks handed over with a LEF abstract
+LEF = {"khn_biquad"}
 
 
 def main(argv=None):
@@ -49,6 +52,9 @@ def main(argv=None):
             tcl, *rings = tcl
         magic.draw(name, tcl, build)
         print(f"layout  {name}", flush=True)
+        if name in LEF:
+            magic.lef(name, build)
+            print(f"lef     {name}", flush=True)
 
         # The ring list is written with the layout, so a ring lost from the drawing is still listed.
         if rings:

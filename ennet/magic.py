@@ -17,6 +17,40 @@ def environment():
     return env
 
 
+def run(cell, script, build):
+    """Run one Magic script in build/ and return its log, or fail unless the script reached its end."""
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(Path(script).resolve())],
+        capture_output=True, text=True, env=environment(), cwd=build, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    Path(script).with_suffix(".magic.log").write_text(log)
+    if result.returncode != 0 or "ENNET DONE" not in log:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise RuntimeError(f"magic failed on {cell}:\n{tail}")
+    return log
+
+
+def lef(cell, build):
+    """Write build/lef/CELL.lef from the drawn cell."""
+    build = Path(build)
+    folder = (build / "lef").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{cell}.lef"
+    target.unlink(missing_ok=True)
+    script = build / "tcl" / f"{cell}_lef.tcl"
+    script.write_text(
+        f"# LEF of {cell}, written by ennet\n"
+        f"cd {(build / 'mag').resolve()}\n"
+        f"load {cell} -silent\n"
+        f"lef write {target} -hide -toplayer\n"
+        "puts \"ENNET DONE\"\n"
+        "quit -noprompt\n")
+    run(cell, script, build)
+    if not target.is_file():
+        raise RuntimeError(f"magic wrote no {target}")
+    return target
+
+
 def draw(cell, body, build):
     """Draw one cell from its Tcl body and write build/mag/CELL.mag and build/gds/CELL.gds."""
     build = Path(build)
@@ -45,12 +79,7 @@ def draw(cell, body, build):
         "quit -noprompt\n")
 
     # Magic exits 0 after a Tcl error, so the last line is the proof of a finished script
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(script.resolve())],
-        capture_output=True, text=True, env=environment(), cwd=build, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (build / "tcl" / f"{cell}.magic.log").write_text(log)
-    if result.returncode != 0 or "ENNET DONE" not in log or not gds.exists():
-        tail = "\n".join(log.splitlines()[-15:])
-        raise RuntimeError(f"magic failed on {cell}:\n{tail}")
+    run(cell, script, build)
+    if not gds.exists():
+        raise RuntimeError(f"magic wrote no {gds}")
     return mag / f"{cell}.mag", gds

@@ -1,6 +1,7 @@
 # Sign-off figure reports
 import argparse
 import csv
+import json
 import math
 import sys
 import tomllib
@@ -171,16 +172,157 @@ def schematic(values_path, limits_path, run, ibias_ua=None):
     return "\n".join(lines) + "\n"
 
 
+def worst_of(rows, values, name, source):
+    if name not in values:
+        raise ReportError(f"{source} has no value for the row {name}")
+    return worst(rows[name], values[name])
+
+
+def node_capacitance(spice, nets):
+    """Extracted capacitance of each net to every other net, in fF, over all its pieces."""
+    totals = {net: 0.0 for net in nets}
+    for line in spice.splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        first, second = (word.split("__")[0] for word in words[1:3])
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise ReportError(f"capacitor line '{line.strip()}' has no value") from None
+        for net in nets:
+            if (first == net) != (second == net):
+                totals[net] += value * 1e15
+    missing = [net for net, total in totals.items() if total == 0]
+    if missing:
+        raise ReportError(f"the extracted netlist has no capacitance on {', '.join(missing)}")
+    return totals
+
+
+def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, caps_pf):
+    """Markdown of the extracted biquad's rows at every corner beside the schematic's."""
+    corners, rows = read_limits(limits_path)
+    values = read_values(values_path)
+    reference = {}
+    for path in schematic_paths:
+        for name, entries in read_values(path).items():
+            reference.setdefault(name, []).extend(entries)
+    if any(netlist_kind != "layout" for entries in values.values() for _, _, netlist_kind in entries):
+        raise ReportError(f"{values_path} holds figures that are not from the extracted netlist")
+    binding = [name for name, row in rows.items() if not row.get("stretch")]
+    per_corner = [name for name in binding if "samples" not in rows[name]]
+    for name in binding:
+        worst_of(rows, values, name, values_path)
+        worst_of(rows, reference, name, "the schematic values")
+
+    lines = [
+        "# Biquad after extraction",
+        "",
+        f"This report is written by `python3 -m ennet.reports` from `{Path(values_path).as_posix()}`, "
+        f"the figures of {run}. Every figure is from the netlist that Magic extracts from the layout with "
+        "wire resistance and capacitance, and the schematic figures beside them come from `signoff sim "
+        "--schematic` on the same sizing.",
+        "",
+        "| corner | " + " | ".join(per_corner) + " |",
+        "|---|" + "---|" * len(per_corner),
+    ]
+    for corner in corners:
+        cells = []
+        for name in per_corner:
+            found = [value for where, value, _ in values[name] if where == corner]
+            cells.append(f"{found[0]:.4g}" if found else "")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+
+    # each row's worst beside the schematic's
+    lines += [
+        "",
+        "| row | limit | unit | worst extracted | where | margin | worst on the schematic | where | change |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name in binding:
+        row = rows[name]
+        least, where, value = worst_of(rows, values, name, values_path)
+        _, reference_where, reference_value = worst_of(rows, reference, name, "the schematic values")
+        change = 100 * (value / reference_value - 1) if reference_value else float("nan")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {value:.4g} | {where} | "
+                     f"{least:.3g} | {reference_value:.4g} | {reference_where} | {change:+.2f} % |")
+
+    stretch = [name for name, row in rows.items() if row.get("stretch") and name in values]
+    if stretch:
+        lines += ["", "Stretch rows, printed only:", ""]
+        for name in stretch:
+            least, where, value = worst(rows[name], values[name])
+            state = "met" if least >= 0 else "missed"
+            lines.append(f"- {name}: {value:.4g} {rows[name].get('unit', '')} at {where} "
+                         f"({limit_text(rows[name])}, {state})")
+
+    # figures printed beside the rows
+    extra = [("ac", ["f0_split_pct", "peak_above_5mhz_db"]), ("thd", ["lp_hd2_pct", "lp_hd3_pct"]),
+             ("tune", ["f0_split_top_pct", "s_f0_ib"]), ("supply", ["lp_dc_ua"])]
+    spec = Path(values_path).parent
+    printed = {bench: bench_figures(spec, bench, names, [c for c in corners if (spec / bench / c).is_dir()])
+               for bench, names in extra if (spec / bench).is_dir()}
+    if printed:
+        columns = [(bench, name) for bench, names in extra if bench in printed for name in names]
+        lines += ["", "Figures the benches print beside the rows, extracted:", "",
+                  "| corner | " + " | ".join(f"{bench}.{name}" for bench, name in columns) + " |",
+                  "|---|" + "---|" * len(columns)]
+        for corner in corners:
+            cells = [f"{printed[bench][corner][name]:.4g}" if corner in printed[bench] else ""
+                     for bench, name in columns]
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+
+    # parasitics of the high-impedance nodes against the budget
+    nodes = node_capacitance(Path(netlist).read_text(), ["IN", "z"])
+    lines += ["", "| node | extracted capacitance (fF) | capacitor (pF) | share | budget |", "|---|---|---|---|---|"]
+    for net, label, cap in (("IN", "p (pin IN)", caps_pf[0]), ("z", "z", caps_pf[1])):
+        share = nodes[net] / (cap * 1000)
+        lines.append(f"| {label} | {nodes[net]:.1f} | {cap:.2f} | {100 * share:.2f} % | 2 % |")
+    if figures:
+        lines += ["", "Figures of the run: " + ", ".join(f"{name} = {value:g}" for name, value in figures.items()) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def caps_pf(sizing):
+    """C1 and C2 at the typical MIM corner, from the kit's area and edge capacitance."""
+    from .design.sizing import MIM_AREA_F_UM2, MIM_EDGE_F_UM
+    unit = sizing["caps"]["unit_um"]
+    each = (MIM_AREA_F_UM2 * unit**2 + 4 * MIM_EDGE_F_UM * unit) / 1000
+    return tuple(count * each for count in sizing["caps"]["counts"])
+
+
+def run_figures(path, names):
+    """Named figures of a sign-off run's report.json."""
+    try:
+        found = json.loads(Path(path).read_text())["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} has no figures: {error}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ReportError(f"{path} has no figure {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the biquad's schematic report from a sign-off run")
+    parser = argparse.ArgumentParser(description="write the biquad's schematic or extracted report from a sign-off run")
     parser.add_argument("--values", default="build/signoff/khn/spec/values.csv")
     parser.add_argument("--limits", default="signoff/khn.limits.toml")
     parser.add_argument("--ibias-ua", type=float, help="nominal IBIAS, for the supply's hand count")
     parser.add_argument("--run", required=True, help="words that name the run that made the values")
     parser.add_argument("--output", default="doc/reports/schematic.md")
+    parser.add_argument("--schematic", nargs="*", help="values.csv files of schematic runs: write the extracted report")
+    parser.add_argument("--netlist", default="build/extracted/khn_biquad.spice")
+    parser.add_argument("--report-json", default="build/signoff/khn/report.json")
     args = parser.parse_args(argv)
     try:
-        text = schematic(args.values, args.limits, args.run, args.ibias_ua)
+        if args.schematic:
+            from .blocks import khn
+            figures = run_figures(args.report_json, ["khn_biquad.area_um2", "khn_biquad.wiring_fF",
+                                                     "vdta.area_um2", "vdta.wiring_fF"])
+            text = extracted(args.values, args.schematic, args.limits, args.run, figures, args.netlist,
+                             caps_pf(khn.load_sizing()))
+        else:
+            text = schematic(args.values, args.limits, args.run, args.ibias_ua)
     except (OSError, ReportError) as error:
         print(f"report: {error}", flush=True)
         return 1

@@ -105,3 +105,81 @@ def test_missing_printed_figure_fails(tmp_path):
     (tmp_path / "thd" / "tt" / "run.log").write_text("lp_thd_pct = 0.5\nlp_hd2_pct = 0.2\n")
     with pytest.raises(reports.ReportError, match="does not print lp_hd3_pct"):
         reports.schematic(values, limits, run="a test run")
+
+
+# extracted report
+NETLIST = """* two nodes and their parasitics
+C0 IN VSS 4e-14
+C1 IN__t3 z 1e-14
+C2 z__n1 VSS 2e-13
+C3 IN IN__t1 5e-15
+"""
+
+
+def write_extracted(tmp_path, values, reference, limits=LIMITS, netlist=NETLIST):
+    (tmp_path / "limits.toml").write_text(limits)
+    for name, entries, kind in (("values.csv", values, "layout"), ("schematic.csv", reference, "schematic")):
+        (tmp_path / name).write_text("row,where,value,unit,netlist\n" + "".join(
+            f"{row},{where},{value},,{kind}\n" for row, where, value in entries))
+    (tmp_path / "khn_biquad.spice").write_text(netlist)
+    return dict(values_path=tmp_path / "values.csv", schematic_paths=[tmp_path / "schematic.csv"],
+                limits_path=tmp_path / "limits.toml", run="a test run", figures={"khn_biquad.area_um2": 62824},
+                netlist=tmp_path / "khn_biquad.spice", caps_pf=(2.5, 10.0))
+
+
+SCHEMATIC = [("noise", "tt", 9.0), ("noise", "ss_hot", 9.2), ("reach", "tt", 2.5), ("reach", "ss_hot", 2.2),
+             ("q", "tt", 0.72), ("q", "ss_hot", 0.71)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extracted_worst_beside_the_schematic_in_both_orders(tmp_path, order):
+    values = [("noise", "tt", 8.0), ("noise", "ss_hot", 9.5), ("reach", "tt", 2.6), ("reach", "ss_hot", 2.1),
+              ("q", "tt", 0.80), ("q", "ss_hot", 0.70)][::order]
+    text = reports.extracted(**write_extracted(tmp_path, values, SCHEMATIC[::order]))
+    print(text)
+    assert line_of(text, "noise") == "| noise | at most 10 | nA rms | 9.5 | ss_hot | 0.5 | 9.2 | ss_hot | +3.26 % |"
+    assert line_of(text, "reach") == "| reach | at least 2 | MHz | 2.1 | ss_hot | 0.1 | 2.2 | ss_hot | -4.55 % |"
+    assert line_of(text, "q").startswith("| q | 0.6 to 0.85 |  | 0.8 | tt | 0.05 | 0.71 | ss_hot |")
+
+
+def test_extracted_just_past_a_limit(tmp_path):
+    values = [("noise", "tt", 10.01), ("reach", "tt", 2.6), ("q", "tt", 0.7)]
+    text = reports.extracted(**write_extracted(tmp_path, values, SCHEMATIC))
+    print(line_of(text, "noise"))
+    assert "| 10.01 | tt | -0.01 |" in line_of(text, "noise")
+
+
+def test_node_capacitance_against_the_hand_sum(tmp_path):
+    values = [("noise", "tt", 9.0), ("reach", "tt", 2.6), ("q", "tt", 0.7)]
+    text = reports.extracted(**write_extracted(tmp_path, values, SCHEMATIC))
+    print(text)
+
+    # p: 40 fF to VSS and 10 fF to z; its own pieces' 5 fF is inside the net. z: 10 fF and 200 fF.
+    assert "| p (pin IN) | 50.0 | 2.50 | 2.00 % | 2 % |" in text
+    assert "| z | 210.0 | 10.00 | 2.10 % | 2 % |" in text
+
+
+@pytest.mark.parametrize("reference, words", [
+    ([("noise", "tt", 9.0), ("q", "tt", 0.7)], "the schematic values has no value for the row reach"),
+])
+def test_extracted_without_a_schematic_row_fails(tmp_path, reference, words):
+    values = [("noise", "tt", 9.0), ("reach", "tt", 2.6), ("q", "tt", 0.7)]
+    with pytest.raises(reports.ReportError, match=words):
+        reports.extracted(**write_extracted(tmp_path, values, reference))
+
+
+def test_schematic_figures_as_extracted_fail(tmp_path):
+    arguments = write_extracted(tmp_path, [("noise", "tt", 9.0), ("reach", "tt", 2.6), ("q", "tt", 0.7)], SCHEMATIC)
+    arguments["values_path"] = arguments["schematic_paths"][0]
+    with pytest.raises(reports.ReportError, match="not from the extracted netlist"):
+        reports.extracted(**arguments)
+
+
+@pytest.mark.parametrize("netlist, words", [
+    ("C0 IN VSS 4e-14\n", "no capacitance on z"),
+    ("C0 IN VSS 4e-14\nC1 z VSS forty\n", "has no value"),
+])
+def test_unreadable_parasitics_fail(tmp_path, netlist, words):
+    values = [("noise", "tt", 9.0), ("reach", "tt", 2.6), ("q", "tt", 0.7)]
+    with pytest.raises(reports.ReportError, match=words):
+        reports.extracted(**write_extracted(tmp_path, values, SCHEMATIC, netlist=netlist))

@@ -276,6 +276,23 @@ def cell_files(build):
     return {role: Path(build) / "gds" / f"vdta_{role}.gds" for role in khn.vdta_instances()}
 
 
+def moved(plan_rings):
+    """Rings and shift that put the block's lower-left corner at the origin."""
+    dx, dy = IMPLANT - plan_rings["nmos"].outer[0], IMPLANT - plan_rings["nmos"].outer[1]
+    rings = {kind: Ring(ring.kind, ring.net, ring.width, ring.height,
+                        (kit.snap(ring.center[0] + dx), kit.snap(ring.center[1] + dy)), ring.diffusion)
+             for kind, ring in plan_rings.items()}
+    return rings, dx, dy
+
+
+def drawn(build):
+    """Rings and own wiring of the drawn VDTA, in its cell's coordinates."""
+    _, plan_rings, wiring, _, _ = plan(cell_files(build))
+    rings, dx, dy = moved(plan_rings)
+    shapes = [(layer, net, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)) for layer, net, (x1, y1, x2, y2) in wiring.shapes]
+    return rings, shapes
+
+
 def draw(sizing, build, name="vdta"):
     """Draw the VDTA's primitive cells, and return the Tcl of the block and its ring records."""
     build = Path(build)
@@ -284,19 +301,15 @@ def draw(sizing, build, name="vdta"):
             tcl = tcl(build)
         magic.draw(f"vdta_{role}", tcl, build)
     placed, rings, wiring, labels, pmos = plan(cell_files(build))
-    nwell, substrate = rings["pmos"], rings["nmos"]
 
     # lower-left corner at the origin
-    dx, dy = IMPLANT - substrate.outer[0], IMPLANT - substrate.outer[1]
-    moved = {kind: Ring(ring.kind, ring.net, ring.width, ring.height,
-                        (kit.snap(ring.center[0] + dx), kit.snap(ring.center[1] + dy)), ring.diffusion)
-             for kind, ring in rings.items()}
+    moved_rings, dx, dy = moved(rings)
     lines = ["# primitive cells"]
     for cell in placed.values():
         lines.append("box values 0 0 0 0")
         lines.append(f"getcell {cell.cell} child 0 0 parent {kit.snap(cell.x + dx)}um {kit.snap(cell.y + dy)}um")
     lines.append("# rings")
-    text = "\n".join(lines) + "\n" + moved["pmos"].tcl() + moved["nmos"].tcl()
+    text = "\n".join(lines) + "\n" + moved_rings["pmos"].tcl() + moved_rings["nmos"].tcl()
     lines = ["# wiring"]
     for layer, net, (x1, y1, x2, y2) in wiring.shapes:
         lines.append(f"box values {kit.snap(x1 + dx)}um {kit.snap(y1 + dy)}um {kit.snap(x2 + dx)}um {kit.snap(y2 + dy)}um")
@@ -308,6 +321,6 @@ def draw(sizing, build, name="vdta"):
         lines.append(f"label {net} c {layer}")
         lines.append("port make")
     shift = (dx, dy, dx, dy)
-    records = [moved["pmos"].record(tuple(v + d for v, d in zip(pmos, shift))),
-               moved["nmos"].record(tuple(v + d for v, d in zip(union(cell.box for cell in placed.values()), shift)))]
+    records = [moved_rings["pmos"].record(tuple(v + d for v, d in zip(pmos, shift))),
+               moved_rings["nmos"].record(tuple(v + d for v, d in zip(union(cell.box for cell in placed.values()), shift)))]
     return text + "\n".join(lines) + "\n", records

@@ -78,6 +78,29 @@ class CapArray:
         ring += [(row, 0) for row in range(last_row - 1, 0, -1)]
         return list(zip(ring, ring[1:]))
 
+    def exits(self):
+        """Side, unit row, far bus edge and column centres of C1 (bottom) and C2 (top)."""
+        top_edge = self.center(self.rows + 1, 0)[1] + self.plate
+        bottom_edge = self.center(0, 0)[1] - self.plate
+        found = []
+        for cap, sign, row, edge in (("C1", -1, 1, bottom_edge), ("C2", 1, self.rows, top_edge)):
+            far = edge + sign * (BUS_GAP + EXIT)
+            xs = [self.center(row, index + 1)[0] for index, name in enumerate(self.order) if name == cap]
+            found.append((sign, row, far, xs))
+        return found
+
+    def buses(self):
+        """Layer and box of each port's bus, and of the dummy tie's outer end."""
+        found = {}
+        for (sign, _, far, xs), (top, bottom) in zip(self.exits(), (("T1", "B1"), ("T2", "B2"))):
+            near = far - sign * EXIT
+            box = (min(xs) - EXIT / 2, min(near, far), max(xs) + EXIT / 2, max(near, far))
+            found[top], found[bottom] = ("metal7", box), ("metal4", box)
+        x, y = self.center(0, 0)
+        edge = x - self.plate
+        found["VSS"] = ("metal5", (edge - TIE_REACH, y - TIE / 2, edge + 0.2, y + TIE / 2))
+        return found
+
     def tcl(self):
         lines = []
 
@@ -133,29 +156,21 @@ class CapArray:
 
         # C1 leaves by the bottom and C2 by the top, its top plate on TopMetal2 over the dummy and
         # its bottom plate on Metal4 under it, to a bus of each outside the ring.
-        top_edge = self.center(self.rows + 1, 0)[1] + self.plate
-        bottom_edge = self.center(0, 0)[1] - self.plate
-        for cap, sign, row, edge, top, bottom in (("C1", -1, 1, bottom_edge, "T1", "B1"),
-                                                  ("C2", 1, self.rows, top_edge, "T2", "B2")):
+        for cap, (sign, row, far, xs), (top, bottom) in zip(("C1", "C2"), self.exits(), (("T1", "B1"), ("T2", "B2"))):
             lines.append(f"# {cap} exits and buses")
-            near = edge + sign * BUS_GAP
-            far = near + sign * EXIT
-            xs = []
-            for index, name in enumerate(self.order):
-                if name != cap:
-                    continue
-                x, y = self.center(row, index + 1)
-                xs.append(x)
+            for x in xs:
+                y = self.center(row, 0)[1]
                 inner = self.unit / 2 - TOP_INSET - VIA_BORDER
                 paint("via6", x - EXIT / 2, y - inner, x + EXIT / 2, y + inner)
                 paint("metal7", x - EXIT / 2, y, x + EXIT / 2, far)
                 rim = y + sign * self.unit / 2
                 paint("via4", x - EXIT / 2, rim + sign * 0.1, x + EXIT / 2, rim + sign * 0.5)
                 paint("metal4", x - EXIT / 2, rim + sign * 0.1, x + EXIT / 2, far)
-            paint("metal7", min(xs) - EXIT / 2, near, max(xs) + EXIT / 2, far)
+            buses = self.buses()
+            paint("metal7", *buses[top][1])
             lines.append(f"label {top} c metal7")
             lines.append("port make")
-            paint("metal4", min(xs) - EXIT / 2, near, max(xs) + EXIT / 2, far)
+            paint("metal4", *buses[bottom][1])
             lines.append(f"label {bottom} c metal4")
             lines.append("port make")
         return "\n".join(lines) + "\n"

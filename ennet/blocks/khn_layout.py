@@ -1,0 +1,267 @@
+# KHN biquad layout
+from pathlib import Path
+
+from .. import kit, layout, magic
+from ..primitives.caps import CapArray, cap_array
+from . import vdta_layout
+from .vdta_layout import SPACE, Wiring, near
+
+CAPS = "khn_caps"
+
+# spines on Metal4 in the gap between the VDTA and the array, x from the VDTA's right edge
+SPINES = {"IN": 1.0, "Z": 2.2, "VSS": 3.4}
+SPINE = 0.5
+GAP = 5.0
+
+# Stacks from TopMetal2 down to Metal4 at a spine's end. The three vias are set side by side,
+# since Magic drops the lower cut where TopVia2, TopVia1 and Via4 are painted on one spot.
+TOP_PAD = 2.0
+LOW_PAD = 1.0
+TOP_METAL1 = 1.2
+VIA4 = 0.5
+MID_STEP = 1.5
+TOP_STEP = 2.5
+
+# lines on Metal5 out of the VDTA: the pin or spine each net reaches and the trunks it takes.
+# A trunk is (VDTA net, -1 for the leftmost of its trunks, 1 for the rightmost).
+EXITS = [
+    ("IN", ["P", ("ZN", -1), ("XN", -1)], ("pin", "IN")),
+    ("VCM", ["N"], ("pin", "VCM")),
+    ("VCM", ["VCM"], ("pin", None)),
+    ("IBIAS", ["IBIAS"], ("pin", "IBIAS")),
+    ("BP", [("ZC", -1)], ("pin", "BP")),
+    ("LP", [("XP", -1)], ("pin", "LP")),
+    ("Z", [("Z", 1)], ("spine", "Z")),
+]
+
+# The IN line also runs on to its spine, so node p is one straight line across the VDTA.
+THROUGH = {"IN"}
+
+# supply taps on the VDTA's rings: the ring, its side and what the tap reaches
+TAPS = [("pmos", "left", "VDD"), ("nmos", "left", "VSS"),
+        ("nmos", "right", "spine"), ("nmos", "right", "spine"), ("nmos", "right", "spine")]
+
+# the Metal4 bar that joins the two VCM lines, clear of the pins' ends
+JOIN_X = 0.6
+
+LINE = 0.3
+STEP = 0.05
+
+
+class Block:
+    """Places of the VDTA and the array, and the biquad's own wiring, in the block's coordinates."""
+
+    def __init__(self, sizing, build):
+        build = Path(build)
+        caps = sizing["caps"]
+        self.array = CapArray(caps["unit_um"], tuple(caps["counts"]), caps["rows"])
+        vdta = build / "gds" / "vdta.gds"
+        if not vdta.is_file():
+            raise FileNotFoundError(f"{vdta} does not exist: build vdta before the biquad")
+        self.vdta_box = layout.bbox(vdta)
+        if self.vdta_box[:2] != (0, 0):
+            raise kit.ParameterError(f"vdta's lower-left corner is at {self.vdta_box[:2]}, not at 0 0")
+        self.caps_box = layout.bbox(build / "gds" / f"{CAPS}.gds")
+
+        # array right of the VDTA, both centred on one line
+        width, height = self.vdta_box[2], self.vdta_box[3]
+        caps_height = self.caps_box[3] - self.caps_box[1]
+        self.caps_at = (kit.snap(width + GAP - self.caps_box[0]), kit.snap(-self.caps_box[1]))
+        self.vdta_at = (0.0, kit.snap((caps_height - height) / 2))
+        self.spines = {net: kit.snap(width + offset) for net, offset in SPINES.items()}
+
+        rings, shapes = vdta_layout.drawn(build)
+        dy = self.vdta_at[1]
+        self.rings = {kind: ring_box(ring, dy) for kind, ring in rings.items()}
+        self.vdta_shapes = [(layer, net, (x1, y1 + dy, x2, y2 + dy)) for layer, net, (x1, y1, x2, y2) in shapes]
+        self.wiring = Wiring()
+        self.wiring.shapes = [shape for shape in self.vdta_shapes if shape[0] in ("metal4", "metal5")]
+        self.own = len(self.wiring.shapes)
+        self.labels = {}
+
+    def bus(self, port):
+        layer, (x1, y1, x2, y2) = self.array.buses()[port]
+        x, y = self.caps_at
+        return layer, (x1 + x, y1 + y, x2 + x, y2 + y)
+
+    def trunk(self, net, side=0):
+        """The x and span of one of a VDTA net's Metal4 trunks."""
+        trunks = [box for layer, name, box in self.vdta_shapes if layer == "metal4" and name == net
+                  and box[2] - box[0] < LINE + 0.01 and box[3] - box[1] > LINE + 0.01]
+        if not trunks:
+            raise kit.ParameterError(f"the VDTA has no Metal4 trunk of {net}")
+        trunks.sort(key=lambda box: box[0])
+        box = trunks[0] if side < 0 else trunks[-1]
+        if side == 0 and len({box[0] for box in trunks}) > 1:
+            raise kit.ParameterError(f"{net} has trunks at {sorted({box[0] for box in trunks})}: name a side")
+        return (box[0] + box[2]) / 2, box[1], box[3]
+
+    def fits(self, layer, net, box):
+        return not any(other_layer == layer and other_net != net and near(box, other, SPACE)
+                       for other_layer, other_net, other in self.wiring.shapes)
+
+    def line(self, net, xs, x1, x2, spans):
+        """The first Metal5 line from x1 to x2 at a height that every trunk reaches and no other net comes near."""
+        low = max(span[0] for span in spans) + LINE
+        high = min(span[1] for span in spans) - LINE
+        steps = int((high - low) / STEP)
+        if steps < 0:
+            raise kit.ParameterError(f"the trunks of {net} share no height")
+
+        # Try heights from the middle of the shared span outwards.
+        middle = steps // 2
+        for offset in range(steps + 1):
+            index = middle + (offset + 1) // 2 * (1 if offset % 2 else -1)
+            if not 0 <= index <= steps:
+                continue
+            y = kit.snap(low + index * STEP)
+            box = (min(x1, x2), y - LINE / 2, max(x1, x2), y + LINE / 2)
+            if self.fits("metal5", net, (box[0] - 0.1, box[1], box[2] + 0.1, box[3])):
+                return y
+        raise kit.ParameterError(f"no Metal5 line of {net} fits between {x1} and {x2}")
+
+    def exits(self):
+        """Metal5 lines from the VDTA's trunks to the pins on its left edge and the spines on its right."""
+        rows = {}
+        for net, trunks, (kind, target) in EXITS:
+            found = [self.trunk(trunk) if isinstance(trunk, str) else self.trunk(*trunk) for trunk in trunks]
+            xs = [x for x, _, _ in found]
+            if kind == "pin":
+                x1, x2 = 0.0, max(xs)
+                if net in THROUGH:
+                    x2 = self.spines[net] + SPINE / 2
+            else:
+                x1, x2 = min(xs), self.spines[target] + SPINE / 2
+            y = self.line(net, xs, x1, x2, [(low, high) for _, low, high in found])
+            self.wiring.add("metal5", net, x1, y - LINE / 2, x2, y + LINE / 2)
+            for x in xs:
+                self.wiring.via(["via4"], net, x, y)
+            if net in self.spines:
+                self.wiring.via(["via4"], net, self.spines[net], y)
+            rows.setdefault(net, []).append(y)
+            if kind == "pin" and target:
+                self.labels[net] = ("metal5", 0.15, y)
+        return rows
+
+    def supplies(self):
+        """Taps on the VDTA's rings to the VDD and VSS pins and to the VSS spine."""
+        taps = []
+        for kind, side, target in TAPS:
+            ring = self.rings[kind]
+            segment = ring["segments"][side]
+            x = kit.snap((segment[0] + segment[2]) / 2)
+            net = ring["net"]
+            x1, x2 = (0.0, x) if target != "spine" else (x, self.spines["VSS"] + SPINE / 2)
+
+            # Spread the taps on one side over the ring's lower half, away from every other line.
+            low = segment[1] + 1.0
+            high = (segment[1] + segment[3]) / 2
+            y = None
+            for index in range(int((high - low) / STEP) + 1):
+                candidate = kit.snap(low + index * STEP)
+                box = (x1 - 0.1, candidate - 0.3, x2 + 0.1, candidate + 0.3)
+                if (self.fits("metal5", net, box)
+                        and all(abs(candidate - other) > 6.0 for other, other_x in taps if other_x == x)):
+                    y = candidate
+                    break
+            if y is None:
+                raise kit.ParameterError(f"no tap on the {side} side of the {kind} ring fits")
+            taps.append((y, x))
+            self.wiring.via(["via1", "via2", "via3", "via4"], net, x, y)
+            self.wiring.add("metal5", net, x1, y - LINE / 2, x2, y + LINE / 2)
+            if target != "spine":
+                self.labels[target] = ("metal5", 0.15, y)
+        return [y for y, x in taps if x > self.vdta_box[2] / 2]
+
+    def stack(self, net, x, y):
+        """TopMetal2 down to Metal4 in three steps towards the VDTA, ending on a spine at x."""
+        top, middle = x + TOP_STEP + MID_STEP, x + MID_STEP
+        self.wiring.add("metal6", net, middle - TOP_METAL1, y - TOP_METAL1, top + TOP_PAD / 2, y + TOP_METAL1)
+        self.wiring.add("metal5", net, x - LOW_PAD / 2, y - LOW_PAD / 2, middle + LOW_PAD, y + LOW_PAD / 2)
+        self.wiring.add("metal4", net, x - LOW_PAD / 2, y - LOW_PAD / 2, x + LOW_PAD / 2, y + LOW_PAD / 2)
+        self.wiring.add("via6", net, top - TOP_PAD / 2, y - TOP_PAD / 2, top + TOP_PAD / 2, y + TOP_PAD / 2)
+        self.wiring.add("via5", net, middle - LOW_PAD / 2, y - LOW_PAD / 2, middle + LOW_PAD / 2, y + LOW_PAD / 2)
+        self.wiring.add("via4", net, x - VIA4 / 2, y - VIA4 / 2, x + VIA4 / 2, y + VIA4 / 2)
+        return top
+
+    def spine_wiring(self, rows, ring_taps):
+        """Spines from the array's buses to the VDTA's lines, and the array's VSS to the spine."""
+        # node p: C1's top plate bus on TopMetal2 to the IN spine's foot
+        _, (x1, y1, x2, y2) = self.bus("T1")
+        foot = (y1 + y2) / 2
+        top = self.stack("IN", self.spines["IN"], foot)
+        self.wiring.add("metal7", "IN", top - TOP_PAD / 2, y1, x1 + 1.0, y2)
+        self.spine("IN", foot, max(rows["IN"]))
+
+        # node z: C2's top plate bus down to the Z spine's head
+        _, (x1, y1, x2, y2) = self.bus("T2")
+        head = (y1 + y2) / 2
+        x = self.spines["Z"]
+        top = self.stack("Z", x, head)
+        self.wiring.add("metal7", "Z", top - TOP_PAD / 2, y1, x1 + 1.0, y2)
+        self.spine("Z", min(rows["Z"]), head)
+
+        # VSS: C2's bottom plate bus, the dummy tie and the VDTA's substrate ring
+        _, (bx1, by1, bx2, by2) = self.bus("B2")
+        x = self.spines["VSS"]
+        self.wiring.add("metal4", "VSS", x, by1, bx1 + 1.0, by2)
+        _, (tx1, ty1, tx2, ty2) = self.bus("VSS")
+        tie = (ty1 + ty2) / 2
+        self.wiring.add("metal5", "VSS", x - SPINE / 2, ty1 + 0.5, tx1 + 0.5, ty2 - 0.5)
+        self.wiring.add("via4", "VSS", x - SPINE / 2, tie - SPINE / 2, x + SPINE / 2, tie + SPINE / 2)
+        for y in ring_taps:
+            self.wiring.via(["via4"], "VSS", x, y)
+        self.spine("VSS", min([tie] + ring_taps), (by1 + by2) / 2)
+
+        # HP: a piece of C1's bottom plate bus in the top cell, for its pin
+        _, (x1, y1, x2, y2) = self.bus("B1")
+        self.wiring.add("metal4", "HP", x1, y1, x2, y2)
+        self.labels["HP"] = ("metal4", (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def spine(self, net, low, high):
+        x = self.spines[net]
+        self.wiring.add("metal4", net, x - SPINE / 2, low - SPINE / 2, x + SPINE / 2, high + SPINE / 2)
+
+    def join_vcm(self, rows):
+        low, high = min(rows["VCM"]), max(rows["VCM"])
+        self.wiring.add("metal4", "VCM", JOIN_X - LINE / 2, low - LINE / 2, JOIN_X + LINE / 2, high + LINE / 2)
+        for y in rows["VCM"]:
+            self.wiring.via(["via4"], "VCM", JOIN_X, y)
+
+    def route(self):
+        rows = self.exits()
+        self.join_vcm(rows)
+        ring_taps = self.supplies()
+        self.spine_wiring(rows, ring_taps)
+        return self.wiring.shapes[self.own:]
+
+
+def ring_box(ring, dy):
+    record = ring.record((0, 0, 0, 0))
+    record["segments"] = {side: (x1, y1 + dy, x2, y2 + dy) for side, (x1, y1, x2, y2) in record["segments"].items()}
+    return record
+
+
+def draw(sizing, build, name="khn_biquad"):
+    """Draw the capacitor array, and return the Tcl of the biquad with the VDTA beside it."""
+    build = Path(build)
+    caps = sizing["caps"]
+    _, tcl = cap_array(CAPS, caps["unit_um"], tuple(caps["counts"]), caps["rows"])
+    magic.draw(CAPS, tcl, build)
+    block = Block(sizing, build)
+    shapes = block.route()
+
+    lines = ["# cells"]
+    for cell, (x, y) in (("vdta", block.vdta_at), (CAPS, block.caps_at)):
+        lines.append("box values 0 0 0 0")
+        lines.append(f"getcell {cell} child 0 0 parent {kit.snap(x)}um {kit.snap(y)}um")
+    lines.append("# wiring")
+    for layer, net, (x1, y1, x2, y2) in shapes:
+        lines.append(f"box values {kit.snap(x1)}um {kit.snap(y1)}um {kit.snap(x2)}um {kit.snap(y2)}um")
+        lines.append(f"paint {layer}")
+    lines.append("# pins")
+    for net, (layer, x, y) in block.labels.items():
+        lines.append(f"box values {kit.snap(x)}um {kit.snap(y)}um {kit.snap(x)}um {kit.snap(y)}um")
+        lines.append(f"label {net} c {layer}")
+        lines.append("port make")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,75 @@
+# Biquad layout
+import subprocess
+import sys
+
+import pytest
+
+from ennet import kit, layout
+from ennet.blocks import khn, khn_layout
+
+PINS = {"VDD", "VSS", "IBIAS", "VCM", "IN", "LP", "BP", "HP"}
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    print(f"building vdta and khn_biquad into {folder}")
+    subprocess.run([sys.executable, "-m", "ennet.build", "--build", str(folder), "vdta", "khn_biquad"], check=True)
+    return folder
+
+
+def labels(gds):
+    source, top = layout.read(gds)
+    found = {}
+    for index in source.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (shape.text.x * source.dbu, shape.text.y * source.dbu)
+    return found
+
+
+def test_pins_on_the_edges_at_the_origin(build):
+    gds = build / "gds" / "khn_biquad.gds"
+    box = layout.bbox(gds)
+    pins = labels(gds)
+    print(f"khn_biquad spans {box}, pins {pins}")
+    assert box[:2] == (0.0, 0.0)
+    assert set(pins) == PINS
+
+    # every pin but HP on the left edge, HP on C1's bottom plate bus along the bottom edge
+    for name, (x, y) in pins.items():
+        assert (y < 3.0) if name == "HP" else (x < 1.0)
+
+
+def test_array_beside_the_vdta(build):
+    block = khn_layout.Block(khn.load_sizing(), build)
+    vdta_right = block.vdta_box[2]
+    caps_left = block.caps_at[0] + block.caps_box[0]
+    spines = sorted(block.spines.values())
+    print(f"vdta ends at {vdta_right}, spines at {spines}, array starts at {caps_left}")
+    assert vdta_right < spines[0] and spines[-1] < caps_left
+
+    # spines of three nets, each 0.5 um wide, with room for a 1 um via pad between neighbours
+    assert all(second - first >= 1.2 - 1e-9 for first, second in zip(spines, spines[1:]))
+
+
+def test_biquad_before_its_vdta_fails(tmp_path):
+    print("drawing the biquad into an empty build folder")
+    with pytest.raises(FileNotFoundError, match="build vdta before the biquad"):
+        khn_layout.Block(khn.load_sizing(), tmp_path)
+
+
+def test_exit_to_a_missing_trunk_fails(build, monkeypatch):
+    monkeypatch.setattr(khn_layout, "EXITS", [("BP", [("ZQ", -1)], ("pin", "BP"))])
+    with pytest.raises(kit.ParameterError, match="no Metal4 trunk of ZQ"):
+        khn_layout.Block(khn.load_sizing(), build).route()
+
+
+def test_lines_of_two_nets_keep_apart(build):
+    block = khn_layout.Block(khn.load_sizing(), build)
+    shapes = block.route()
+    lines = [(net, box) for layer, net, box in shapes if layer == "metal5"]
+    for index, (net, box) in enumerate(lines):
+        for other_net, other in lines[index + 1:]:
+            if net != other_net:
+                assert not khn_layout.near(box, other, khn_layout.SPACE), f"{net} {box} and {other_net} {other}"
