@@ -56,6 +56,13 @@ foreach point 1 2 3 4 5 6 7 8 9 10 11
   meas ac f_hi_$point when bp_rel=0.70710678 cross=1 from=$&peak_hz > /dev/null
   let f_bp_$point = sqrt(f_lo_$point * f_hi_$point)
   let q_$point = sqrt(f_lo_$point * f_hi_$point) / (f_hi_$point - f_lo_$point)
+
+  * each point of the list on its own, for the model and the datasheet
+  if $point < 10
+    let f0_lp_$point = f_lp_$point/1e6
+    let f0_bp_$point = f_bp_$point/1e6
+    print f0_lp_$point f0_bp_$point q_$point
+  end
 end
 
 * The tuning row must hold for both outputs: the higher of the two f0 figures at

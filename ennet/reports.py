@@ -311,7 +311,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words that name the run that made the values")
     parser.add_argument("--output", default="doc/reports/schematic.md")
     parser.add_argument("--schematic", nargs="*", help="values.csv files of schematic runs: write the extracted report")
-    parser.add_argument("--netlist", default="build/extracted/khn_biquad.spice")
+    parser.add_argument("--netlist", default="build/signoff/khn/netlists/khn_biquad.spice")
     parser.add_argument("--report-json", default="build/signoff/khn/report.json")
     args = parser.parse_args(argv)
     try:

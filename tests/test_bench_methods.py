@@ -237,6 +237,23 @@ def test_tune_follows_bias(tmp_path):
     })
 
 
+def test_tune_prints_every_point(tmp_path):
+    names = [f"{figure}_{point}" for point in range(1, 10) for figure in ("f0_lp", "f0_bp", "q")]
+    print("running benches/tune.sp on the stand-in with LP 20 % above BP")
+    values = ngspice.run(BENCHES / "tune.sp", tmp_path / "run",
+                         includes=[BIAS, TUNE_BIAS, CASES / "khn_follow.sp"], figures=TUNE_FIGURES + names,
+                         params={"follow_nominal": NOMINAL, "follow_lp_scale": 1.2, "follow_bp_scale": 1.0})
+
+    # each point's f0 in MHz follows its own IBIAS, so a swapped point or output shows
+    for point, current in enumerate(TUNE, start=1):
+        expected = current / NOMINAL
+        print(f"point {point}: LP {values[f'f0_lp_{point}']:.5g} BP {values[f'f0_bp_{point}']:.5g} "
+              f"Q {values[f'q_{point}']:.5g}, expected LP {1.2 * expected:.5g} BP {expected:.5g}")
+        assert values[f"f0_lp_{point}"] == pytest.approx(1.2 * expected, rel=0.002)
+        assert values[f"f0_bp_{point}"] == pytest.approx(expected, rel=0.002)
+        assert values[f"q_{point}"] == pytest.approx(Q, rel=0.002)
+
+
 @pytest.mark.parametrize("lp_scale, bp_scale", [(1.2, 0.8), (0.8, 1.2)])
 def test_tune_picks_f0(tmp_path, lp_scale, bp_scale):
     values = run_tune(tmp_path / "run", {"follow_lp_scale": lp_scale, "follow_bp_scale": bp_scale})

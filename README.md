@@ -7,7 +7,7 @@ Ennet generates analog blocks for the IHP SG13G2 1.2 V CMOS process. Each primit
 You run two commands on a fresh machine:
 
 ```
-make         # installs the Python dependencies and builds every netlist and layout into build/
+make         # installs the Python dependencies and builds every netlist, layout and the biquad's LEF into build/
 make test    # builds, runs pytest, the ring check, the kit's KLayout LVS and `signoff run` on every configuration, then prints signoff/pending
 ```
 
@@ -25,6 +25,7 @@ make test    # builds, runs pytest, the ring check, the kit's KLayout LVS and `s
 | `ennet/templates/` | one Jinja2 SPICE template for each primitive and block |
 | `benches/`, `models/` | ngspice testbenches, and the ideal and published models |
 | `signoff/` | one configuration for each design, the locked limits files and the pending list |
+| `lef/` | the biquad's LEF abstract, as Magic writes it into `build/lef/` |
 | `doc/` | `design_review.rst` and the reports |
 | `tests/` | pytest, with own inputs in `tests/cases/` and fault patches in `tests/faults/` |
 
@@ -49,82 +50,18 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 ### Run times
 
-`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the run of `.ci/run` on a clean clone of main at 4d6ac20, restricted to two cores with `taskset -c 0,1`, as CI has. The primitives' row covers the seven primitive cells, and the biquad's the five benches at 11 corners on the schematic with 40 mismatch samples of `ac`. Of its 208 s, the `thd` transients take the most, about 18 s a corner on one core.
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives `signoff run signoff/khn.toml` at 2249b35 and the primitives' run of `.ci/run` at 4d6ac20, both restricted to two cores with `taskset -c 0,1`, as CI has. The primitives' row covers the seven primitive cells, and the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild.
 
 | configuration | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|
 | `signoff/primitives.toml` | 11.9 s | 5.8 s | 5.8 s | 16.2 s | 3.7 s |
-| `signoff/khn.toml` | | | | 208.4 s | |
+| `signoff/khn.toml` | 28 s | 4 s | 15 s | 1203 s | 92 s |
 
-The whole `.ci/run`, with pytest, the ring check, the headroom study and the sensitivity comparison, took 302 s.
-
-## Primitives
-
-| primitive | function | ports | layout |
-|---|---|---|---|
-| common-centroid pair | `ennet.primitives.pair.diffpair` | D1 D2 G1 G2 S B | one row of fingers in ABBA order, one finger a letter, sharing diffusion, with one dummy at each end |
-| ratioed mirror | `ennet.primitives.mirror.mirror` | IN OUT1..OUTn S B | pairs of fingers sharing a drain, placed in a palindromic order about the centre, with one dummy at each end |
-| cascoded mirror | `ennet.primitives.cascode.cascode_mirror` | IN OUT1..OUTn S B | a mirror row with a row of cascodes stacked on it, both in the mirror's palindromic order, the cascode diode stacked on the mirror diode |
-| MIM capacitor array | `ennet.primitives.caps.cap_array` | T1 B1 T2 B2 VSS | square cap_cmim units in columns of one capacitor each, the columns in a palindromic order, inside a ring of dummy units on VSS |
-| substrate guard ring | `ennet.primitives.ring.Ring` with kind `substrate` | the ring net | p+ tap diffusion, a row of contacts and Metal1, closed on four sides about an inner width and height |
-| n-well guard ring | `ennet.primitives.ring.Ring` with kind `nwell` | the ring net | n+ tap diffusion at least 1 um wide in an n-well, a row of contacts and Metal1, closed on four sides |
-
-The pair and the mirror are drawn with `sg13g2::sg13_lv_nmos_draw` or `sg13g2::sg13_lv_pmos_draw` as one multi-finger row inside the generator's own bulk ring. The drains and the source are joined by Metal3 straps across the row, the gates by Metal2 strips above (and, for G2 of the pair, below) the row. Each dummy has its gate on the bulk ring and both of its contacts on one net, so it carries no current. Ports are labelled on metal in the top cell. Each finger is a separate instance in the netlist, since only `m` multiplies in LVS.
-
-The pair takes an even number of fingers a side, and each mirror count is an even number of fingers, because two fingers share each drain. The gate length must be at least 0.6 um, where the gate vias clear the diffusion stripes, and the width must hold one Metal3 strap a net. A parameter out of range raises `ennet.kit.ParameterError` naming the parameter and its limit.
-
-### Cascoded mirror
-
-The reference is a cascode diode (gate and drain on IN) stacked on the mirror diode (gate and drain on R), and each output a cascode on a copy (M1..Mn). The mirror row is drawn like the ratioed mirror with its gate strip on R below the row and one Metal3 strap on S. The cascode row above it keeps each branch's pairs in the same order, with its gate strip on IN above the row and Metal3 straps on IN and each output. A cascode's source differs from branch to branch, so a dummy finger with its gate on the bulk parts two branches. Its two sides are mirror drains held at one voltage by the cascodes, so it carries no current.
-
-Each row is drawn as a cell of its own and placed by the cascoded mirror's cell. The mirror's drains leave their row upwards on Metal2, the cascodes' sources leave theirs downwards, and they meet on one Metal3 track a branch in the channel between the rows. The two rows' bulk rings stand 0.3 um apart, because overlapping rings put their contact rows too close, and a strip of tap diffusion and Metal1 joins them. The channel's height is read from the drawn rows, since the kit's contact stripes reach past their nominal coverage. The netlist lists every finger of both rows, the dummies included. The cascode row needs a width that carries one strap for the reference and each output.
-
-### Capacitor array
-
-Each unit is drawn by `sg13g2::cap_cmim_draw` with `guard 0`, so it is a cap_cmim: a square MIM of side `unit` on a Metal5 bottom plate 0.6 um wider on each side, with its top plate on TopMetal1. The units sit on a grid of pitch `unit` + 1.8 um. C1 and C2 are given as unit counts that `rows` divides, and each column holds one capacitor, so the bottom plates of a column are joined by Metal5 tabs and the top plates by TopMetal1 strips. The columns are placed in a palindromic order (C2 C2 C1 C2 C2 for a ratio of 1 to 4), so both centroids lie on the middle column. At most one capacitor may have an odd number of columns.
-
-The ring of dummy units has both plates joined round the ring and tied together by a TopVia1 beside the lower left dummy, where VSS is labelled. C1 leaves the array at the bottom and C2 at the top: the top plate of each column's last unit goes up on TopVia2 to a TopMetal2 strip, and its bottom plate down on Via4 to a Metal4 strip, both crossing the dummy unit beyond it to a bus outside the ring. T1 and T2 are labelled on the TopMetal2 buses and B1 and B2 on the Metal4 buses, so C1's bottom plate has its own pin (the biquad's HP). The unit must lie between 4 um, which holds the exit vias, and 28.8 um, past which the Metal5 plate needs a slit. The netlist lists every unit, dummies included, as its own cap_cmim instance with the top plate first.
-
-### Guard rings
-
-A ring is drawn as four rectangles of tap diffusion covered by Metal1, each with a strip of contacts along its centre line. The bottom and top sides run the full outer width and the left and right sides the full outer height, so the corners overlap. An n-well ring also paints one n-well over its whole outer box plus 0.31 um, so the well under the ring and any PMOS inside are one well. The ring takes the inner width and height that it must enclose, and `ennet.primitives.ring.ring_around` sizes one about a cell already built, 0.5 um clear of its bounding box. It draws the cell again inside with its bulk label renamed to the ring net, and a Metal1 strap joins the cell's own bulk ring to the guard ring.
-
-`make build` writes, beside each layout that has rings, `build/rings/CELL.json` with the kind, net, four sides and enclosed box of each ring that the generator meant to draw. The list is written from the ring's description and not read back from the layout, so a side lost from the drawing is still listed.
-
-### Sign-off cells
-
-The sign-off cells in `ennet/cells.py` take their sizes from the VDTA's cells in `ennet/blocks/khn_sizing.toml`. `signoff/primitives.toml` signs them off with the benches `pair`, `mirror` and `caps`.
-
-| cell | contents |
-|---|---|
-| `pair_n`, `pair_p` | the gm1 pair (W = 4.1 um, L = 1 um, two fingers a side), and the same in PMOS |
-| `mirror_n` | the bias mirror 4:4:8, W = 2.9 um, L = 2 um |
-| `mirror_p` | the gm2 load 4:4:4, W = 3.6 um, L = 0.8 um |
-| `cascode_n` | the gm1 flip with two outputs 2:2:2, W = 2.45 um, L = 2 um under cascodes of L = 1 um |
-| `cap_array` | C1:C2 = 2:8 units of 10 um in two rows, 28 sites with the dummies |
-| `ring_sub_pair_n` | `pair_n` inside a substrate ring on VSS, which takes the pair's bulk |
-| `ring_nw_mirror_p` | `mirror_p` inside an n-well ring on VDD, which takes the mirror's bulk |
-
-The `mirror` bench holds each output of `mirror_n`, `mirror_p` and `cascode_n` at its reference's drain voltage, at the nominal IBIAS of 5.75 uA for the first two and at the gm1 flip's 2.875 uA for the cascoded mirror. All six outputs are held to the specification's mirror ratio row. At the sizes above the primitives' sign-off run on a clean clone gave a worst ratio error of 0.040 % (`cascode_n`, ss_cold) and a pair offset sigma of 1.764 mV over the 40 samples of the row. `signoff sim signoff/primitives.toml pair --samples 300` gave 1.938 mV over 300 samples, against the 2.0 mV goal.
-
-The capacitor array is extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on a cell with no MOS.
-
-### Ring check
-
-`python3 -m ennet.checks.ring_check build` (or `make check-rings`) reads every ring list in `build/rings/` and the GDS it names with the KLayout Python module. For each listed ring it takes the kit's layers on the ring's listed footprint (the outer box less the inner box) and requires:
-
-- the tap diffusion of its kind (Activ with pSD outside an n-well for a substrate ring, Activ in an n-well without pSD for an n-well ring) to form one loop whose hole holds the box the ring encloses,
-- Metal1 to form such a loop as well,
-- contact cuts on diffusion and Metal1 along every side, no two neighbouring cuts and no end of a side more than 1 um from the next cut,
-- at least one device (a gate or a MIM) inside the enclosed box.
-
-It prints each ring with its verdict and a last line `RING CHECK PASS` or `RING CHECK FAIL`, and exits 1 on any open or missing ring. It also fails when it cannot run: no ring list, a list that is not JSON or whose four sides do not form a closed frame, a missing or unreadable GDS. The tests in `tests/test_ring_check.py` draw their layouts with KLayout at test time from `tests/cases/ring_layouts.py`.
-
-The fault `ring_segment_deleted` in `signoff/primitives.toml` applies `tests/faults/ring_segment_deleted.patch`, which makes the generator skip the right side of every ring, rebuilds, and expects the ring check to fail. R-C extraction cannot see the lost side. A run of `signoff run signoff/primitives.toml --only drc,lvs,pex` on a copy with the patch applied passed DRC, LVS and extraction on all seven cells, while the ring check reported both rings open.
+The extracted biquad has about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. The whole `signoff run` took 21.6 minutes on two cores.
 
 ## Blocks
 
-The VDTA is described once in `ennet.blocks.khn` (`VDTA`: each instance by role with the net on each port of its primitive) and sized from the committed sizing in `ennet/blocks/khn_sizing.toml`. The description renders `build/spice/vdta.spice` and places and wires the layout in `ennet.blocks.vdta_layout`. The biquad is a netlist for now. `make build` writes `build/spice/vdta.spice`, `build/spice/khn_biquad.spice`, `build/spice/khn_bias.spice` (the nominal IBIAS and VCM that the biquad's benches read) and the VDTA's layout. `signoff/khn.toml` signs the VDTA's layout off on its own (DRC, LVS and R-C extraction), while the biquad keeps `layout = ""` and every row is held to the schematic.
+The VDTA is described once in `ennet.blocks.khn` (`VDTA`: each instance by role with the net on each port of its primitive) and sized from the committed sizing in `ennet/blocks/khn_sizing.toml`. The description renders `build/spice/vdta.spice` and places and wires the layout in `ennet.blocks.vdta_layout`, and `ennet.blocks.khn_layout` places the VDTA beside the capacitor array and wires the biquad. `make build` writes `build/spice/vdta.spice`, `build/spice/khn_biquad.spice`, `build/spice/khn_bias.spice` (the nominal IBIAS and VCM that the biquad's benches read), both layouts and `build/lef/khn_biquad.lef`. `signoff/khn.toml` signs off both cells after R-C extraction, and every row of the specification is judged on the extracted biquad.
 
 | pin | VDTA | biquad |
 |---|---|---|
@@ -152,9 +89,28 @@ The substrate ring on VSS, also 1 um wide, encloses the whole, 1.5 um clear of t
 
 The VDTA measures 54.4 by 64.6 um (3518 um², `vdta.area_um2`), and signoff's R-C extraction gives 298 fF of wiring capacitance (`vdta.wiring_fF`). `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
 
+### Biquad layout
+
+The capacitor array (`khn_caps`, 10 and 40 units of 22.52 um in five rows, inside a ring of dummy units on VSS) sits to the right of the VDTA, both centred on one horizontal line. The array's buses run along its bottom (C1's top plate on TopMetal2 and its bottom plate on Metal4) and its top (C2's), and its dummy ring is tied to VSS at its lower-left corner, next to the VDTA.
+
+| net | route |
+|---|---|
+| IN (node p) | one Metal5 line across the VDTA that takes P and the left trunks of ZN and XN, runs out to the left edge as the pin, and on the right drops to a Metal4 spine that runs down to C1's top plate bus |
+| z | a Metal5 line from the VDTA's right Z trunk to a Metal4 spine that runs up to C2's top plate bus |
+| VSS | a Metal4 spine from C2's bottom plate bus down past the dummy tie, joined on Metal5 to three via stacks on the right side of the VDTA's substrate ring |
+| LP, BP, IBIAS, VCM | Metal5 lines from the VDTA's trunks (XP, ZC, IBIAS, and N and VCM joined by a Metal4 bar) to pins on the left edge |
+| VDD, VSS | via stacks on the left sides of the n-well and substrate rings, out to pins on the left edge |
+| HP | C1's bottom plate bus, along the bottom edge |
+
+The spines lie in a gap of 5 um between the two cells, 1.2 um apart. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height, from the middle of its trunks' shared span outwards, at which no other net comes within 0.21 um. Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
+
+The biquad measures 353.7 by 177.6 um (62824 um², `khn_biquad.area_um2`), 4.7 % above the stretch row's 60000 um². Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic.
+
+The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. `signoff` must see `q_bp` fail on it. In the run at 2249b35 it read Q = 0.406 at tt and 0.406 to 0.407 over the corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
+
 ### KLayout LVS
 
-`python3 -m ennet.checks.klayout_lvs build` (`make klayout-lvs`, part of `make test`) runs the kit's `run_lvs.py --run_mode=deep` on every cell that a configuration in `signoff/` gives a layout, each in `build/klayout_lvs/CELL/`, two at a time. It writes the CDL from the cell's own netlist, with the kit's devices as M and C elements, since the deck matches nothing to a subcircuit call of a kit device. It leaves out devices with every terminal on one net (the capacitor array's shorted dummies), because the deck purges them from the layout alone, so these dummies are not compared. The deck exits 0 on a mismatch, so the verdict is read from its log and from its `.lvsdb` report, and the two must agree. It prints one line a cell and `KLAYOUT LVS PASS` or `KLAYOUT LVS FAIL`, and fails on a mismatch, a missing layout, netlist, log or report, a report with no verdict, or a run past 600 s. The deck compares W and L. Its tests plant a drain swapped to the other net and a gate 20 % long on `pair_n`, and both are reported as mismatches.
+`python3 -m ennet.checks.klayout_lvs build` (`make klayout-lvs`, part of `make test`) runs the kit's `run_lvs.py --run_mode=deep` on every cell that a configuration in `signoff/` gives a layout (the biquad too), each in `build/klayout_lvs/CELL/`, two at a time. It writes the CDL from the cell's own netlist, with the kit's devices as M and C elements, since the deck matches nothing to a subcircuit call of a kit device. It leaves out devices with every terminal on one net (the capacitor array's shorted dummies), because the deck purges them from the layout alone, so these dummies are not compared. The deck exits 0 on a mismatch, so the verdict is read from its log and from its `.lvsdb` report, and the two must agree. It prints one line a cell and `KLAYOUT LVS PASS` or `KLAYOUT LVS FAIL`, and fails on a mismatch, a missing layout, netlist, log or report, a report with no verdict, or a run past 600 s. The deck compares W and L. Its tests plant a drain swapped to the other net and a gate 20 % long on `pair_n`, and both are reported as mismatches.
 
 ### Sizing
 
@@ -166,7 +122,7 @@ The VDTA measures 54.4 by 64.6 um (3518 um², `vdta.area_um2`), and signoff's R-
 
 `python3 -m ennet.design.headroom` (run by `make test` as `make headroom`) reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the PSP model's operating point, at every corner of `signoff/khn.limits.toml`, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways (scaled with IBIAS at the ends of the list). It runs its own op decks, one thread and one folder each in `build/headroom/`, because device probes do not survive extraction. It prints the five least margins and a verdict: `HEADROOM PASS` when every margin is at least 50 mV, `HEADROOM OPEN` while `ennet:headroom` stands in `signoff/pending`, and `HEADROOM FAIL` otherwise or when it cannot run. `doc/reports/headroom.md` gives each device's least margin, and `doc/reports/headroom_attempts.md` records the attempts at the misses.
 
-`python3 -m ennet.design.sensitivity` (run by `make test` after `signoff run`) reads `s_f0_ib` that the `tune` bench printed at tt, ss_hot and ff_cold, predicts the same figure from the pair's gm in the gm/ID tables, and writes `doc/reports/sensitivity.md`. `python3 -m ennet.reports` writes `doc/reports/schematic.md` from a sign-off run's `values.csv` and run logs.
+`python3 -m ennet.design.sensitivity` (run by `make test` after `signoff run`) reads `s_f0_ib` that the `tune` bench printed at tt, ss_hot and ff_cold, predicts the same figure from the pair's gm in the gm/ID tables, and writes `doc/reports/sensitivity.md`. `python3 -m ennet.reports` writes `doc/reports/schematic.md` from a sign-off run's `values.csv` and run logs. Given the `values.csv` files of `signoff sim signoff/khn.toml BENCH --schematic` with `--schematic`, it writes `doc/reports/extracted.md` instead, each row's worst extracted figure beside the schematic's, with the capacitance that extraction adds to nodes p and z against 2 % of C1 and C2. `doc/reports/extracted_split.md` explains why the split between f0_lp and f0_bp falls after extraction.
 
 ## Models
 
@@ -186,7 +142,7 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `ac` | `khn_biquad` at the sizing's nominal IBIAS and VCM | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
 | `noise` | `khn_biquad` | `lp_noise_na`, the LP current noise integrated by `.noise` over 1 kHz to 2 MHz, the sense source's current turned into a voltage by a unit CCVS |
 | `thd` | `khn_biquad` | `lp_thd_pct` of a 5 µA peak sine at 100 kHz, from harmonics 2 to 5 over the two whole periods after 30 µs of settling, with `lp_hd2_pct`, `lp_hd3_pct` and `lp_peak_ua` |
-| `tune` | `khn_biquad`, once for each IBIAS of the sizing's list and at 0.95 and 1.05 times the nominal | `f0_low_mhz` (the higher of the LP and BP f0 at the lowest bias), `f0_high_mhz` (the lower of the two at the highest), `q_min`, `q_max`, `f0_split_top_pct` and `s_f0_ib` (d ln f0_bp / d ln IBIAS at the nominal bias) |
+| `tune` | `khn_biquad`, swept point by point over each IBIAS of the sizing's list and 0.95 and 1.05 times the nominal, each point's AC sweep from 20 kHz to 20 MHz | `f0_low_mhz` (the higher of the LP and BP f0 at the lowest bias), `f0_high_mhz` (the lower of the two at the highest), `q_min`, `q_max`, `f0_split_top_pct` and `s_f0_ib` (d ln f0_bp / d ln IBIAS at the nominal bias), and for each point K of the list `f0_lp_K` and `f0_bp_K` (MHz) and `q_K`, which no row judges |
 | `supply` | `khn_biquad` | `idd_ua`, the current out of the VDD source, which feeds the IBIAS source too, and `lp_dc_ua`, the LP current with no input; source currents only, so it runs on the extracted netlist |
 
 The `pair`, `mirror` and `caps` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`), and `caps` also with C2 above four times C1 and with C1 open, which fails. The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
