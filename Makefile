@@ -1,12 +1,13 @@
 # Ennet build and test
 
 PYTHON ?= python3
+RUN ?= a run of make model-fit
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing headroom sensitivity vdta-read clean
+.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing headroom sensitivity vdta-read model-fit model-check datasheet clean
 
 all: deps build
 
@@ -17,6 +18,9 @@ deps:
 build:
 	@echo "== building netlists and layouts into build/"
 	$(PYTHON) -m ennet.build
+	@echo "== compiling the Verilog-A model"
+	mkdir -p build/va
+	openvaf models/khn_biquad.va -o build/va/khn_biquad.osdi
 
 pytest: build
 	@echo "== pytest"
@@ -54,7 +58,26 @@ vdta-read: build
 # measured f0 sensitivity, from the last signoff run, against the gm/ID tables
 sensitivity: gmid
 	@echo "== f0 sensitivity"
+	signoff sim signoff/khn.toml tune --schematic --corner tt
 	$(PYTHON) -m ennet.design.sensitivity --build build
+
+# the model's tables, fitted by hand to the extracted biquad at tt
+model-fit: build
+	@echo "== Verilog-A model fit"
+	signoff extract signoff/khn.toml khn_biquad
+	$(PYTHON) -m ennet.design.model_fit --build build --run "$(RUN)"
+
+# the model against the last signoff run's extracted biquad at tt
+model-check: build
+	@echo "== Verilog-A model against the extracted biquad"
+	$(PYTHON) -m ennet.checks.model_check --build build
+
+# the datasheet from the last signoff run and the curves of one run at tt, against the committed one
+datasheet:
+	@echo "== datasheet"
+	signoff sim signoff/khn.toml ac --corner tt --samples 0
+	signoff sim signoff/khn.toml noise --corner tt
+	$(PYTHON) -m ennet.datasheet --build build --check
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
@@ -62,7 +85,7 @@ signoff: build
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity
+test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity model-check datasheet
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

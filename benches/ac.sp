@@ -63,6 +63,10 @@ let f0_split_pct = 200*abs(f0_lp_mhz-f0_bp_mhz)/(f0_lp_mhz+f0_bp_mhz)
 let lp_gain_db = lp_low
 let peak_above_5mhz_db = max(max(lp_5m, lp_high), max(bp_5m, bp_high))
 print f0_lp_mhz f0_bp_mhz q_bp f0_split_pct lp_gain_db peak_above_5mhz_db
+
+* magnitudes of the three outputs for the datasheet, into the run folder
+let hp_db = db(i(vhp))
+wrdata khn_ac.txt lp_db bp_db hp_db
 .endc
 
 .end

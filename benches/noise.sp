@@ -48,6 +48,17 @@ while k < last
 end
 let lp_noise_na = 1e9 * sqrt(power)
 print lp_noise_na
+
+* the density at 1, 10 and 100 kHz, points 0, 50 and 100 of the grid, for the model's fit
+let lp_density_1k_pa = 1e12 * sqrt(density[0])
+let lp_density_10k_pa = 1e12 * sqrt(density[50])
+let lp_density_100k_pa = 1e12 * sqrt(density[100])
+let grid_100k_hz = frequency_hz[100]
+print lp_density_1k_pa lp_density_10k_pa lp_density_100k_pa grid_100k_hz
+
+* the density for the datasheet, into the run folder
+let lp_density_pa = 1e12 * sqrt(density)
+wrdata khn_noise.txt lp_density_pa
 .endc
 
 .end

@@ -28,7 +28,8 @@ op
 * IBIAS source too, so the figure counts IBIAS, as the hand count does.
 let idd_ua = -1e6 * i(vdd)
 let lp_dc_ua = 1e6 * i(vlp)
-print idd_ua lp_dc_ua
+let ibias_v = v(ibias)
+print idd_ua lp_dc_ua ibias_v
 .endc
 
 .end

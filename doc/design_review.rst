@@ -297,3 +297,37 @@ run.
        alone. The diode lanes were moved 1.2 um clear of
        the outputs, which the layout test now holds. The split against the
        3 % budget is left to a later sizing study.
+   * - L3
+     - A Verilog-A model whose gm follows IBIAS by one exponent misses the
+       ends of the tuning list, since the local slope falls as the pairs
+       leave weak inversion.
+     - gm1 of the model is tabulated in ln IBIAS through every point of the
+       ``tune`` bench, and a pole on each stage and a resistance in series
+       with C2 follow the bias from the same points.
+     - ``make model-check`` runs ``ac`` on the model and on the extracted
+       biquad at tt at the nominal bias and both ends of the list. The
+       largest difference is 0.02 % (Q at the lowest bias), and the tests in
+       ``tests/test_model.py`` fail a model moved 6 % in f0 and pass one moved
+       4 %.
+   * - L4
+     - The sensitivity breakdown needs a prediction at the pair's own VDS,
+       which the gm/ID tables do not hold, and operating-point probes work on
+       the schematic only.
+     - One more gm/ID sweep at the pair's own VDS and VSB, and the schematic
+       and extracted S side by side, their difference charged to the layout.
+     - ``make sensitivity`` writes ``doc/reports/sensitivity.md``. At tt the
+       gap of 0.097 between the table's 0.790 and the extracted 0.694 falls
+       mostly on the tails, which follow IBIAS at 0.927 (58 % of the gap),
+       then on the excess phase (25 %), the pairs' own VDS and VSB (6 %),
+       their gm against their tails (8 %) and the layout (3 %).
+   * - L5
+     - The datasheet's f0 against IBIAS and the model comparison at both ends
+       of the list need figures that no bench printed, and no deck wrote
+       curves.
+     - The ``tune`` bench prints ``f0_lp_K``, ``f0_bp_K`` and ``q_K`` at each
+       point. The ``ac`` and ``noise`` benches write their curves with
+       ``wrdata`` into their run folders, read from one ``signoff sim
+       --corner tt`` run of each.
+     - ``make datasheet`` regenerates ``doc/datasheet.md`` and its plots in
+       ``build/datasheet/`` and fails if any figure differs from the committed
+       one by more than 1 % (``tests/test_datasheet.py``).

@@ -62,12 +62,13 @@ def corners(limits):
             for corner in values["corner"]]
 
 
-def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=(), header=None):
+def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=(), header=None, init=()):
     """Run a bench in batch mode in its own folder and return its name = number figures.
 
     A name in repeated may be printed more than once and maps to the list of its values. A header,
     such as the lines of corner(), goes after the title, and the kit's .spiceinit is then copied
-    into the run folder so that ngspice loads the kit's compiled device models.
+    into the run folder so that ngspice loads the kit's compiled device models. Lines of init,
+    such as 'osdi FILE', are added to that .spiceinit.
     """
     deck = render(bench, includes, vdd, params)
     if header:
@@ -80,8 +81,9 @@ def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=
     if any(run_dir.iterdir()):
         raise SimulationError(f"run folder {run_dir} is not empty")
     (run_dir / "deck.sp").write_text(deck)
-    if header:
-        (run_dir / ".spiceinit").write_text((models() / ".spiceinit").read_text())
+    if header or init:
+        kit_lines = (models() / ".spiceinit").read_text() if header else ""
+        (run_dir / ".spiceinit").write_text(kit_lines + "".join(f"\n{line}" for line in init) + "\n")
 
     # run ngspice
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)

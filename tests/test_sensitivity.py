@@ -63,7 +63,33 @@ def test_missing_run_fails(tmp_path, capsys):
     ([("tt", 0.69, 0.79), ("ss_hot", 0.80, 0.78)], "on both sides of"),
 ])
 def test_report_says_which_side(rows, side):
-    text = sensitivity.report(rows, "a test run")
+    parts = {"tail1": 0.93, "tail2": 0.92, "gm1_tail": 0.77, "gm2_tail": 0.79, "gm1": 0.716, "gm2": 0.727,
+             "gm": 0.7215, "pair_vds": 0.37, "pair_vsb": 0.41, "tail1_ua": 6.2}
+    text = sensitivity.report(rows, "a test run", parts, 0.70, 0.69, 0.785)
     print(text)
     assert f"lies {side} the prediction" in text
     assert f"| tt | {rows[0][1]:.3f} | {rows[0][2]:.3f} | {rows[0][1] - rows[0][2]:+.3f} |" in text
+
+
+def test_shares_of_the_gap_by_hand():
+    parts = {"tail1": 0.92, "tail2": 0.92, "gm1_tail": 0.78, "gm2_tail": 0.78, "gm1": 0.72, "gm2": 0.72,
+             "gm": 0.72, "pair_vds": 0.37, "pair_vsb": 0.41, "tail1_ua": 6.2}
+    text = sensitivity.report([("tt", 0.68, 0.80)], "a test run", parts, 0.70, 0.68, 0.79)
+    print(text)
+
+    # the gap is 0.68 - 0.80 = -0.12: 0.01 of it to VDS, 0.01 to the pair, 0.06 to the tails,
+    # 0.02 to the excess phase and 0.02 to the layout
+    for label, share in (("own VDS and VSB", "8 %"), ("as read from the circuit", "8 %"),
+                         ("tails' sensitivity", "50 %"), ("excess phase", "17 %"), ("the layout", "17 %")):
+        assert next(line for line in text.splitlines() if label in line).endswith(f"| {share} |")
+
+
+def test_fingers_of_the_biquad(tmp_path):
+    from ennet.blocks import khn
+    spice = khn.khn_biquad(khn.load_sizing())
+    found = sensitivity.fingers(spice)
+    print({part: len(probes) for part, probes in found.items()})
+    assert {part: len(probes) for part, probes in found.items()} == {"tail1": 4, "tail2": 8, "gm1": 2, "gm2": 4}
+    assert found["tail1"][0].startswith("@n.xdut.xvdta.xbias.xm")
+    with pytest.raises(ValueError, match="no subcircuit vdta_bias"):
+        sensitivity.fingers(spice.replace("vdta_bias", "vdta_other"))

@@ -47,21 +47,28 @@ def instance(device):
     return f"@n.xm.n{kit.DEVICES[device]['model']}"
 
 
-def deck(device, l):
-    """Deck of one DC sweep of VGS (VSG for the PMOS) at fixed VDS, printing every point."""
+def deck(device, l, vds=VDS, vsb=0.0):
+    """Deck of one DC sweep of VGS (VSG for the PMOS) at fixed VDS, printing every point.
+
+    An NMOS may take a source-to-bulk voltage vsb, put on its bulk as -vsb.
+    """
     model = kit.DEVICES[device]["model"]
     if device == "nmos":
-        bias = ("xm d g 0 0 {model} w={width}u l={l}u ng=1\n"
+        bias = ("xm d g 0 b {model} w={width}u l={l}u ng=1\n"
                 "vg g 0 {start}\n"
-                "vd d 0 {vds}\n")
+                "vd d 0 {vds}\n"
+                "vb b 0 {bulk}\n")
         gate = "v(g)"
     else:
+        if vsb:
+            raise TableError("a PMOS sweep takes no source-to-bulk voltage")
         bias = ("xm d g vdd vdd {model} w={width}u l={l}u ng=1\n"
                 "vdd vdd 0 {{vdd}}\n"
                 "vg vdd g {start}\n"
                 "vd vdd d {vds}\n")
         gate = "{vdd} - v(g)"
-    bias = bias.format(model=model, width=f"{WIDTH:g}", l=f"{l:g}", start=VGS_START, vds=VDS)
+    bias = bias.format(model=model, width=f"{WIDTH:g}", l=f"{l:g}", start=VGS_START, vds=f"{vds:g}",
+                       bulk=f"{-vsb:g}" if vsb else "0")
     vectors = " ".join(f"{instance(device)}[{name}]" for name in OUTPUTS.values())
 
     # Print every point as name = number lines with ten digits, because at the default six digits
@@ -118,16 +125,18 @@ def run_name(device, corner, temp, l):
     return f"{device}_{corner}_{temp:g}c_l{l:g}um"
 
 
-def run_one(runs, device, corner, temp, l):
+def run_one(runs, device, corner, temp, l, vds=VDS, vsb=0.0):
     """Sweep one device, corner, temperature and length in its own run folder."""
     name = run_name(device, corner, temp, l)
+    if (vds, vsb) != (VDS, 0.0):
+        name += f"_vds{vds:g}_vsb{vsb:g}"
     run_dir = runs / name
     bench = runs / f"{name}.sp"
 
     # clear the previous run
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    bench.write_text(deck(device, l))
+    bench.write_text(deck(device, l, vds, vsb))
 
     names = ["points"] + [f"{figure}_point" for figure in ["vgs", *OUTPUTS]]
     figures = ngspice.run(bench, run_dir, figures=names, vdd=VDD, repeated=names[1:],

@@ -8,7 +8,7 @@ You run two commands on a fresh machine:
 
 ```
 make         # installs the Python dependencies and builds every netlist, layout and the biquad's LEF into build/
-make test    # builds, runs pytest, the ring check, the kit's KLayout LVS and `signoff run` on every configuration, then prints signoff/pending
+make test    # builds, runs pytest, the ring check, the kit's KLayout LVS, `signoff run` on every configuration and the model check, then prints signoff/pending
 ```
 
 `make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`, and `make klayout-lvs` the kit's KLayout LVS deck. Three design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`, and `make vdta-read` puts the extracted VDTA into the biquad and writes `doc/reports/vdta.md`.
@@ -42,7 +42,7 @@ make test    # builds, runs pytest, the ring check, the kit's KLayout LVS and `s
 | KLayout | the kit's DRC deck inside `signoff`, the kit's LVS deck (`run_lvs.py`), and the project's own layout checks |
 | OpenVAF | the Verilog-A model of the biquad |
 
-The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-sg13g2` itself, because a shell on the development machines can carry another kit's name. The Python dependencies are numpy, scipy, jinja2 and klayout (the KLayout Python module, which reads the GDS for the ring check), with pytest for the tests, all taken from PyPI as named.
+The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-sg13g2` itself, because a shell on the development machines can carry another kit's name. The Python dependencies are numpy, scipy, jinja2, klayout (the KLayout Python module, which reads the GDS for the ring check) and matplotlib (the datasheet's plots), with pytest for the tests, all taken from PyPI as named.
 
 ## Sign-off
 
@@ -122,13 +122,35 @@ The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves 
 
 `python3 -m ennet.design.headroom` (run by `make test` as `make headroom`) reads VDS and VDSAT of every MOS of the schematic of `khn_biquad` from the PSP model's operating point, at every corner of `signoff/khn.limits.toml`, at the lowest, nominal and highest IBIAS of the tuning list, with no input and with ±5 uA of DC current into IN at the nominal bias, which displaces node z by its full swing both ways (scaled with IBIAS at the ends of the list). It runs its own op decks, one thread and one folder each in `build/headroom/`, because device probes do not survive extraction. It prints the five least margins and a verdict: `HEADROOM PASS` when every margin is at least 50 mV, `HEADROOM OPEN` while `ennet:headroom` stands in `signoff/pending`, and `HEADROOM FAIL` otherwise or when it cannot run. `doc/reports/headroom.md` gives each device's least margin, and `doc/reports/headroom_attempts.md` records the attempts at the misses.
 
-`python3 -m ennet.design.sensitivity` (run by `make test` after `signoff run`) reads `s_f0_ib` that the `tune` bench printed at tt, ss_hot and ff_cold, predicts the same figure from the pair's gm in the gm/ID tables, and writes `doc/reports/sensitivity.md`. `python3 -m ennet.reports` writes `doc/reports/schematic.md` from a sign-off run's `values.csv` and run logs. Given the `values.csv` files of `signoff sim signoff/khn.toml BENCH --schematic` with `--schematic`, it writes `doc/reports/extracted.md` instead, each row's worst extracted figure beside the schematic's, with the capacitance that extraction adds to nodes p and z against 2 % of C1 and C2. `doc/reports/extracted_split.md` explains why the split between f0_lp and f0_bp falls after extraction.
+`python3 -m ennet.design.sensitivity` (run by `make test` after `signoff run`) reads `s_f0_ib` that the `tune` bench printed at tt, ss_hot and ff_cold, predicts the same figure from the pair's gm in the gm/ID tables, and writes `doc/reports/sensitivity.md`. It then splits the gap at tt on the schematic: two `op` runs at 0.95 and 1.05 times the nominal IBIAS read each tail's current and each pair side's gm, one more gm/ID sweep predicts the pair at its own VDS and VSB, and `signoff sim signoff/khn.toml tune --schematic --corner tt` gives the schematic's S beside the extracted one. `python3 -m ennet.reports` writes `doc/reports/schematic.md` from a sign-off run's `values.csv` and run logs. Given the `values.csv` files of `signoff sim signoff/khn.toml BENCH --schematic` with `--schematic`, it writes `doc/reports/extracted.md` instead, each row's worst extracted figure beside the schematic's, with the capacitance that extraction adds to nodes p and z against 2 % of C1 and C2. `doc/reports/extracted_split.md` explains why the split between f0_lp and f0_bp falls after extraction.
+
+## Datasheet
+
+`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. `make datasheet` (part of `make test`) runs those two and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared.
 
 ## Models
 
 `models/khn_published.sp` is the single-VDTA KHN of Current-mode KHN Filter Using Single VDTA (section The proposed current-mode KHN filter) as G-sources, with gm = IB/2VT at 27 °C, C1 = C2 = 1 nF, IB1 = 50 µA and IB2 = 150 µA. It gives f0 = 266.45 kHz and Q = 1.732, and its test allows 0.5 %. The paper prints 198.39 kHz, which the test shows beside its result and does not judge.
 
 `models/khn_ideal.sp` has the pins of `khn_biquad` (VDD VSS IBIAS VCM IN LP BP HP) and the design point f0 = 1 MHz, Q = 0.707, C2 = 4·C1 and gm2 = 2·gm1, so every bench can run on it. A bench moves f0 or Q, or adds one or two poles in each stage, by redefining `ideal_f0`, `ideal_q`, `ideal_fpole` and `ideal_poles` after the include.
+
+### Verilog-A model
+
+`models/khn_biquad.va` (module `khn_biquad`, pins VDD VSS IBIAS VCM IN LP BP HP) is the biquad for system simulation, fitted at tt and 27 °C to the extracted biquad. `make build` compiles it with OpenVAF into `build/va/khn_biquad.osdi`, and fails when `openvaf` is missing or the compile fails. In ngspice the run folder's `.spiceinit` loads it with `osdi build/va/khn_biquad.osdi`, and `models/khn_biquad_model.sp` wraps it as the subcircuit `khn_biquad`, so every bench runs on it.
+
+| part | model |
+|---|---|
+| IBIAS pin | an exponential diode to VSS through the pin voltages at both ends of the tuning list; the current through it is the bias |
+| integrators | C1 from IN to HP and C2 from z to VSS, at the sizing's typical values |
+| gm1 and gm2 = 2·gm1 | ln gm1 on straight lines in ln IBIAS through every point of the `tune` bench and the nominal bias |
+| excess phase | one pole on each stage's outputs, and a resistance in series with C2, both tabulated in ln IBIAS |
+| output limit | every copy is a tail current times tanh(gm·V / tail current), the gm1 tail being IBIAS and the gm2 tail twice that |
+| supply | VDD current besides IBIAS as a power of IBIAS, through the `supply` bench at both ends and the nominal bias |
+| noise | white and flicker current noise put in at node p, the flicker from the `noise` bench's density at 1 and 10 kHz and the white so that LP integrates to the bench's figure |
+
+`make model-fit` (by hand) extracts the biquad, runs the `tune`, `ac`, `noise` and `supply` benches on it at tt with the project's runner, solves at each bias for the gm1, pole and resistance at which the model's f0_lp, f0_bp and Q equal the extracted ones, and writes `models/khn_biquad_fit.vams`, which names its run. `make model-check` (part of `make test`) runs the `ac` bench on the model and on the last sign-off run's extracted biquad at tt, at the nominal bias and at both ends of the list, prints f0_lp, f0_bp and Q of each with their differences, and prints `MODEL CHECK PASS` when every difference is within 5 %. Its tests move the model's f0 by 6 % and 4 % either way (`f0_scale` on a copy of the wrapper) and read a missing `.osdi` and a missing netlist as failures.
+
+Against the fitted points the model reads within 0.02 % (`python3 -m ennet.checks.model_check --netlist build/extracted/khn_biquad.spice` on the layout of 2249b35). Beside them it gives 8.83 nA of LP noise against 8.83, a supply of 8.32, 65.4 and 307.1 uA against 8.33, 65.1 and 307.8 uA at the three biases, and an IBIAS pin voltage of 0.312 V against 0.281 V at the nominal bias. Its THD at tt is 0.80 % (all HD3) against 0.51 % (HD3 0.46 %, HD2 0.22 %), because a tanh at the tail current compresses more than the pairs in moderate inversion do and nothing in the model is asymmetric. The model holds only at tt and 27 °C.
 
 ## Testbenches
 
@@ -140,10 +162,10 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `mirror` | `mirror_n`, `mirror_p`, `cascode_n` | `ratio_err_pct` of each output held at the reference drain voltage |
 | `caps` | `cap_array` | `c1_pf` and `c2_pf`, each capacitor driven alone at 1 MHz with every other pin at AC ground, and `ratio_err_pct`, the magnitude of C2/(4·C1) − 1 |
 | `ac` | `khn_biquad` at the sizing's nominal IBIAS and VCM | `f0_lp_mhz` (LP phase −90°), `f0_bp_mhz` (geometric mean of the −3 dB points), `q_bp`, `f0_split_pct` (relative to the mean of the two), `lp_gain_db` at 10 kHz, `peak_above_5mhz_db` |
-| `noise` | `khn_biquad` | `lp_noise_na`, the LP current noise integrated by `.noise` over 1 kHz to 2 MHz, the sense source's current turned into a voltage by a unit CCVS |
+| `noise` | `khn_biquad` | `lp_noise_na`, the LP current noise integrated by `.noise` over 1 kHz to 2 MHz, the sense source's current turned into a voltage by a unit CCVS, with `lp_density_1k_pa`, `lp_density_10k_pa` and `lp_density_100k_pa`, the density at those grid points, for the model's fit |
 | `thd` | `khn_biquad` | `lp_thd_pct` of a 5 µA peak sine at 100 kHz, from harmonics 2 to 5 over the two whole periods after 30 µs of settling, with `lp_hd2_pct`, `lp_hd3_pct` and `lp_peak_ua` |
 | `tune` | `khn_biquad`, swept point by point over each IBIAS of the sizing's list and 0.95 and 1.05 times the nominal, each point's AC sweep from 20 kHz to 20 MHz | `f0_low_mhz` (the higher of the LP and BP f0 at the lowest bias), `f0_high_mhz` (the lower of the two at the highest), `q_min`, `q_max`, `f0_split_top_pct` and `s_f0_ib` (d ln f0_bp / d ln IBIAS at the nominal bias), and for each point K of the list `f0_lp_K` and `f0_bp_K` (MHz) and `q_K`, which no row judges |
-| `supply` | `khn_biquad` | `idd_ua`, the current out of the VDD source, which feeds the IBIAS source too, and `lp_dc_ua`, the LP current with no input; source currents only, so it runs on the extracted netlist |
+| `supply` | `khn_biquad` | `idd_ua`, the current out of the VDD source, which feeds the IBIAS source too, `lp_dc_ua`, the LP current with no input, and `ibias_v`, the IBIAS pin's voltage; pin currents and voltages only, so it runs on the extracted netlist |
 
 The `pair`, `mirror` and `caps` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`), and `caps` also with C2 above four times C1 and with C1 open, which fails. The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
 
