@@ -57,7 +57,7 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 | `signoff/primitives.toml` | 11.9 s | 5.8 s | 5.8 s | 16.2 s | 3.7 s |
 | `signoff/khn.toml` | 28 s | 4 s | 15 s | 1203 s | 92 s |
 
-The extracted biquad has about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. The whole `signoff run` took 21.6 minutes on two cores.
+The extracted biquad has about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. The whole `signoff run` took 21.6 minutes on two cores. In `.ci/run` on a clean clone of main at 61eca83, also on two cores, `signoff run signoff/khn.toml` gave SIGNOFF PASS with 1384 s of spec and 84 s of faults, and the whole `.ci/run` took 29.1 minutes. The model check, the datasheet's two runs at tt and the sensitivity split were added after that run.
 
 ## Blocks
 

@@ -1,11 +1,34 @@
 # f0 sensitivity to IBIAS
 
-This report is written by `python3 -m ennet.design.sensitivity` from signoff run signoff/khn.toml in .ci/run on a clean clone of main at 4d6ac20, on two cores, 2026-12-24. The measured S = d ln f0 / d ln IBIAS is the `tune` bench's `s_f0_ib`, the BP centre frequency at 0.95 and 1.05 times the nominal IBIAS on the schematic. The predicted S is the pair's d ln gm / d ln ID over the same steps, from the gm/ID tables at VDS = 0.6 V, since f0 goes as sqrt(gm1·gm2) and gm2 = 2·gm1 at one density. The tuning row binds at ss_hot (highest f0) and at ff_cold (lowest f0).
+This report is written by `python3 -m ennet.design.sensitivity` from signoff run signoff/khn.toml at 70423f7 on six cores, with signoff sim signoff/khn.toml tune --schematic --corner tt and the op and gm/ID runs in build/sensitivity/ at the same commit. The measured S = d ln f0 / d ln IBIAS is the `tune` bench's `s_f0_ib`, the BP centre frequency at 0.95 and 1.05 times the nominal IBIAS on the extracted biquad. The predicted S is the pair's d ln gm / d ln ID over the same steps, from the gm/ID tables at VDS = 0.6 V, since f0 goes as sqrt(gm1·gm2) and gm2 = 2·gm1 at one density. The tuning row binds at ss_hot (highest f0) and at ff_cold (lowest f0).
 
 | corner | measured | predicted | measured − predicted |
 |---|---|---|---|
-| tt | 0.696 | 0.791 | -0.094 |
-| ss_hot | 0.692 | 0.783 | -0.091 |
-| ff_cold | 0.693 | 0.793 | -0.099 |
+| tt | 0.694 | 0.791 | -0.097 |
+| ss_hot | 0.689 | 0.783 | -0.094 |
+| ff_cold | 0.690 | 0.793 | -0.102 |
 
-The measured sensitivity lies below the prediction at the corners shown. The prediction holds the tail currents in proportion to IBIAS and reads the pair at VDS = 0.6 V, while in the circuit the tails sit at a VDS other than the IBIAS diode's and the pair at about half the table's VDS, and the mirrors' excess phase moves with bias. Which of these carries the gap was not separated.
+The measured sensitivity lies below the prediction at the corners shown.
+
+## Where the gap at tt comes from
+
+The schematic was run at tt and 27 C with IBIAS at 0.95 and 1.05 times the nominal, and each tail's current and each pair side's gm were read from the operating point (`op` decks in `build/sensitivity/`). f0 goes as sqrt(gm1·gm2), so the sensitivity that the transconductances carry is the mean of the two gm sensitivities, each the product of its tail's sensitivity to IBIAS and its gm's sensitivity to its tail.
+
+| quantity | gm1 stage | gm2 stage |
+|---|---|---|
+| d ln tail / d ln IBIAS | 0.9270 | 0.9274 |
+| d ln gm / d ln tail | 0.7696 | 0.7851 |
+| d ln gm / d ln IBIAS | 0.7134 | 0.7281 |
+
+The gm1 pair sits at VDS = 0.370 V and VSB = 0.409 V with 6.20 uA in its tail. One more sweep of the pair's device at that VDS and VSB (tt, 27 C) predicts d ln gm / d ln ID = 0.7847, against 0.7905 from the table at VDS = 0.6 V and VSB = 0.
+
+| step | S | share of the gap |
+|---|---|---|
+| prediction at VDS = 0.6 V, VSB = 0 | 0.7905 |  |
+| prediction at the pair's own VDS and VSB | 0.7847 | 6 % |
+| the pairs' gm against their tails, as read from the circuit | 0.7773 | 8 % |
+| times the tails' sensitivity to IBIAS (the transconductances' S) | 0.7208 | 58 % |
+| measured on the schematic (excess phase and the rest) | 0.6962 | 25 % |
+| measured on the extracted biquad (the layout) | 0.6935 | 3 % |
+
+The tails follow IBIAS at 0.927 on average, so the bias mirror itself gives up 0.073 of S. The step from the pairs' own gm to the measured schematic figure is what the transconductances do not explain, and is charged to the excess phase of the mirror poles, which moves with the bias. The step from the schematic to the extracted biquad is charged to the layout.
