@@ -94,6 +94,40 @@ def limit_text(row):
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 
+def corner_table(corners, names, values):
+    """Lines of a table with one column a row, one line a corner."""
+    lines = ["| corner | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for corner in corners:
+        cells = []
+        for name in names:
+            found = [value for where, value, _ in values[name] if where == corner]
+            cells.append(f"{found[0]:.4g}" if found else "")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+# figures that the benches print beside the rows
+EXTRA = [("ac", ["f0_split_pct", "peak_above_5mhz_db"]), ("thd", ["lp_hd2_pct", "lp_hd3_pct"]),
+         ("tune", ["f0_split_top_pct", "s_f0_ib"]), ("supply", ["lp_dc_ua"])]
+
+
+def printed_table(values_path, corners, title):
+    """Lines of a table of the figures printed beside the rows, read from each corner's run log."""
+    spec = Path(values_path).parent
+    printed = {bench: bench_figures(spec, bench, names, [c for c in corners if (spec / bench / c).is_dir()])
+               for bench, names in EXTRA if (spec / bench).is_dir()}
+    if not printed:
+        return []
+    columns = [(bench, name) for bench, names in EXTRA if bench in printed for name in names]
+    lines = ["", title, "", "| corner | " + " | ".join(f"{bench}.{name}" for bench, name in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for corner in corners:
+        cells = [f"{printed[bench][corner][name]:.4g}" if corner in printed[bench] else ""
+                 for bench, name in columns]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def schematic(values_path, limits_path, run, ibias_ua=None):
     """Markdown of every binding figure at every corner, with the binding corner and margin of each row."""
     corners, rows = read_limits(limits_path)
@@ -111,15 +145,8 @@ def schematic(values_path, limits_path, run, ibias_ua=None):
         f"This report is written by `python3 -m ennet.reports` from `{Path(values_path).as_posix()}`, "
         f"the figures of {run}. Every figure is from the schematic netlist, before any layout.",
         "",
-        "| corner | " + " | ".join(per_corner) + " |",
-        "|---|" + "---|" * len(per_corner),
     ]
-    for corner in corners:
-        cells = []
-        for name in per_corner:
-            found = [value for where, value, _ in values[name] if where == corner]
-            cells.append(f"{found[0]:.4g}" if found else "")
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += corner_table(corners, per_corner, values)
 
     lines += [
         "",
@@ -144,21 +171,7 @@ def schematic(values_path, limits_path, run, ibias_ua=None):
             lines.append(f"- {name}: {value:.4g} {rows[name].get('unit', '')} at {where} "
                          f"({limit_text(rows[name])})")
 
-    # figures printed beside the rows
-    extra = [("ac", ["f0_split_pct", "peak_above_5mhz_db"]), ("thd", ["lp_hd2_pct", "lp_hd3_pct"]),
-             ("tune", ["f0_split_top_pct", "s_f0_ib"]), ("supply", ["lp_dc_ua"])]
-    spec = Path(values_path).parent
-    printed = {bench: bench_figures(spec, bench, names, [c for c in corners if (spec / bench / c).is_dir()])
-               for bench, names in extra if (spec / bench).is_dir()}
-    if printed:
-        columns = [(bench, name) for bench, names in extra if bench in printed for name in names]
-        lines += ["", "Figures the benches print beside the rows:", "",
-                  "| corner | " + " | ".join(f"{bench}.{name}" for bench, name in columns) + " |",
-                  "|---|" + "---|" * len(columns)]
-        for corner in corners:
-            cells = [f"{printed[bench][corner][name]:.4g}" if corner in printed[bench] else ""
-                     for bench, name in columns]
-            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += printed_table(values_path, corners, "Figures the benches print beside the rows:")
 
     # supply against the hand count
     if ibias_ua is not None and "idd" in values:
@@ -176,27 +189,6 @@ def worst_of(rows, values, name, source):
     if name not in values:
         raise ReportError(f"{source} has no value for the row {name}")
     return worst(rows[name], values[name])
-
-
-def node_capacitance(spice, nets):
-    """Extracted capacitance of each net to every other net, in fF, over all its pieces."""
-    totals = {net: 0.0 for net in nets}
-    for line in spice.splitlines():
-        words = line.split()
-        if len(words) < 4 or not words[0].upper().startswith("C"):
-            continue
-        first, second = (word.split("__")[0] for word in words[1:3])
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise ReportError(f"capacitor line '{line.strip()}' has no value") from None
-        for net in nets:
-            if (first == net) != (second == net):
-                totals[net] += value * 1e15
-    missing = [net for net, total in totals.items() if total == 0]
-    if missing:
-        raise ReportError(f"the extracted netlist has no capacitance on {', '.join(missing)}")
-    return totals
 
 
 def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, caps_pf):
@@ -223,15 +215,8 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
         "wire resistance and capacitance, and the schematic figures beside them come from `signoff sim "
         "--schematic` on the same sizing.",
         "",
-        "| corner | " + " | ".join(per_corner) + " |",
-        "|---|" + "---|" * len(per_corner),
     ]
-    for corner in corners:
-        cells = []
-        for name in per_corner:
-            found = [value for where, value, _ in values[name] if where == corner]
-            cells.append(f"{found[0]:.4g}" if found else "")
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += corner_table(corners, per_corner, values)
 
     # each row's worst beside the schematic's
     lines += [
@@ -256,26 +241,13 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
             lines.append(f"- {name}: {value:.4g} {rows[name].get('unit', '')} at {where} "
                          f"({limit_text(rows[name])}, {state})")
 
-    # figures printed beside the rows
-    extra = [("ac", ["f0_split_pct", "peak_above_5mhz_db"]), ("thd", ["lp_hd2_pct", "lp_hd3_pct"]),
-             ("tune", ["f0_split_top_pct", "s_f0_ib"]), ("supply", ["lp_dc_ua"])]
-    spec = Path(values_path).parent
-    printed = {bench: bench_figures(spec, bench, names, [c for c in corners if (spec / bench / c).is_dir()])
-               for bench, names in extra if (spec / bench).is_dir()}
-    if printed:
-        columns = [(bench, name) for bench, names in extra if bench in printed for name in names]
-        lines += ["", "Figures the benches print beside the rows, extracted:", "",
-                  "| corner | " + " | ".join(f"{bench}.{name}" for bench, name in columns) + " |",
-                  "|---|" + "---|" * len(columns)]
-        for corner in corners:
-            cells = [f"{printed[bench][corner][name]:.4g}" if corner in printed[bench] else ""
-                     for bench, name in columns]
-            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += printed_table(values_path, corners, "Figures the benches print beside the rows, extracted:")
 
     # parasitics of the high-impedance nodes against the budget
-    nodes = node_capacitance(Path(netlist).read_text(), ["IN", "z"])
+    from .design.vdta_read import node_capacitance
+    nodes = node_capacitance(Path(netlist).read_text(), ["IN", "Z"])
     lines += ["", "| node | extracted capacitance (fF) | capacitor (pF) | share | budget |", "|---|---|---|---|---|"]
-    for net, label, cap in (("IN", "p (pin IN)", caps_pf[0]), ("z", "z", caps_pf[1])):
+    for net, label, cap in (("IN", "p (pin IN)", caps_pf[0]), ("Z", "z", caps_pf[1])):
         share = nodes[net] / (cap * 1000)
         lines.append(f"| {label} | {nodes[net]:.1f} | {cap:.2f} | {100 * share:.2f} % | 2 % |")
     if figures:
@@ -323,7 +295,7 @@ def main(argv=None):
                              caps_pf(khn.load_sizing()))
         else:
             text = schematic(args.values, args.limits, args.run, args.ibias_ua)
-    except (OSError, ReportError) as error:
+    except (OSError, ReportError, RuntimeError) as error:
         print(f"report: {error}", flush=True)
         return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -2,6 +2,7 @@
 import pytest
 
 from ennet import reports
+from ennet.design import vdta_read
 
 LIMITS = """kind = "analog"
 kit = "ihp-sg13g2"
@@ -176,10 +177,10 @@ def test_schematic_figures_as_extracted_fail(tmp_path):
 
 
 @pytest.mark.parametrize("netlist, words", [
-    ("C0 IN VSS 4e-14\n", "no capacitance on z"),
+    ("C0 IN VSS 4e-14\n", "no capacitance on \\['Z'\\]"),
     ("C0 IN VSS 4e-14\nC1 z VSS forty\n", "has no value"),
 ])
 def test_unreadable_parasitics_fail(tmp_path, netlist, words):
     values = [("noise", "tt", 9.0), ("reach", "tt", 2.6), ("q", "tt", 0.7)]
-    with pytest.raises(reports.ReportError, match=words):
+    with pytest.raises(vdta_read.ReadError, match=words):
         reports.extracted(**write_extracted(tmp_path, values, SCHEMATIC, netlist=netlist))
