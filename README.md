@@ -48,6 +48,10 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 `signoff run signoff/NAME.toml` judges one design and prints its verdict on the last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not built or not met yet. `SIGNOFF FAIL` fails `make test` and CI.
 
+### Layout rules
+
+`signoff`'s drc runs the kit's KLayout DRC deck on every drawn cell. Its logs for the biquad (`build/signoff/khn/drc/front.log` and `back.log`, from `signoff run signoff/khn.toml --only drc,lvs,pex` at ea466d7) show it executing LU.b, the latch-up rule on the distance from N+ diffusion in the p-well to a substrate tie, the wide-metal spacing rules M1.e and M1.f to M5.e and M5.f, and TM1.b, TM2.b and TM2.bR. The project therefore writes no script of its own for those rules, since a second copy of a sign-off check can only disagree with it. Ring continuity (`make check-rings`) stays the one own layout check, because no DRC rule sees a missing segment of a guard ring.
+
 ### Run times
 
 `signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives `signoff run signoff/khn.toml` at 2249b35 and the primitives' run of `.ci/run` at 4d6ac20, both restricted to two cores with `taskset -c 0,1`, as CI has. The primitives' row covers the seven primitive cells, and the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild.

@@ -1,19 +1,19 @@
 # Extracted VDTA
 
-This report is written by `python3 -m ennet.design.vdta_read` (make vdta-read on main at 0d37b14, 2026-12-24, after signoff run signoff/khn.toml --only drc,lvs,pex on the same build). It extracts the drawn VDTA with R-C parasitics (`signoff extract signoff/khn.toml vdta`), puts it in place of the schematic VDTA inside the biquad, and runs the `ac` bench at tt with the project's ngspice runner. The capacitor array stays the schematic's, so the change is the VDTA's layout alone.
+This report is written by `python3 -m ennet.design.vdta_read` (make vdta-read on main at ea466d7, 2026-12-24, after signoff run signoff/khn.toml --only drc,lvs,pex on the same build). It extracts the drawn VDTA with R-C parasitics (`signoff extract signoff/khn.toml vdta`), puts it in place of the schematic VDTA inside the biquad, and runs the `ac` bench at tt with the project's ngspice runner. The capacitor array stays the schematic's, so the change is the VDTA's layout alone.
 
 ## Response at tt
 
 | figure | schematic, signoff sim | schematic, own runner | extracted VDTA | change |
 |---|---|---|---|---|
-| `f0_lp_mhz` | 0.97797 | 0.97797 | 0.97396 | -0.0040 (-0.41 %) |
-| `f0_bp_mhz` | 1.0212 | 1.0212 | 1.0182 | -0.0030 (-0.29 %) |
-| `q_bp` | 0.7162 | 0.7162 | 0.71723 | +0.0010 (+0.14 %) |
-| `f0_split_pct` | 4.3205 | 4.3205 | 4.4394 | +0.1189 points |
+| `f0_lp_mhz` | 0.97882 | 0.97882 | 0.9748 | -0.0040 (-0.41 %) |
+| `f0_bp_mhz` | 1.0221 | 1.0221 | 1.0191 | -0.0030 (-0.29 %) |
+| `q_bp` | 0.71622 | 0.71622 | 0.71727 | +0.0010 (+0.15 %) |
+| `f0_split_pct` | 4.3239 | 4.3239 | 4.4437 | +0.1198 points |
 
-The split grew by 0.12 points and Q moved by +0.14 %, inside the 0.5 points and 2 % that the layout may cost.
+The split grew by 0.12 points and Q moved by +0.15 %, inside the 0.5 points and 2 % that the layout may cost.
 
-The own runner agrees with `signoff sim signoff/khn.toml ac --schematic --corner tt --samples 0` within 0.004 % on f0 and Q, against the 0.1 % asked of it.
+The own runner agrees with `signoff sim signoff/khn.toml ac --schematic --corner tt --samples 0` within 0.002 % on f0 and Q, against the 0.1 % asked of it.
 
 ## Area and wiring
 
