@@ -104,7 +104,8 @@ def test_gate_length_off_mismatches(tmp_path, build, pair_n, count):
         spice = edit(spice, instance, lambda words: longer(words, 1.2))
     verdict, reason = check_one(tmp_path, build, spice, f"{', '.join(instances)} 20 % longer")
     assert verdict == "MISMATCH"
-    assert "L=1.2" in reason
+    drawn = float(re.search(r" l=([0-9.]+)u", pair_n).group(1))
+    assert f"L={drawn * 1.2:g}" in reason
 
 
 def test_missing_gds_fails(tmp_path, build, capsys):

@@ -11,7 +11,7 @@ from ennet.design import sizing
 def table(tmp_path_factory):
     build = tmp_path_factory.mktemp("gmid")
     print("sweeping the pair, load and mirror lengths at the corners the sizing reads")
-    gmid.sweep(build, devices=("nmos", "pmos"), lengths=(0.8, 1.0, 2.0), corners=("tt", "ss", "ff"),
+    gmid.sweep(build, devices=("nmos", "pmos"), lengths=(0.6, 0.8, 1.0, 2.0, 8.0), corners=("tt", "ss", "ff"),
                temps=(-20, 27, 85))
     return gmid.load(build)
 
@@ -38,17 +38,24 @@ def test_capacitors_and_supply_by_hand(table):
     assert design.supply() == pytest.approx(52.5e-6)
 
 
-def test_pair_width_gives_its_gm_id(table):
+def test_pair_width_gives_its_gm_id_at_the_top(table):
     design = sizing.Design(table, scale=1.0)
-    point = design.point("pair", "tt", 27, 1.0)
-    print(f"pair fingers of {design.width['pair']} um at gm/ID {point['gm_id_per_v']:.2f}")
-    assert point["gm_id_per_v"] == pytest.approx(sizing.GM_ID_PAIR, rel=0.03)
+    point = design.point("pair", "ss", 85, design.k_top)
+    print(f"pair fingers of {design.width['pair']} um at gm/ID {point['gm_id_per_v']:.2f} at the top, "
+          f"bias factor {design.k_top:.3f}")
+    assert point["gm_id_per_v"] == pytest.approx(sizing.GM_ID_PAIR_TOP, rel=0.03)
+
+    # the top is where the hand f0 at ss, 85 C and the large MIM reaches its target
+    assert design.f0("ss", 85, "wcs", design.k_top) == pytest.approx(sizing.F0_TOP_TARGET, rel=0.01)
+
+    # a higher gm/ID at the top takes a wider pair
+    assert sizing.Design(table, scale=1.0, pair_top=22.0).width["pair"] > design.width["pair"]
 
 
 def test_widths_hold_their_straps(table):
     design = sizing.Design(table, scale=0.5)
     print(design.width)
-    assert design.width["load"] >= 3.35 and design.width["tail"] >= 2.75 and design.width["pair"] >= 2.15
+    assert design.width["load"] >= 3.35 and design.width["tail"] == 2.75 and design.width["pair"] >= 2.15
 
 
 def test_tuning_list_spans_its_ends(table):
@@ -73,3 +80,35 @@ def test_sizing_text_reads_back(table):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(gmid.TableError):
         sizing.Design(gmid.load(tmp_path))
+
+
+@pytest.mark.parametrize("values", [[1.0, 4.0, 20.0], [20.0, 4.0, 1.0], [4.0, 20.0, 1.0]])
+def test_span_in_any_order(values):
+    assert sizing.span_of(values) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, 0.0], [1.0, -2.0], [1.0, float("nan")], ["1.0", "x"]])
+def test_span_of_a_bad_list_fails(values):
+    with pytest.raises(ValueError):
+        sizing.span_of(values)
+
+
+def test_measured_s_by_hand():
+    # f0 that goes as IBIAS^0.8 gives S = 0.8; the two figures swapped give the opposite sense
+    down, up = (1 - sizing.S_STEP) ** 0.8 * 1e6, (1 + sizing.S_STEP) ** 0.8 * 1e6
+    assert sizing.measured_s((down, up)) == pytest.approx(0.8, rel=1e-9)
+    assert sizing.measured_s((up, down)) == pytest.approx(-0.8, rel=1e-9)
+
+    # f0 that goes as IBIAS gives 1, just past 0.99
+    assert sizing.measured_s((1 - sizing.S_STEP, 1 + sizing.S_STEP)) > 0.99
+
+
+@pytest.mark.parametrize("figures", [(0.0, 1e6), (1e6, -1e6), (float("nan"), 1e6), (None, 1e6), ("1e6", 1e6)])
+def test_measured_s_of_a_bad_figure_fails(figures):
+    with pytest.raises(ValueError):
+        sizing.measured_s(figures)
+
+
+def test_measured_s_of_a_missing_figure_fails():
+    with pytest.raises(ValueError):
+        sizing.measured_s((1e6,))

@@ -14,7 +14,7 @@ import numpy as np
 from .. import kit, ngspice
 
 DEVICES = ("nmos", "pmos")
-LENGTHS = (0.5, 0.8, 1.0, 2.0, 4.0)
+LENGTHS = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-20, 27, 85)
 

@@ -36,18 +36,31 @@ IBIAS_UNIT_UA = 5.0
 SCALE = 1.15
 TRADE_SCALES = (0.9, 1.0, 1.1, 1.15, 1.2, 1.3)
 
-# Gate lengths in um. The PMOS loads are short to keep their mirror pole high, and the NMOS
-# flips and sinks long for flicker noise.
-LENGTH = {"pair": 1.0, "load": 0.8, "flip": 2.0, "cascode": 1.0, "tail": 2.0}
+# Gate lengths in um. The PMOS loads are at the shortest routed gate, which keeps their mirror
+# pole high at the width that their VDSAT at the top of the list needs, and the NMOS flips long
+# for flicker noise. The cascodes are short, so that their VGS and VDSAT leave room above the
+# flips at the top of the list. The pairs are short, so that they stay in weak inversion at the
+# top at the least width, and the tails long, so that the IBIAS diode's current density lifts its
+# VGS at the bottom of the list and its copies follow it as closely as they can.
+LENGTH = {"pair": 0.6, "load": 0.6, "flip": 2.0, "cascode": 0.6, "tail": 8.0}
 DEVICE = {"pair": "nmos", "load": "pmos", "flip": "nmos", "cascode": "nmos", "tail": "nmos"}
 
 # gm/ID of each group at the top of the tuning range at ss and 85 C, which sets its width. The
-# plan asks for 10. The loads, flips and tails are held nearer 8, which keeps them narrow enough
-# for the mirror poles and the noise at the nominal bias, and their margins are read by simulation.
-GM_ID_TOP = {"load": 8.0, "flip": 8.0, "cascode": 10.0, "tail": 8.5}
+# plan asks for 10. The loads take 11, which lowers their VDSAT where the PMOS copies into the
+# flips and the pairs below them have least room. The flips are held at 8, which keeps them
+# narrow, so that their diodes' density lifts VGS at the bottom of the list. The cascodes take
+# the flips' width, since the cascoded mirror draws both rows at one width, and the tails are as
+# narrow as their straps allow (see Design).
+GM_ID_TOP = {"load": 11.0, "flip": 8.0}
 
-# gm/ID of the pair devices at the nominal bias at tt, moderate inversion, so gm follows current
-GM_ID_PAIR = 24.0
+# gm/ID of the pair devices at the top of the tuning range at ss and 85 C: weak inversion there
+# keeps gm following the tail current, so that the list spans the least. The trade table over it
+# weighs THD, area and the mirror poles.
+GM_ID_PAIR_TOP = 20.0
+TRADE_PAIR_TOP = (14.0, 16.0, 18.0, 20.0, 22.0)
+
+# rounds of the fixed point between the pair's width and the top of the list
+PAIR_ROUNDS = 8
 
 # Fingers of one unit device of the gm1 stage; the gm2 stage takes two units of every device.
 FINGERS = {"pair": 2, "load": 2, "flip": 2, "cascode": 2, "tail": 4}
@@ -69,7 +82,12 @@ TUNE_POINTS = 9
 
 # Rounds of the calibration on the schematic, and the slope of f0 on bias that each round assumes
 CALIBRATION_ROUNDS = 4
-CALIBRATION_SLOPE = 0.7
+CALIBRATION_SLOPE = 0.8
+
+# steps of IBIAS about the nominal at which the calibration's last runs measure S
+S_STEP = 0.05
+S_CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNER_POINTS = {"tt": ("tt", 27), "ss_hot": ("ss", 85), "ff_cold": ("ff", -20)}
 
 
 def snap(value, grid=0.05):
@@ -79,29 +97,40 @@ def snap(value, grid=0.05):
 class Design:
     """Widths, capacitors and bias of one scale of the biquad, with hand estimates of each row."""
 
-    def __init__(self, table, scale=SCALE, calibration=None):
+    def __init__(self, table, scale=SCALE, calibration=None, pair_top=GM_ID_PAIR_TOP):
         self.table = table
         self.scale = scale
+        self.pair_top = pair_top
         self.calibration = dict(calibration or {"f0": 1.0})
         self.ibias = IBIAS_UNIT_UA * 1e-6 * scale
         self.unit_current = self.ibias / 2
 
-        # pair width from its nominal gm/ID
-        density = gmid.lookup(table, "nmos", "tt", 27, LENGTH["pair"], GM_ID_PAIR)["id_w_ua_um"]
-        self.width = {"pair": self.finger("pair", self.unit_current * 1e6 / density / FINGERS["pair"])}
+        # The pair's width holds its gm/ID at the top of the list at ss and 85 C, and the top
+        # follows from the capacitors, which follow from the pair's gm at tt: a fixed count of
+        # rounds settles the three together.
+        top_density = gmid.lookup(table, "nmos", "ss", 85, LENGTH["pair"], pair_top)["id_w_ua_um"]
+        self.k_top = self.calibration.get("top") or 1.0
+        for _ in range(PAIR_ROUNDS):
+            self.width = {"pair": self.finger("pair", self.unit_current * self.k_top * 1e6 / top_density
+                                              / FINGERS["pair"])}
 
-        # capacitors from gm2 at tt
-        self.gm1 = self.gm("pair", "tt", 27, 1.0)
-        c2 = 2 * self.gm1 / (Q * 2 * math.pi * F0) * self.calibration["f0"]
-        self.unit = self.cap_unit(c2 / 4 / CAP_UNITS[0])
+            # capacitors from gm2 at tt
+            self.gm1 = self.gm("pair", "tt", 27, 1.0)
+            c2 = 2 * self.gm1 / (Q * 2 * math.pi * F0) * self.calibration["f0"]
+            self.unit = self.cap_unit(c2 / 4 / CAP_UNITS[0])
+            if "top" in self.calibration:
+                break
+            self.k_top = self.solve_k("ss", 85, "wcs", F0_TOP_TARGET)
 
-        # tuning ends, then every other width at the top end
-        self.k_top = self.calibration.get("top") or self.solve_k("ss", 85, "wcs", F0_TOP_TARGET)
+        # the bottom of the list, then every other width at the top end; the tails take the
+        # least width that their straps allow, which raises the IBIAS diode's density most
         self.k_bottom = self.calibration.get("bottom") or self.solve_k("ff", -20, "bcs", F0_BOTTOM_TARGET)
         for group, target in GM_ID_TOP.items():
-            current = self.unit_current * self.k_top * (2 if group == "tail" else 1)
+            current = self.unit_current * self.k_top
             density = gmid.lookup(table, DEVICE[group], "ss", 85, LENGTH[group], target)["id_w_ua_um"]
             self.width[group] = self.finger(group, current * 1e6 / density / FINGERS[group])
+        self.width["tail"] = self.finger("tail", 0.0)
+        self.width["cascode"] = self.width["flip"]
 
     # devices
     @staticmethod
@@ -273,11 +302,15 @@ class Design:
             "sink and diode": point["flip"]["vgs_v"] - point["flip"]["vdsat_v"],
         }
 
-    def sensitivity(self):
-        """S = d ln f0 / d ln IBIAS at tt and the nominal bias, from the pair's gm."""
+    def sensitivity(self, corner="tt", temp=27):
+        """S = d ln f0 / d ln IBIAS at one corner and the nominal bias, from the pair's gm."""
         step = 0.01
-        up, down = self.gm("pair", "tt", 27, 1 + step), self.gm("pair", "tt", 27, 1 - step)
+        up, down = self.gm("pair", corner, temp, 1 + step), self.gm("pair", corner, temp, 1 - step)
         return math.log(up / down) / math.log((1 + step) / (1 - step))
+
+    def span(self):
+        """Highest over lowest IBIAS of the tuning list."""
+        return span_of(self.tune_list())
 
     def area(self):
         """Estimated layout area in um^2: the capacitor array and the VDTA's devices."""
@@ -315,7 +348,23 @@ class Design:
         return "\n".join(lines) + "\n"
 
 
-def report(design, trade, history, final, run):
+def span_of(values):
+    """Highest over lowest of a list of bias currents, in any order."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"a tuning list of {values} has no span")
+    return max(values) / min(values)
+
+
+def measured_s(figures):
+    """S from the BP f0 at the nominal IBIAS times 1 - S_STEP and 1 + S_STEP."""
+    (down, up) = figures
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (down, up)):
+        raise ValueError(f"f0 of {down} and {up} Hz give no sensitivity")
+    return math.log(up / down) / math.log((1 + S_STEP) / (1 - S_STEP))
+
+
+def report(design, trade, history, final, run, pair_trade=(), slopes=None):
     """The sizing report as Markdown."""
     c1, c2 = design.caps()
     noise, flicker = design.noise()
@@ -335,8 +384,10 @@ def report(design, trade, history, final, run):
         "## Design point",
         "",
         f"The gm1 tail carries IBIAS = {design.ibias * 1e6:.2f} uA and the gm2 tail twice that, so gm2 = 2·gm1 "
-        f"and C2 = 4·C1 give Q = 0.707. VCM is {VCM} V. The pair runs at gm/ID = {GM_ID_PAIR:g} at tt and "
-        f"27 C, which gives gm1 = {design.gm1 * 1e6:.1f} uS and gm2 = {2 * design.gm1 * 1e6:.1f} uS. "
+        f"and C2 = 4·C1 give Q = 0.707. VCM is {VCM} V. The pair is as wide as gm/ID = {design.pair_top:g} at the "
+        f"top of the tuning list at ss and 85 C needs, and runs at gm/ID = "
+        f"{design.point('pair', 'tt', 27, 1.0)['gm_id_per_v']:.1f} at tt and 27 C at the nominal bias, which gives "
+        f"gm1 = {design.gm1 * 1e6:.1f} uS and gm2 = {2 * design.gm1 * 1e6:.1f} uS. "
         f"C1 and C2 are {CAP_UNITS[0]} and {CAP_UNITS[1]} units of {design.unit:g} um, "
         f"{c1 * 1e12:.2f} pF and {c2 * 1e12:.2f} pF at the typical MIM corner.",
         "",
@@ -351,7 +402,9 @@ def report(design, trade, history, final, run):
     lines += [
         "",
         "The gm2 stage takes two units of every gm1 device. The tails have four fingers a unit, so the gm2 "
-        "tail has eight.",
+        "tail has eight. The tails are as narrow as the bias mirror's four straps allow and 8 um long, so the "
+        "IBIAS diode runs at the highest current density that the row takes, which lifts its VGS at the "
+        "bottom of the list, and the long gate lowers the tails' excess over IBIAS there.",
         "",
         "## Estimates against the rows",
         "",
@@ -362,7 +415,7 @@ def report(design, trade, history, final, run):
         f"| Q | 0.60 to 0.85 | 0.707 | gm2/gm1 = 2 and C2/C1 = 4 by construction |",
         f"| tuning | 0.25 to 2 MHz | {design.tune_list()[0]:.3f} to {design.tune_list()[-1]:.2f} uA of IBIAS | "
         f"f0 = {F0_BOTTOM_TARGET / 1e6:.3f} MHz at ff, -20 C, small MIM and {F0_TOP_TARGET / 1e6:.3f} MHz at ss, 85 C, "
-        f"large MIM, a span of {design.k_top / design.k_bottom:.1f} to 1 |",
+        f"large MIM, a span of {design.span():.1f} to 1 |",
         f"| LP noise | 10 nA rms | {noise * 1e9:.2f} nA at tt, {worst_noise[0] * 1e9:.2f} nA at {worst_noise[1]}; "
         f"flicker {flicker * 1e9:.2f} nA at tt | every device behind the copies into p, z and LP, with the signs "
         "that the pair and loads of a stage carry to its plus and minus copies |",
@@ -411,6 +464,21 @@ def report(design, trade, history, final, run):
         f"and Q = {nominal[2]:.4f}, against the hand 1.000 MHz and 0.707. The tuning targets are "
         f"{F0_TOP_TARGET / 1e6:.3f} MHz for LP at the top and {F0_BOTTOM_TARGET / 1e6:.4f} MHz for BP at the bottom.",
         "",
+        "## Span and sensitivity",
+        "",
+        f"The tuning list runs from {design.tune_list()[0]:g} to {design.tune_list()[-1]:g} uA of IBIAS, a span of "
+        f"{design.span():.1f} to 1. The list must cover the ratio of the two f0 targets times the spread of f0 "
+        "at one bias between ff at −20 C and ss at 85 C, so its span is that ratio to the power 1/S, where "
+        "S = d ln f0 / d ln IBIAS. The predicted S is the pair's d ln gm / d ln ID from the gm/ID tables at "
+        f"the nominal bias; the measured S is the BP f0 of the `ac` bench on the schematic at {1 - S_STEP:g} "
+        f"and {1 + S_STEP:g} times the nominal IBIAS, the same steps as the `tune` bench's `s_f0_ib`. The "
+        "difference is the tails' slope on IBIAS and the mirrors' excess phase, which the tables do not hold.",
+        "",
+        "| corner | S predicted | S measured |",
+        "|---|---|---|",
+    ] + [f"| {name} | {design.sensitivity(*CORNER_POINTS[name]):.3f} | "
+         f"{measured_s(slopes[name]) if slopes else float('nan'):.3f} |" for name in S_CORNERS] + [
+        "",
         "## Trade",
         "",
         "Scaling every current, width and capacitor by the same factor keeps f0, Q and the poles. Noise grows "
@@ -428,6 +496,27 @@ def report(design, trade, history, final, run):
         "",
         f"Scale {SCALE:g} is chosen. Below it the THD estimate nears the row's 1 %, and above it the area "
         "nears the stretch row's 60000 um^2 while the noise grows.",
+        "",
+        "The pair's gm/ID at the top of the list is the other variable. A higher value keeps gm following "
+        "the tail current over more of the list, so the list spans less, but it widens the pair, which "
+        "raises C1 and C2 with gm at the nominal bias and loads the PMOS diodes, lowering the mirror poles. "
+        "Each line is a hand estimate at the chosen scale and the calibrated capacitor factor, with the ends "
+        "of the list solved by hand.",
+        "",
+        "| gm/ID at the top, ss 85 C | pair finger W (um) | gm/ID at tt, nominal | C1 + C2 (pF) | THD at ss 85 C (%) | "
+        "area (um^2) | S at tt | span (hand) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for other in pair_trade:
+        c1, c2 = other.caps()
+        lines.append(f"| {other.pair_top:g} | {other.width['pair']:g} | "
+                     f"{other.point('pair', 'tt', 27, 1.0)['gm_id_per_v']:.1f} | {(c1 + c2) * 1e12:.1f} | "
+                     f"{100 * other.thd()[0]:.2f} | {other.area()[0]:.0f} | {other.sensitivity():.3f} | "
+                     f"{other.k_top / other.k_bottom:.1f} |")
+    lines += [
+        "",
+        f"gm/ID = {GM_ID_PAIR_TOP:g} at the top is chosen: it keeps the pair in weak inversion at the top, "
+        "and the THD estimate stays under the row's 1 % while the area grows with the capacitors.",
         "",
         "## Open points",
         "",
@@ -504,11 +593,14 @@ def main(argv=None):
     final = (simulate(design, args.build, "tt", design.ibias * 1e6),
              simulate(design, args.build, "ss_hot", design.k_top * design.ibias * 1e6),
              simulate(design, args.build, "ff_cold", design.k_bottom * design.ibias * 1e6))
+    slopes = {corner: tuple(simulate(design, args.build, corner, design.ibias * 1e6 * factor)[1]
+                            for factor in (1 - S_STEP, 1 + S_STEP)) for corner in S_CORNERS}
     trade = [Design(table, scale, design.calibration) for scale in TRADE_SCALES]
-    print("sizing: trade table done", flush=True)
+    pair_trade = [Design(table, SCALE, {"f0": design.calibration["f0"]}, pair_top) for pair_top in TRADE_PAIR_TOP]
+    print("sizing: trade tables done", flush=True)
     SIZING.write_text(design.sizing())
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(report(design, trade, history, final, args.run))
+    REPORT.write_text(report(design, trade, history, final, args.run, pair_trade, slopes))
     print(f"sizing: wrote {SIZING.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}", flush=True)
     return 0
 

@@ -8,6 +8,8 @@ STRAP_PITCH = 0.6
 VIA_BOX_X = 0.30
 VIA_BOX_Y = 0.26
 STRIPE_HALF = 0.1
+PAD_HALF_X = 0.3
+PAD_HALF_Y = 0.08
 GUARD_Y = 0.6
 BULK = "B"
 
@@ -122,6 +124,16 @@ class Row:
 
         pad_y = self.w / 2 + kit.GATE_TO_POLYCONT
         half = self.stripe_half()
+
+        # The generator's poly contact pad is L - 0.04 um wide and 0.16 um tall, under the
+        # 0.09 um^2 of rule M1.d at L = 0.6 um where no via lands on it; 0.6 um of width holds it.
+        lines.append("# gate pads")
+        for sign in (1, -1) if has_bottom else (1,):
+            for index in range(self.fingers):
+                fx = self.finger_x(index)
+                y1, y2 = sorted((sign * (pad_y - PAD_HALF_Y), sign * (pad_y + PAD_HALF_Y)))
+                box(fx - PAD_HALF_X, y1, fx + PAD_HALF_X, y2)
+                lines.append("paint metal1")
 
         lines.append("# gate strips")
         for net, side, first, last, fingers in self.gate_strips():
