@@ -331,3 +331,62 @@ run.
      - ``make datasheet`` regenerates ``doc/datasheet.md`` and its plots in
        ``build/datasheet/`` and fails if any figure differs from the committed
        one by more than 1 % (``tests/test_datasheet.py``).
+
+Reading after the extracted biquad
+----------------------------------
+
+After the biquad was signed off after extraction, the plan's remaining steps
+were read against what ``signoff run`` already does and against the extracted
+figures. Rows E1 to E4 of that reading are below, each with the run that covers
+it. Rows E5 to E7 belong to the area, crossings and sensor work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and what it shows
+   * - E1
+     - Own LU.b and wide-metal spacing scripts would repeat rules that the
+       kit's KLayout deck already executes in ``signoff``'s drc.
+     - The two scripts left the plan and their pending rows were dropped;
+       ring continuity stays the one own layout check.
+     - The drc logs of ``signoff run signoff/khn.toml --only drc,lvs,pex`` at
+       ea466d7 name LU.b, M1.e to M5.f, TM1.b, TM2.b and TM2.bR, and the
+       README's list of layout rules cites them. DRC passes on both cells in
+       ``signoff run signoff/khn.toml`` at bdd6e24.
+   * - E2
+     - The extracted biquad at ss_hot and 1.14 V read f0 at the top of the
+       list 1.997 MHz and Q 0.662 (ea466d7): the top had no headroom.
+     - The list cut from 48 to 1 to 27.7 to 1: pairs at gm/ID 20 at the
+       ss_hot top, tails 8 um long, loads and cascodes 0.6 um long.
+     - ``signoff sim signoff/khn.toml tune --corner ss_hot --at
+       vdd=1.14,1.26`` on the extracted biquad at bdd6e24: f0 of BP at the
+       top 2.083 MHz at 1.14 V and 2.182 MHz at 1.26 V, Q 0.669 to 0.709.
+       ``make headroom`` at bdd6e24: least margin 52 mV at the top of the
+       list (it was −37 mV), 48 mV at the nominal bias and −21 mV at the
+       bottom (it was −33 mV); ``ennet:headroom`` stays pending (row E4).
+   * - E3
+     - Pairs at gm/ID ≥ 20 at the top of a short list are much wider, which
+       costs THD, area or the split.
+     - The pairs' gm/ID at the top is a variable of the sizing's second
+       trade table (14 to 22), chosen at 20.
+     - ``doc/reports/sizing.md`` (the sizing at 599aeac with the tree of
+       bdd6e24): the pair is 9.7 um a finger at L = 0.6 um, THD estimate
+       0.80 % at ss_hot. After extraction (``signoff run
+       signoff/khn.toml`` at bdd6e24) THD is 0.885 % at ss_hot against the
+       row's 1 %, the split at tt 1.24 % and the area row missed at
+       91252 um² (``ennet:stretch:khn_area``).
+   * - E4
+     - A shorter span lifts the bottom of the list only logarithmically, so
+       sizing alone moves the headroom miss from one end to the other.
+     - Three attempts and an analysis in
+       ``doc/reports/headroom_attempts.md``: at the ff_hot bottom the
+       flips' diodes sit in weak inversion with VGS below the model's
+       VDSAT, and a low-voltage cascode bias would need its gate node near
+       0.36 V there, which a weak-inversion diode cannot give.
+     - ``make headroom`` on all 99 points at bdd6e24: the bottom of the list
+       reads −21 mV (Xvdta/Xflip2a diode, ff_hot), so ``ennet:headroom``
+       stays pending with that figure.

@@ -191,7 +191,7 @@ def worst_of(rows, values, name, source):
     return worst(rows[name], values[name])
 
 
-def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, caps_pf):
+def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, caps_pf, steps=None, goals=False):
     """Markdown of the extracted biquad's rows at every corner beside the schematic's."""
     corners, rows = read_limits(limits_path)
     values = read_values(values_path)
@@ -242,6 +242,10 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
                          f"({limit_text(rows[name])}, {state})")
 
     lines += printed_table(values_path, corners, "Figures the benches print beside the rows, extracted:")
+    if goals:
+        lines += goal_lines(values_path, values)
+    if steps:
+        lines += step_lines(steps[0], rows, steps[1])
 
     # parasitics of the high-impedance nodes against the budget
     from .design.vdta_read import node_capacitance
@@ -253,6 +257,59 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
     if figures:
         lines += ["", "Figures of the run: " + ", ".join(f"{name} = {value:g}" for name, value in figures.items()) + "."]
     return "\n".join(lines) + "\n"
+
+
+# figures set beside goals of the tuning-span work, which are not rows of the specification
+INPUT_PEAK_UA = 5.0
+GOALS = [("f0 split at tt", "%", "under", 2.0), ("worst supply current", "uA", "under", 60.0),
+         ("dynamic range of a 5 uA peak over the worst LP noise", "dB", "over", 55.0)]
+
+
+def dynamic_range_db(peak_ua, noise_na):
+    """A sine of the given peak over an rms noise, in dB."""
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in (peak_ua, noise_na)):
+        raise ReportError(f"a peak of {peak_ua} uA over {noise_na} nA gives no range")
+    return 20 * math.log10(peak_ua * 1000 / math.sqrt(2) / noise_na)
+
+
+def greatest(values, name, source):
+    """The greatest value of a row and where it stands."""
+    if not values.get(name):
+        raise ReportError(f"{source} has no value for the row {name}")
+    where, value, _ = max(values[name], key=lambda entry: entry[1])
+    return where, value
+
+
+def goal_lines(values_path, values):
+    """Lines of the table of figures beside their goals."""
+    split = bench_figures(Path(values_path).parent, "ac", ["f0_split_pct"], ["tt"])["tt"]["f0_split_pct"]
+    idd_where, idd = greatest(values, "idd", values_path)
+    noise_where, noise = greatest(values, "lp_noise", values_path)
+    figures = [(split, "tt"), (idd, idd_where), (dynamic_range_db(INPUT_PEAK_UA, noise), f"LP noise {noise:.4g} nA at {noise_where}")]
+    lines = ["", "Figures beside goals that are not rows of the specification:", "",
+             "| figure | value | where | goal | state |", "|---|---|---|---|---|"]
+    for (name, unit, sense, goal), (value, where) in zip(GOALS, figures):
+        held = value < goal if sense == "under" else value > goal
+        lines.append(f"| {name} | {value:.4g} {unit} | {where} | {sense} {goal:g} {unit} | "
+                     f"{'met' if held else 'not met'} |")
+    return lines
+
+
+def step_lines(path, rows, run):
+    """Lines of a table of the rows of a run at other supplies or crossings, each where it was run."""
+    values = read_values(path)
+    names = [name for name in values if name in rows]
+    if not names:
+        raise ReportError(f"{path} holds no row of the limits file")
+    lines = ["", f"Rows of {run}, from `{Path(path).as_posix()}`:", "",
+             "| row | where | value | unit | limit | margin | state |", "|---|---|---|---|---|---|---|"]
+    for name in names:
+        row = rows[name]
+        for where, value, _ in values[name]:
+            least = margin(row, value)
+            lines.append(f"| {name} | {where} | {value:.4g} | {row.get('unit', '')} | {limit_text(row)} | "
+                         f"{least:.3g} | {'met' if least >= 0 else 'missed'} |")
+    return lines
 
 
 def caps_pf(sizing):
@@ -285,6 +342,8 @@ def main(argv=None):
     parser.add_argument("--schematic", nargs="*", help="values.csv files of schematic runs: write the extracted report")
     parser.add_argument("--netlist", default="build/signoff/khn/netlists/khn_biquad.spice")
     parser.add_argument("--report-json", default="build/signoff/khn/report.json")
+    parser.add_argument("--steps", nargs=2, metavar=("VALUES", "RUN"),
+                        help="values.csv of a signoff sim at other supplies or crossings, and words that name it")
     args = parser.parse_args(argv)
     try:
         if args.schematic:
@@ -292,7 +351,7 @@ def main(argv=None):
             figures = run_figures(args.report_json, ["khn_biquad.area_um2", "khn_biquad.wiring_fF",
                                                      "vdta.area_um2", "vdta.wiring_fF"])
             text = extracted(args.values, args.schematic, args.limits, args.run, figures, args.netlist,
-                             caps_pf(khn.load_sizing()))
+                             caps_pf(khn.load_sizing()), args.steps, goals=True)
         else:
             text = schematic(args.values, args.limits, args.run, args.ibias_ua)
     except (OSError, ReportError, RuntimeError) as error:

@@ -1,4 +1,6 @@
 # Schematic report
+import math
+
 import pytest
 
 from ennet import reports
@@ -184,3 +186,78 @@ def test_unreadable_parasitics_fail(tmp_path, netlist, words):
     values = [("noise", "tt", 9.0), ("reach", "tt", 2.6), ("q", "tt", 0.7)]
     with pytest.raises(vdta_read.ReadError, match=words):
         reports.extracted(**write_extracted(tmp_path, values, SCHEMATIC, netlist=netlist))
+
+
+# figures beside the plan's goals, and rows of a run at other supplies
+def write_goals(tmp_path, entries, split="1.9"):
+    values = tmp_path / "spec" / "values.csv"
+    values.parent.mkdir()
+    values.write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{row},{where},{value},,layout\n" for row, where, value in entries))
+    if split is not None:
+        (tmp_path / "spec" / "ac" / "tt").mkdir(parents=True)
+        (tmp_path / "spec" / "ac" / "tt" / "run.log").write_text(f"f0_split_pct = {split}\n")
+    return values
+
+
+def test_dynamic_range_by_hand():
+    # 5 uA peak is 3.5355 uA rms; over 3.5355 nA rms that is 1000, or 60 dB
+    assert reports.dynamic_range_db(5.0, 5000 / math.sqrt(2) / 1000) == pytest.approx(60.0)
+    assert reports.dynamic_range_db(5.0, 9.42) == pytest.approx(51.49, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), None])
+def test_dynamic_range_of_a_bad_noise_fails(bad):
+    with pytest.raises(reports.ReportError):
+        reports.dynamic_range_db(5.0, bad)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_goals_take_the_greatest_in_both_orders(tmp_path, order):
+    entries = [("idd", "tt", 58.0), ("idd", "ff_hot", 61.0), ("lp_noise", "tt", 9.0), ("lp_noise", "ff_cold", 9.42)]
+    values = write_goals(tmp_path, entries[::order])
+    text = "\n".join(reports.goal_lines(values, reports.read_values(values)))
+    print(text)
+    assert "| f0 split at tt | 1.9 % | tt | under 2 % | met |" in text
+    assert "| worst supply current | 61 uA | ff_hot | under 60 uA | not met |" in text
+    assert "| 51.49 dB | LP noise 9.42 nA at ff_cold | over 55 dB | not met |" in text
+
+
+def test_goal_just_past_fails_its_state(tmp_path):
+    values = write_goals(tmp_path, [("idd", "tt", 59.99), ("lp_noise", "tt", 9.0)], split="2.01")
+    text = "\n".join(reports.goal_lines(values, reports.read_values(values)))
+    assert "| 2.01 % | tt | under 2 % | not met |" in text and "| 59.99 uA | tt | under 60 uA | met |" in text
+
+
+@pytest.mark.parametrize("entries, split, words", [
+    ([("lp_noise", "tt", 9.0)], "1.9", "no value for the row idd"),
+    ([("idd", "tt", 58.0), ("lp_noise", "tt", 9.0)], None, "run.log"),
+    ([("idd", "tt", 58.0), ("lp_noise", "tt", 9.0)], "two", "is not a figure"),
+])
+def test_goals_with_a_missing_or_garbled_input_fail(tmp_path, entries, split, words):
+    values = write_goals(tmp_path, entries, split)
+    with pytest.raises((reports.ReportError, OSError), match=words):
+        reports.goal_lines(values, reports.read_values(values))
+
+
+def test_step_rows_against_their_limits(tmp_path):
+    path, limits = write(tmp_path, [("reach", "ss_hot vdd=1.14", 1.99), ("reach", "ss_hot vdd=1.26", 2.18),
+                                    ("other", "tt", 1.0)])
+    _, rows = reports.read_limits(limits)
+    text = "\n".join(reports.step_lines(path, rows, "a test run"))
+    print(text)
+    assert "| reach | ss_hot vdd=1.14 | 1.99 | MHz | at least 2 | -0.01 | missed |" in text
+    assert "| reach | ss_hot vdd=1.26 | 2.18 | MHz | at least 2 | 0.18 | met |" in text
+    assert "other" not in text
+
+
+def test_step_rows_of_a_bad_file_fail(tmp_path):
+    path, limits = write(tmp_path, [("other", "tt", 1.0)])
+    _, rows = reports.read_limits(limits)
+    with pytest.raises(reports.ReportError, match="no row"):
+        reports.step_lines(path, rows, "a test run")
+    path.write_text("row,where,value,unit,netlist\nreach,tt,x,,layout\n")
+    with pytest.raises(reports.ReportError, match="not a number"):
+        reports.step_lines(path, rows, "a test run")
+    with pytest.raises(OSError):
+        reports.step_lines(tmp_path / "missing.csv", rows, "a test run")

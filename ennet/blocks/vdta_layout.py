@@ -105,7 +105,7 @@ def place(cells):
 
 # Trunks on Metal4 by net, x from the block's axis. A net on two trunks joins them on a
 # Metal5 jog, numbered down from the top of the channel between the PMOS band and the pairs.
-# The diode nodes keep to lanes of their own, 1.2 um apart and clear of the outputs' lanes,
+# The diode nodes keep to lanes of their own, at least 1.2 um from the outputs' lanes,
 # since a few tens of femtofarads of coupling there lower the mirror poles.
 TRUNKS = {
     "S1": [-0.6], "S2": [0.6],

@@ -89,9 +89,9 @@ The VDTA is drawn symmetric about a vertical axis, the a-side cells on the left 
 | pairs | `pair1`, then `pair2`, centred | the substrate ring |
 | NMOS | `flip1a` and `flip1b`, the bias mirror centred, then `flip2a` and `flip2b` | the substrate ring |
 
-The substrate ring on VSS, also 1 um wide, encloses the whole, 1.5 um clear of the n-well. Metal1 to Metal3 belong to the primitives. Each cell's bulk ring is tied on Metal1 to the ring of its band on its own side, and a source strap on a supply runs on Metal3 past its cell's ring to a via stack on that tie. Every other net is routed by the explicit table `TRUNKS`: one Metal4 trunk a net at a given distance from the axis, which drops a via stack on each of the net's straps (or gate strips) that it crosses. A net with ports on both sides has two trunks, joined by a Metal5 jog in the channel between the PMOS band and the pairs. The diode nodes (A1, B1, FA1, FB1 and their gm2 twins) have lanes of their own, 1.2 um apart and at least 1.2 um from every output's lane. The wiring refuses two nets closer than 0.21 um on Metal4 or Metal5. Each port is labelled on its Metal4 trunk, VDD and VSS on their rings, and the lower-left corner of the layout is at 0,0.
+The substrate ring on VSS, also 1 um wide, encloses the whole, 1.5 um clear of the n-well. Metal1 to Metal3 belong to the primitives. Each cell's bulk ring is tied on Metal1 to the ring of its band on its own side, and a source strap on a supply runs on Metal3 past its cell's ring to a via stack on that tie. Every other net is routed by the explicit table `TRUNKS`: one Metal4 trunk a net at a given distance from the axis, which drops a via stack on each of the net's straps (or gate strips) that it crosses. A net with ports on both sides has two trunks, joined by a Metal5 jog in the channel between the PMOS band and the pairs. The diode nodes (A1, B1, FA1, FB1 and their gm2 twins) have lanes of their own, at least 1.2 um from every output's lane. The wiring refuses two nets closer than 0.21 um on Metal4 or Metal5. Each port is labelled on its Metal4 trunk, VDD and VSS on their rings, and the lower-left corner of the layout is at 0,0.
 
-The VDTA measures 54.4 by 64.6 um (3518 um², `vdta.area_um2`), and signoff's R-C extraction gives 298 fF of wiring capacitance (`vdta.wiring_fF`). `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
+The VDTA measures 155.3 by 76.1 um (11815 um², `vdta.area_um2`), and signoff's R-C extraction gives 410 fF of wiring capacitance (`vdta.wiring_fF`), both from `signoff run signoff/khn.toml` at bdd6e24. The bias mirror's row sets the width: its sixteen fingers are 8 um long. `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
 
 ### Biquad layout
 
@@ -108,9 +108,9 @@ The capacitor array (`khn_caps`, 10 and 40 units of 22.52 um in five rows, insid
 
 The spines lie in a gap of 5 um between the two cells, 1.2 um apart. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height, from the middle of its trunks' shared span outwards, at which no other net comes within 0.21 um. Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
 
-The biquad measures 353.7 by 177.6 um (62824 um², `khn_biquad.area_um2`), 4.7 % above the stretch row's 60000 um². Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic.
+The biquad measures 477.6 by 191.1 um (91252 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at bdd6e24), 52 % above the stretch row's 60000 um², since the VDTA beside the array grew with its 8 um tails; `ennet:stretch:khn_area` keeps the row open. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic.
 
-The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. `signoff` must see `q_bp` fail on it. In the run at 2249b35 it read Q = 0.406 at tt and 0.406 to 0.407 over the corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
+The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. `signoff` must see `q_bp` fail on it. In the run at bdd6e24 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
 
 ### KLayout LVS
 
@@ -118,7 +118,7 @@ The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves 
 
 ### Sizing
 
-`python3 -m ennet.design.sizing` sizes the biquad from the gm/ID tables and writes the sizing file and `doc/reports/sizing.md`. It sizes the pairs for gm/ID = 24 at tt and the other devices for their gm/ID at the top of the tuning range at ss and 85 C, no narrower than their Metal3 straps need. It takes C1 and C2 from gm2/(Q·ω0), and estimates noise, THD, supply, mirror poles, margins and area at every corner. It then runs the `ac` bench on the schematic through `signoff sim` at tt, ss_hot and ff_cold, four rounds, to centre f0 at tt and to place the ends of the tuning list. The report gives the design point, the estimates against every row, the calibration runs and a table of the trade against the bias scale.
+`python3 -m ennet.design.sizing` sizes the biquad from the gm/ID tables and writes the sizing file and `doc/reports/sizing.md`. It sizes the pairs for gm/ID = 20 at the top of the tuning list at ss and 85 C, a fixed point of eight rounds between the pair's width and the top of the list, and the loads and flips for their own gm/ID there, no narrower than their Metal3 straps need. The tails are 8 um long and as narrow as their straps allow, so that they copy IBIAS at a slope near 1 and the list spans less. The report's second trade table weighs the pairs' gm/ID at the top from 14 to 22 against THD, area and the span. It takes C1 and C2 from gm2/(Q·ω0), and estimates noise, THD, supply, mirror poles, margins and area at every corner. It then runs the `ac` bench on the schematic through `signoff sim` at tt, ss_hot and ff_cold, four rounds, to centre f0 at tt and to place the ends of the tuning list. The report gives the design point, the estimates against every row, the calibration runs and a table of the trade against the bias scale.
 
 `python3 -m ennet.design.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.6, 0.8, 1, 2, 4 and 8 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.design.gmid.lookup` and `ennet.design.gmid.at_density` interpolate them at a gm/ID or a current density.
 
@@ -154,7 +154,7 @@ The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves 
 
 `make model-fit` (by hand) extracts the biquad, runs the `tune`, `ac`, `noise` and `supply` benches on it at tt with the project's runner, solves at each bias for the gm1, pole and resistance at which the model's f0_lp, f0_bp and Q equal the extracted ones, and writes `models/khn_biquad_fit.vams`, which names its run. `make model-check` (part of `make test`) runs the `ac` bench on the model and on the last sign-off run's extracted biquad at tt, at the nominal bias and at both ends of the list, prints f0_lp, f0_bp and Q of each with their differences, and prints `MODEL CHECK PASS` when every difference is within 5 %. Its tests move the model's f0 by 6 % and 4 % either way (`f0_scale` on a copy of the wrapper) and read a missing `.osdi` and a missing netlist as failures.
 
-Against the fitted points the model reads within 0.02 % (`python3 -m ennet.checks.model_check --netlist build/extracted/khn_biquad.spice` on the layout of 2249b35). Beside them it gives 8.83 nA of LP noise against 8.83, a supply of 8.32, 65.4 and 307.1 uA against 8.33, 65.1 and 307.8 uA at the three biases, and an IBIAS pin voltage of 0.312 V against 0.281 V at the nominal bias. Its THD at tt is 0.80 % (all HD3) against 0.51 % (HD3 0.46 %, HD2 0.22 %), because a tanh at the tail current compresses more than the pairs in moderate inversion do and nothing in the model is asymmetric. The model holds only at tt and 27 °C.
+Against the fitted points the model reads within 0.02 % (`python3 -m ennet.checks.model_check` after `make model-fit` at bdd6e24). The figures that follow are of the earlier fit to the layout of 2249b35 and were not run again on this fit: beside the fitted points it gave 8.83 nA of LP noise against 8.83, a supply of 8.32, 65.4 and 307.1 uA against 8.33, 65.1 and 307.8 uA at the three biases, and an IBIAS pin voltage of 0.312 V against 0.281 V at the nominal bias. Its THD at tt was 0.80 % (all HD3) against 0.51 % (HD3 0.46 %, HD2 0.22 %), because a tanh at the tail current compresses more than the pairs in moderate inversion do and nothing in the model is asymmetric. The model holds only at tt and 27 °C.
 
 ## Testbenches
 

@@ -1,12 +1,12 @@
 # f0 sensitivity to IBIAS
 
-This report is written by `python3 -m ennet.design.sensitivity` from signoff run signoff/khn.toml at 70423f7 on six cores, with signoff sim signoff/khn.toml tune --schematic --corner tt and the op and gm/ID runs in build/sensitivity/ at the same commit. The measured S = d ln f0 / d ln IBIAS is the `tune` bench's `s_f0_ib`, the BP centre frequency at 0.95 and 1.05 times the nominal IBIAS on the extracted biquad. The predicted S is the pair's d ln gm / d ln ID over the same steps, from the gm/ID tables at VDS = 0.6 V, since f0 goes as sqrt(gm1·gm2) and gm2 = 2·gm1 at one density. The tuning row binds at ss_hot (highest f0) and at ff_cold (lowest f0).
+This report is written by `python3 -m ennet.design.sensitivity` from signoff run signoff/khn.toml at bdd6e24 on four cores, with signoff sim signoff/khn.toml tune --schematic --corner tt and the op and gm/ID runs in build/sensitivity/ at the same commit. The measured S = d ln f0 / d ln IBIAS is the `tune` bench's `s_f0_ib`, the BP centre frequency at 0.95 and 1.05 times the nominal IBIAS on the extracted biquad. The predicted S is the pair's d ln gm / d ln ID over the same steps, from the gm/ID tables at VDS = 0.6 V, since f0 goes as sqrt(gm1·gm2) and gm2 = 2·gm1 at one density. The tuning row binds at ss_hot (highest f0) and at ff_cold (lowest f0).
 
 | corner | measured | predicted | measured − predicted |
 |---|---|---|---|
-| tt | 0.694 | 0.791 | -0.097 |
-| ss_hot | 0.689 | 0.783 | -0.094 |
-| ff_cold | 0.690 | 0.793 | -0.102 |
+| tt | 0.832 | 0.917 | -0.086 |
+| ss_hot | 0.828 | 0.912 | -0.084 |
+| ff_cold | 0.830 | 0.915 | -0.085 |
 
 The measured sensitivity lies below the prediction at the corners shown.
 
@@ -16,19 +16,19 @@ The schematic was run at tt and 27 C with IBIAS at 0.95 and 1.05 times the nomin
 
 | quantity | gm1 stage | gm2 stage |
 |---|---|---|
-| d ln tail / d ln IBIAS | 0.9270 | 0.9274 |
-| d ln gm / d ln tail | 0.7696 | 0.7851 |
-| d ln gm / d ln IBIAS | 0.7134 | 0.7281 |
+| d ln tail / d ln IBIAS | 0.9632 | 0.9634 |
+| d ln gm / d ln tail | 0.8950 | 0.9143 |
+| d ln gm / d ln IBIAS | 0.8621 | 0.8808 |
 
-The gm1 pair sits at VDS = 0.370 V and VSB = 0.409 V with 6.20 uA in its tail. One more sweep of the pair's device at that VDS and VSB (tt, 27 C) predicts d ln gm / d ln ID = 0.7847, against 0.7905 from the table at VDS = 0.6 V and VSB = 0.
+The gm1 pair sits at VDS = 0.347 V and VSB = 0.456 V with 5.90 uA in its tail. One more sweep of the pair's device at that VDS and VSB (tt, 27 C) predicts d ln gm / d ln ID = 0.9061, against 0.9174 from the table at VDS = 0.6 V and VSB = 0.
 
 | step | S | share of the gap |
 |---|---|---|
-| prediction at VDS = 0.6 V, VSB = 0 | 0.7905 |  |
-| prediction at the pair's own VDS and VSB | 0.7847 | 6 % |
-| the pairs' gm against their tails, as read from the circuit | 0.7773 | 8 % |
-| times the tails' sensitivity to IBIAS (the transconductances' S) | 0.7208 | 58 % |
-| measured on the schematic (excess phase and the rest) | 0.6962 | 25 % |
-| measured on the extracted biquad (the layout) | 0.6935 | 3 % |
+| prediction at VDS = 0.6 V, VSB = 0 | 0.9174 |  |
+| prediction at the pair's own VDS and VSB | 0.9061 | 13 % |
+| the pairs' gm against their tails, as read from the circuit | 0.9047 | 2 % |
+| times the tails' sensitivity to IBIAS (the transconductances' S) | 0.8714 | 39 % |
+| measured on the schematic (excess phase and the rest) | 0.8358 | 42 % |
+| measured on the extracted biquad (the layout) | 0.8318 | 5 % |
 
-The tails follow IBIAS at 0.927 on average, so the bias mirror itself gives up 0.073 of S. The step from the pairs' own gm to the measured schematic figure is what the transconductances do not explain, and is charged to the excess phase of the mirror poles, which moves with the bias. The step from the schematic to the extracted biquad is charged to the layout.
+The tails follow IBIAS at 0.963 on average, so the bias mirror itself gives up 0.037 of S. The step from the pairs' own gm to the measured schematic figure is what the transconductances do not explain, and is charged to the excess phase of the mirror poles, which moves with the bias. The step from the schematic to the extracted biquad is charged to the layout.

@@ -1,23 +1,23 @@
 # Extracted VDTA
 
-This report is written by `python3 -m ennet.design.vdta_read` (make vdta-read on main at ea466d7, 2026-12-24, after signoff run signoff/khn.toml --only drc,lvs,pex on the same build). It extracts the drawn VDTA with R-C parasitics (`signoff extract signoff/khn.toml vdta`), puts it in place of the schematic VDTA inside the biquad, and runs the `ac` bench at tt with the project's ngspice runner. The capacitor array stays the schematic's, so the change is the VDTA's layout alone.
+This report is written by `python3 -m ennet.design.vdta_read` (python3 -m ennet.design.vdta_read on main at bdd6e24, 2026-12-24, after signoff run signoff/khn.toml on the same build). It extracts the drawn VDTA with R-C parasitics (`signoff extract signoff/khn.toml vdta`), puts it in place of the schematic VDTA inside the biquad, and runs the `ac` bench at tt with the project's ngspice runner. The capacitor array stays the schematic's, so the change is the VDTA's layout alone.
 
 ## Response at tt
 
 | figure | schematic, signoff sim | schematic, own runner | extracted VDTA | change |
 |---|---|---|---|---|
-| `f0_lp_mhz` | 0.97882 | 0.97882 | 0.9748 | -0.0040 (-0.41 %) |
-| `f0_bp_mhz` | 1.0221 | 1.0221 | 1.0191 | -0.0030 (-0.29 %) |
-| `q_bp` | 0.71622 | 0.71622 | 0.71727 | +0.0010 (+0.15 %) |
-| `f0_split_pct` | 4.3239 | 4.3239 | 4.4437 | +0.1198 points |
+| `f0_lp_mhz` | 0.98008 | 0.98008 | 0.97685 | -0.0032 (-0.33 %) |
+| `f0_bp_mhz` | 1.0186 | 1.0186 | 1.0157 | -0.0029 (-0.28 %) |
+| `q_bp` | 0.71433 | 0.71433 | 0.71469 | +0.0004 (+0.05 %) |
+| `f0_split_pct` | 3.8552 | 3.8552 | 3.9039 | +0.0487 points |
 
-The split grew by 0.12 points and Q moved by +0.15 %, inside the 0.5 points and 2 % that the layout may cost.
+The split grew by 0.05 points and Q moved by +0.05 %, inside the 0.5 points and 2 % that the layout may cost.
 
-The own runner agrees with `signoff sim signoff/khn.toml ac --schematic --corner tt --samples 0` within 0.002 % on f0 and Q, against the 0.1 % asked of it.
+The own runner agrees with `signoff sim signoff/khn.toml ac --schematic --corner tt --samples 0` within 0.001 % on f0 and Q, against the 0.1 % asked of it.
 
 ## Area and wiring
 
-The VDTA is 3518 um² (0.0035 mm²), and signoff's R-C extraction gives 297.9 fF of wiring capacitance in all (`vdta.area_um2` and `vdta.wiring_fF` of `signoff run signoff/khn.toml`).
+The VDTA is 11815 um² (0.0118 mm²), and signoff's R-C extraction gives 409.8 fF of wiring capacitance in all (`vdta.area_um2` and `vdta.wiring_fF` of `signoff run signoff/khn.toml`).
 
 ## Diode nodes
 
@@ -25,11 +25,11 @@ The mirror poles are set at the gates and drains of the diodes. Each node's extr
 
 | node | extracted (fF) | wires (um) | wires down (fF) | wires beside (fF) | gates (fF) | estimate (fF) | extracted / estimate |
 |---|---|---|---|---|---|---|---|
-| A1 | 16.8 | 38 | 2.5 | 4.8 | 1.5 | 8.8 | 1.92 |
-| B1 | 12.5 | 37 | 2.4 | 4.4 | 1.1 | 7.8 | 1.60 |
-| FA1 | 13.7 | 54 | 3.4 | 7.8 | 1.0 | 12.1 | 1.13 |
-| FB1 | 15.7 | 55 | 3.5 | 7.9 | 1.6 | 12.9 | 1.22 |
-| A2 | 24.0 | 49 | 3.1 | 7.4 | 2.3 | 12.8 | 1.87 |
-| B2 | 21.7 | 50 | 3.2 | 7.1 | 2.3 | 12.6 | 1.72 |
-| FA2 | 21.6 | 75 | 4.7 | 9.5 | 2.0 | 16.3 | 1.33 |
-| FB2 | 21.7 | 75 | 4.7 | 9.5 | 2.0 | 16.2 | 1.33 |
+| A1 | 20.1 | 38 | 2.4 | 4.5 | 1.2 | 8.1 | 2.49 |
+| B1 | 14.3 | 37 | 2.3 | 4.8 | 0.9 | 8.0 | 1.78 |
+| FA1 | 13.1 | 61 | 3.8 | 7.6 | 0.6 | 12.1 | 1.08 |
+| FB1 | 14.2 | 62 | 3.9 | 7.6 | 1.0 | 12.4 | 1.15 |
+| A2 | 28.4 | 51 | 3.2 | 6.4 | 1.8 | 11.4 | 2.49 |
+| B2 | 24.5 | 52 | 3.3 | 6.3 | 1.8 | 11.4 | 2.15 |
+| FA2 | 19.5 | 78 | 4.9 | 8.4 | 1.3 | 14.7 | 1.33 |
+| FB2 | 19.4 | 78 | 4.9 | 8.4 | 1.3 | 14.6 | 1.33 |
