@@ -54,14 +54,14 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 ### Run times
 
-`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives `signoff run signoff/khn.toml` at 2249b35 and the primitives' run of `.ci/run` at 4d6ac20, both restricted to two cores with `taskset -c 0,1`, as CI has. The primitives' row covers the seven primitive cells, and the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild.
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives both sign-off runs of `.ci/run` on a clean clone of main at ed0ffb0, restricted to two cores with `taskset -c 0,1`, as CI has. The primitives' row covers the seven primitive cells, and the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild.
 
 | configuration | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|
-| `signoff/primitives.toml` | 11.9 s | 5.8 s | 5.8 s | 16.2 s | 3.7 s |
-| `signoff/khn.toml` | 28 s | 4 s | 15 s | 1203 s | 92 s |
+| `signoff/primitives.toml` | 20.4 s | 10.8 s | 10.8 s | 25.5 s | 15.4 s |
+| `signoff/khn.toml` | 15 s | 2 s | 10 s | 837 s | 70 s |
 
-The extracted biquad has about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. The whole `signoff run` took 21.6 minutes on two cores. In `.ci/run` on a clean clone of main at 61eca83, also on two cores, `signoff run signoff/khn.toml` gave SIGNOFF PASS with 1384 s of spec and 84 s of faults, and the whole `.ci/run` took 29.1 minutes. The model check, the datasheet's two runs at tt and the sensitivity split were added after that run.
+At 2249b35 the extracted biquad had about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. That whole `signoff run` took 21.6 minutes on two cores. In `.ci/run` on a clean clone of main at ed0ffb0, on two cores, `signoff run signoff/khn.toml` gave SIGNOFF PASS with 837 s of spec and 70 s of faults, and the whole `.ci/run`, with the headroom runs, the model check, the datasheet's two runs at tt and the sensitivity split, took 19.7 minutes. The per-bench split of that run was not read.
 
 ## Blocks
 
