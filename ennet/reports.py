@@ -243,7 +243,7 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
 
     lines += printed_table(values_path, corners, "Figures the benches print beside the rows, extracted:")
     if goals:
-        lines += goal_lines(values_path, values)
+        lines += goal_lines(values_path, values, rows)
     if steps:
         lines += step_lines(steps[0], rows, steps[1])
 
@@ -272,19 +272,11 @@ def dynamic_range_db(peak_ua, noise_na):
     return 20 * math.log10(peak_ua * 1000 / math.sqrt(2) / noise_na)
 
 
-def greatest(values, name, source):
-    """The greatest value of a row and where it stands."""
-    if not values.get(name):
-        raise ReportError(f"{source} has no value for the row {name}")
-    where, value, _ = max(values[name], key=lambda entry: entry[1])
-    return where, value
-
-
-def goal_lines(values_path, values):
-    """Lines of the table of figures beside their goals."""
+def goal_lines(values_path, values, rows):
+    """Lines of the table of figures beside their goals, the supply and noise at their rows' worst."""
     split = bench_figures(Path(values_path).parent, "ac", ["f0_split_pct"], ["tt"])["tt"]["f0_split_pct"]
-    idd_where, idd = greatest(values, "idd", values_path)
-    noise_where, noise = greatest(values, "lp_noise", values_path)
+    _, idd_where, idd = worst_of(rows, values, "idd", values_path)
+    _, noise_where, noise = worst_of(rows, values, "lp_noise", values_path)
     figures = [(split, "tt"), (idd, idd_where), (dynamic_range_db(INPUT_PEAK_UA, noise), f"LP noise {noise:.4g} nA at {noise_where}")]
     lines = ["", "Figures beside goals that are not rows of the specification:", "",
              "| figure | value | where | goal | state |", "|---|---|---|---|---|"]

@@ -200,6 +200,9 @@ def write_goals(tmp_path, entries, split="1.9"):
     return values
 
 
+GOAL_ROWS = {"idd": {"name": "idd", "max": 150.0}, "lp_noise": {"name": "lp_noise", "max": 10.0}}
+
+
 def test_dynamic_range_by_hand():
     # 5 uA peak is 3.5355 uA rms; over 3.5355 nA rms that is 1000, or 60 dB
     assert reports.dynamic_range_db(5.0, 5000 / math.sqrt(2) / 1000) == pytest.approx(60.0)
@@ -216,7 +219,7 @@ def test_dynamic_range_of_a_bad_noise_fails(bad):
 def test_goals_take_the_greatest_in_both_orders(tmp_path, order):
     entries = [("idd", "tt", 58.0), ("idd", "ff_hot", 61.0), ("lp_noise", "tt", 9.0), ("lp_noise", "ff_cold", 9.42)]
     values = write_goals(tmp_path, entries[::order])
-    text = "\n".join(reports.goal_lines(values, reports.read_values(values)))
+    text = "\n".join(reports.goal_lines(values, reports.read_values(values), GOAL_ROWS))
     print(text)
     assert "| f0 split at tt | 1.9 % | tt | under 2 % | met |" in text
     assert "| worst supply current | 61 uA | ff_hot | under 60 uA | not met |" in text
@@ -225,7 +228,7 @@ def test_goals_take_the_greatest_in_both_orders(tmp_path, order):
 
 def test_goal_just_past_fails_its_state(tmp_path):
     values = write_goals(tmp_path, [("idd", "tt", 59.99), ("lp_noise", "tt", 9.0)], split="2.01")
-    text = "\n".join(reports.goal_lines(values, reports.read_values(values)))
+    text = "\n".join(reports.goal_lines(values, reports.read_values(values), GOAL_ROWS))
     assert "| 2.01 % | tt | under 2 % | not met |" in text and "| 59.99 uA | tt | under 60 uA | met |" in text
 
 
@@ -237,7 +240,7 @@ def test_goal_just_past_fails_its_state(tmp_path):
 def test_goals_with_a_missing_or_garbled_input_fail(tmp_path, entries, split, words):
     values = write_goals(tmp_path, entries, split)
     with pytest.raises((reports.ReportError, OSError), match=words):
-        reports.goal_lines(values, reports.read_values(values))
+        reports.goal_lines(values, reports.read_values(values), GOAL_ROWS)
 
 
 def test_step_rows_against_their_limits(tmp_path):

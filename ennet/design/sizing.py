@@ -12,6 +12,7 @@ import numpy as np
 from .. import ngspice
 from . import gmid
 from ..primitives.row import strap_width
+from .sensitivity import CORNERS as S_CORNERS, STEP as S_STEP, slope
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "ennet" / "blocks" / "khn_sizing.toml"
@@ -84,9 +85,7 @@ TUNE_POINTS = 9
 CALIBRATION_ROUNDS = 4
 CALIBRATION_SLOPE = 0.8
 
-# steps of IBIAS about the nominal at which the calibration's last runs measure S
-S_STEP = 0.05
-S_CORNERS = ("tt", "ss_hot", "ff_cold")
+# the calibration's last runs measure S at the sensitivity study's corners and steps of IBIAS
 CORNER_POINTS = {"tt": ("tt", 27), "ss_hot": ("ss", 85), "ff_cold": ("ff", -20)}
 
 
@@ -361,7 +360,7 @@ def measured_s(figures):
     (down, up) = figures
     if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (down, up)):
         raise ValueError(f"f0 of {down} and {up} Hz give no sensitivity")
-    return math.log(up / down) / math.log((1 + S_STEP) / (1 - S_STEP))
+    return slope(up, down)
 
 
 def report(design, trade, history, final, run, pair_trade=(), slopes=None):

@@ -51,7 +51,7 @@ Figures the benches print beside the rows, extracted:
 | sf_cold | 1.033 | -9.645 | 0.2644 | 0.5777 | 3.231 | 0.8331 | 0.07439 |
 | sf_hot | 1.513 | -12.33 | 0.2341 | 0.726 | 1.247 | 0.8283 | -0.2122 |
 
-Figures beside goals of the plan, not rows of the specification:
+Figures beside goals that are not rows of the specification:
 
 | figure | value | where | goal | state |
 |---|---|---|---|---|
