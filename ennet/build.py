@@ -21,23 +21,37 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--no-layout", action="store_true")
+    parser.add_argument("--sizing", type=Path, default=khn.SIZING, help="sizing of the blocks and their bias")
     args = parser.parse_args(argv)
 
-    build = Path(args.build)
-    for folder in ("spice", "rings"):
-        (build / folder).mkdir(parents=True, exist_ok=True)
     names = args.cells or list(CELLS) + list(BLOCKS)
     for name in names:
         if name not in CELLS and name not in BLOCKS:
             parser.error(f"unknown cell {name}")
 
-    # bias of the biquad's benches, from the sizing
-    sizing = khn.load_sizing()
-    (build / "spice" / "khn_bias.spice").write_text(khn.bias(sizing))
+    # read the sizing and the block netlists made from it
+    try:
+        sizing = khn.load_sizing(args.sizing)
+        bias = khn.bias(sizing)
+        netlists = {name: BLOCKS[name][0](sizing, name) for name in names if name in BLOCKS}
+    except (OSError, ValueError, KeyError) as error:
+        print(f"BUILD FAIL: cannot use the sizing {args.sizing}: {error}", flush=True)
+        return 1
+
+    build = Path(args.build)
+    for folder in ("spice", "rings"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+
+    # The bias writer names the committed sizing in its title, so another file's name is put there instead.
+    if args.sizing != khn.SIZING:
+        bias = bias.replace("ennet/blocks/khn_sizing.toml", str(args.sizing), 1)
+    (build / "spice" / "khn_bias.spice").write_text(bias)
+    print(f"bias    khn_bias from {args.sizing}", flush=True)
+
     for name in names:
         if name in BLOCKS:
-            netlist, drawing = BLOCKS[name]
-            spice, tcl, rings = netlist(sizing, name), None, []
+            spice, tcl, rings = netlists[name], None, []
+            drawing = BLOCKS[name][1]
             if drawing:
                 tcl = functools.partial(drawing, sizing, name=name)
         else:

@@ -24,6 +24,10 @@ GATE_TO_DIFFCONT = 0.19
 GATE_TO_POLYCONT = 0.22
 GRID = 0.005
 
+# Area and perimeter terms of the cap_cmim model at its typical corner
+MIM_AREA_F_UM2 = 1.5
+MIM_EDGE_F_UM = 0.04
+
 
 class ParameterError(ValueError):
     pass

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .kit import MIM_AREA_F_UM2, MIM_EDGE_F_UM
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -306,7 +308,6 @@ def step_lines(path, rows, run):
 
 def caps_pf(sizing):
     """C1 and C2 at the typical MIM corner, from the kit's area and edge capacitance."""
-    from .design.sizing import MIM_AREA_F_UM2, MIM_EDGE_F_UM
     unit = sizing["caps"]["unit_um"]
     each = (MIM_AREA_F_UM2 * unit**2 + 4 * MIM_EDGE_F_UM * unit) / 1000
     return tuple(count * each for count in sizing["caps"]["counts"])

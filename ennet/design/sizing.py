@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
+from ..kit import MIM_AREA_F_UM2, MIM_EDGE_F_UM
 from . import gmid
 from ..primitives.row import strap_width
 from .sensitivity import CORNERS as S_CORNERS, STEP as S_STEP, slope
@@ -27,9 +28,7 @@ PEAK = 5e-6
 TONE = 100e3
 BOLTZMANN = 1.380649e-23
 
-# MIM density and perimeter term of the kit's cap_cmim model, and its corner factors
-MIM_AREA_F_UM2 = 1.5
-MIM_EDGE_F_UM = 0.04
+# Corner factors of the kit's cap_cmim model
 CAP_CORNER = {None: 1.0, "typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
 # The bias current of the gm1 tail at scale 1, and the scale chosen from the trade table

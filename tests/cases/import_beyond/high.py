@@ -1,0 +1,2 @@
+# Import past the top
+from ... import nothing

@@ -1,0 +1,4 @@
+# First module of the circle
+from .second import LENGTH
+
+WIDTH = 2 * LENGTH

@@ -1,0 +1,4 @@
+# Module outside the circle
+from .first import WIDTH
+
+PERIMETER = 4 * WIDTH

@@ -1,0 +1,6 @@
+# Third module of the circle
+from . import first
+
+
+def height():
+    return first.WIDTH

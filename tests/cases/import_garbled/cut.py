@@ -1,0 +1,2 @@
+# Module cut short
+from .other import (WIDTH,

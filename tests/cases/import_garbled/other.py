@@ -1,0 +1,2 @@
+# Other module
+WIDTH = 1.0

@@ -14,17 +14,28 @@ Wider loads and flips lift the top end, but the wider flips push their diodes de
 
 ## Attempts for a span of about 20 to 1
 
-The tuning span issue asked for tails that copy IBIAS at 1.00, pairs at gm/ID ≥ 20 at the ss_hot top, and diodes that hold VDSAT + 50 mV at the ff_hot bottom. Each attempt below is a sizing of the working tree over 599aeac, built, and read by `python3 -m ennet.design.headroom` at the lowest, nominal and highest IBIAS of its own tuning list, on 2026-12-24; the `ac` split is `signoff sim signoff/khn.toml ac --schematic --corner tt` on the same tree. The scratch scripts that edited the sizing for attempts 1 and 2 were not kept; only the committed sizing (attempt 3) can be run again, with `make sizing headroom`.
+The tuning span issue asked for tails that copy IBIAS at 1.00, pairs at gm/ID ≥ 20 at the ss_hot top, and diodes that hold VDSAT + 50 mV at the ff_hot bottom. Each attempt below is a sizing file, built into a folder of its own and read by `python3 -m ennet.design.headroom` at the lowest, nominal and highest IBIAS of its own tuning list. The files of attempts 1, 2 and 3b are kept beside this report, and the title of each names the values it changes. Attempt 3 is the committed sizing. You can run each attempt again from the top of the checkout with its command.
+
+| attempt | command |
+|---|---|
+| 1 | `taskset -c 0 python3 -m ennet.build --build /tmp/attempt1 --sizing doc/reports/headroom_attempts/attempt1.toml --no-layout khn_biquad && taskset -c 0 python3 -m ennet.design.headroom --build /tmp/attempt1 --sizing doc/reports/headroom_attempts/attempt1.toml --jobs 1 --report /tmp/attempt1.md` |
+| 2 | `taskset -c 0 python3 -m ennet.build --build /tmp/attempt2 --sizing doc/reports/headroom_attempts/attempt2.toml --no-layout khn_biquad && taskset -c 0 python3 -m ennet.design.headroom --build /tmp/attempt2 --sizing doc/reports/headroom_attempts/attempt2.toml --jobs 1 --report /tmp/attempt2.md` |
+| 3, committed | `taskset -c 0 python3 -m ennet.build --build /tmp/attempt3 --no-layout khn_biquad && taskset -c 0 python3 -m ennet.design.headroom --build /tmp/attempt3 --jobs 1 --report /tmp/attempt3.md` |
+| 3b | `taskset -c 0 python3 -m ennet.build --build /tmp/attempt3b --sizing doc/reports/headroom_attempts/attempt3b.toml --no-layout khn_biquad && taskset -c 0 python3 -m ennet.design.headroom --build /tmp/attempt3b --sizing doc/reports/headroom_attempts/attempt3b.toml --jobs 1 --report /tmp/attempt3b.md` |
+
+The margins of attempts 1 to 3b come from these commands on 2026-12-24, on commit d889ac8 with the three attempt files and the `--sizing` option of `ennet.build`, which were not yet committed. The run of attempt 1 took 48 s. Attempt 0 and the split column were not run again and keep the figures of the earlier runs on the working tree over 599aeac, where the split at tt came from `signoff sim signoff/khn.toml ac --schematic --corner tt`. VCM is 0.70 V in every attempt, as it was at ea466d7.
 
 | attempt | what changed | least margin, lowest | nominal | highest | split at tt |
 |---|---|---|---|---|---|
 | 0 | the sizing of ea466d7 (list 0.626 to 30.3 uA, S 0.69 at tt) | −33 mV, Xbias diode, ff_hot | 47 mV | −37 mV, Xload2a, ss_hot | 2.48 % extracted |
-| 1 | the same devices on a list cut to 0.9 to 18 uA (span 20), which no longer reaches the f0 targets | −20 mV | – | 58 mV | – |
-| 2 | pairs at gm/ID 20 at the ss_hot top (W 9.7 um, L 0.6), tails 8 um long, loads 3.35/0.8 | −21 mV, Xflip2a diode, ff_hot | 47 mV | −8 mV | 4.50 % |
-| 3, committed | attempt 2 with loads 4.4/0.6, cascodes 0.6 um long and VCM 0.70 V | −21 mV, Xflip2a diode, ff_hot | 48 mV, Xflip2a, ff_hot, −5 uA into IN | 52 mV, Xpair2, fs_hot | 3.85 % (sizing report) |
-| 3b | attempt 3 with the flips 2.3 um long | −18 mV | 51 mV | 44 mV | – |
+| 1 | the same devices on a list cut to 0.9 to 18 uA (span 20), which no longer reaches the f0 targets | −20 mV, Xbias diode, ff_hot | 47 mV, Xflip2a diode, ff_hot | 58 mV, Xpair2, fs_hot | – |
+| 2 | pairs at gm/ID 20 at the ss_hot top (W 9.7 um, L 0.6), tails 8 um long, loads 3.35/0.8 | −21 mV, Xflip2a diode, ff_hot | 47 mV, Xflip2a diode, ff_hot | −5 mV, Xpair2, fs_hot | 4.50 % |
+| 3, committed | attempt 2 with loads 4.4/0.6 and cascodes 0.6 um long | −21 mV, Xflip2a diode, ff_hot | 48 mV, Xflip2a diode, ff_hot | 52 mV, Xpair2, fs_hot | 3.85 % (sizing report) |
+| 3b | attempt 3 with the flips 2.3 um long | −18 mV, Xflip2a diode, ff_hot | 51 mV, Xflip2a diode, ff_hot | 44 mV, Xflip2a cascode, ss_hot | – |
 
-Attempt 1 shows what the span buys by itself: the top end gains 95 mV once the list stops at 18 uA, and the bottom only 13 mV, as the review's finding E4 estimates (about 40 mV of VGS per e-fold of current at ff_hot). Attempt 2 makes the list short by raising S: the tails 8 um long copy IBIAS with a slope of 0.94 to 0.975 over the list (a scratch DC sweep of the bias mirror alone, not kept), and the measured S rose from 0.69 to 0.83 at tt, ss_hot and ff_cold, so the list spans 27.7 to 1 and still reaches both f0 targets. The long tails lifted the IBIAS diode at the bottom from −39 to +10 mV. The top then failed on the gm2 loads, which attempt 3 widened and shortened. Attempt 3b lengthens the flips: the bottom gains 3 mV and the top loses 8.
+The nominal margins of attempts 1 to 3b are all at −5 uA into IN. The earlier figure for attempt 2 at the highest IBIAS, −8 mV, came from a run whose scripts were not kept.
+
+Attempt 1 shows what the span buys by itself: the top end gains 95 mV once the list stops at 18 uA, and the bottom only 13 mV, as the review's finding E4 estimates (about 40 mV of VGS per e-fold of current at ff_hot). Attempt 2 makes the list short by raising S: the tails 8 um long copy IBIAS with a slope of 0.94 to 0.975 over the list (a scratch DC sweep of the bias mirror alone, not kept), and the measured S rose from 0.69 to 0.83 at tt, ss_hot and ff_cold, so the list spans 27.7 to 1 and still reaches both f0 targets. The long tails lifted the IBIAS diode at the bottom from −39 to +10 mV. The top then failed on the gm2 pair (−5 mV) and its loads (19 mV at ss_hot). The pair's drains are the loads' diode nodes, and attempt 3 widened and shortened those loads. Attempt 3b lengthens the flips: the bottom gains 3 mV and the top loses 8.
 
 ### Why the bottom stays out of reach by sizing
 
