@@ -91,3 +91,27 @@ test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity mod
 
 clean:
 	rm -rf build
+
+# by hand, outside CI: pictures, mismatch counts and corner crossings of the biquad
+.PHONY: picture yields crossings
+PYTHON_EXE ?= $(PYTHON)
+JOBS ?= 2
+SAMPLES ?= 300
+
+# the biquad's layout as a PNG in the kit's colours, from the current build
+picture:
+	@echo "== picture of the biquad"
+	$(PYTHON_EXE) -m ennet.picture --gds build/gds/khn_biquad.gds --output doc/khn_biquad.png
+
+# signoff sim exits 1 when a row is missed, which still leaves every sample to count
+yields: build
+	@echo "== mismatch samples of ac at tt"
+	signoff sim -j $(JOBS) signoff/khn.toml ac --corner tt --samples $(SAMPLES) --out build/yields/ac || test $$? -eq 1
+	@echo "== mismatch samples of thd at ss_hot"
+	signoff sim -j $(JOBS) signoff/khn.toml thd --corner ss_hot --samples $(SAMPLES) --out build/yields/thd || test $$? -eq 1
+	@echo "== mismatch counts"
+	$(PYTHON) -m ennet.yields --ac build/yields/ac --thd build/yields/thd --samples $(SAMPLES)
+
+crossings: build
+	@echo "== corner crossings"
+	$(PYTHON) -m ennet.crossings --run --jobs $(JOBS)

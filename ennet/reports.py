@@ -38,6 +38,8 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise ReportError(f"{path} lacks the columns row, where, value and netlist")
         for number, record in enumerate(reader, start=2):
+            if None in record or None in record.values():
+                raise ReportError(f"{path} line {number}: {len(reader.fieldnames)} fields expected")
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
@@ -263,7 +265,7 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
 
 # figures set beside goals of the tuning-span work, which are not rows of the specification
 INPUT_PEAK_UA = 5.0
-GOALS = [("f0 split at tt", "%", "under", 2.0), ("worst supply current", "uA", "under", 60.0),
+GOALS = [("f0 split at tt", "%", "under", 1.0), ("worst supply current", "uA", "under", 60.0),
          ("dynamic range of a 5 uA peak over the worst LP noise", "dB", "over", 55.0)]
 
 

@@ -50,7 +50,10 @@ def test_netlist_carries_the_given_sizing(tmp_path):
             assert cells[f"vdta_load{stage}{side}"] == {(pmos, 3.9, 0.7)}
             assert cells[f"vdta_flip{stage}{side}"] == {(nmos, 2.6, 1.8), (nmos, 2.6, 0.9)}
     assert cells["vdta_bias"] == {(nmos, 3.1, 6.0)}
-    assert cells["khn_caps"] == {("cap_cmim", 20.5, 20.5)}
+    spice = (tmp_path / "spice" / "khn_biquad.spice").read_text()
+    working = {(float(w), float(l)) for w, l in re.findall(r"^XC\d+ T[12] B[12] cap_cmim w=([0-9.]+)u l=([0-9.]+)u",
+                                                        spice, re.MULTILINE)}
+    assert working == {(20.5, 20.5)}
 
     # the bias parameters from the case, and its name in the title
     bias = (tmp_path / "spice" / "khn_bias.spice").read_text()

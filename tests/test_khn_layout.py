@@ -73,3 +73,26 @@ def test_lines_of_two_nets_keep_apart(build):
         for other_net, other in lines[index + 1:]:
             if net != other_net:
                 assert not khn_layout.near(box, other, khn_layout.SPACE), f"{net} {box} and {other_net} {other}"
+
+
+def bare_block():
+    block = khn_layout.Block.__new__(khn_layout.Block)
+    block.wiring = khn_layout.Wiring()
+    return block
+
+
+@pytest.mark.parametrize("toward, expected", [(100.0, 19.65), (-50.0, 0.3), (None, 9.95)])
+def test_line_keeps_near_its_spine_bus(toward, expected):
+    y = bare_block().line("Z", [1.0], 0.0, 5.0, [(0.0, 20.0)], toward)
+    print(f"bus at {toward}: line at {y}")
+    assert y == pytest.approx(expected)
+
+
+def test_line_steps_past_another_net_towards_its_bus():
+    block = bare_block()
+    block.wiring.add("metal5", "BP", 0.0, 19.0, 5.0, 19.3)
+    y = block.line("Z", [1.0], 0.0, 5.0, [(0.0, 20.0)], 100.0)
+    print(f"BP line at 19.0..19.3: Z line at {y}")
+    assert y == pytest.approx(18.6)
+    with pytest.raises(kit.ParameterError, match="the trunks of Z share no height"):
+        block.line("Z", [1.0, 2.0], 0.0, 5.0, [(0.0, 5.0), (6.0, 20.0)], 100.0)

@@ -189,7 +189,7 @@ def test_unreadable_parasitics_fail(tmp_path, netlist, words):
 
 
 # figures beside the plan's goals, and rows of a run at other supplies
-def write_goals(tmp_path, entries, split="1.9"):
+def write_goals(tmp_path, entries, split="0.99"):
     values = tmp_path / "spec" / "values.csv"
     values.parent.mkdir()
     values.write_text("row,where,value,unit,netlist\n" + "".join(
@@ -221,15 +221,15 @@ def test_goals_take_the_greatest_in_both_orders(tmp_path, order):
     values = write_goals(tmp_path, entries[::order])
     text = "\n".join(reports.goal_lines(values, reports.read_values(values), GOAL_ROWS))
     print(text)
-    assert "| f0 split at tt | 1.9 % | tt | under 2 % | met |" in text
+    assert "| f0 split at tt | 0.99 % | tt | under 1 % | met |" in text
     assert "| worst supply current | 61 uA | ff_hot | under 60 uA | not met |" in text
     assert "| 51.49 dB | LP noise 9.42 nA at ff_cold | over 55 dB | not met |" in text
 
 
 def test_goal_just_past_fails_its_state(tmp_path):
-    values = write_goals(tmp_path, [("idd", "tt", 59.99), ("lp_noise", "tt", 9.0)], split="2.01")
+    values = write_goals(tmp_path, [("idd", "tt", 59.99), ("lp_noise", "tt", 9.0)], split="1.01")
     text = "\n".join(reports.goal_lines(values, reports.read_values(values), GOAL_ROWS))
-    assert "| 2.01 % | tt | under 2 % | not met |" in text and "| 59.99 uA | tt | under 60 uA | met |" in text
+    assert "| 1.01 % | tt | under 1 % | not met |" in text and "| 59.99 uA | tt | under 60 uA | met |" in text
 
 
 @pytest.mark.parametrize("entries, split, words", [
@@ -264,3 +264,11 @@ def test_step_rows_of_a_bad_file_fail(tmp_path):
         reports.step_lines(path, rows, "a test run")
     with pytest.raises(OSError):
         reports.step_lines(tmp_path / "missing.csv", rows, "a test run")
+
+
+@pytest.mark.parametrize("line", ["ac.q_bp,tt,0.7,,layout,extra", "ac.q_bp,tt,0.7"])
+def test_values_line_with_a_field_too_many_or_too_few_fails(tmp_path, line):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + line + "\n")
+    with pytest.raises(reports.ReportError, match="fields expected"):
+        reports.read_values(values)

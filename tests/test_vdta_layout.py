@@ -74,3 +74,25 @@ def test_diode_lanes_keep_clear_of_the_outputs():
             nearest = min(abs(x - other) for name in outputs for other in vdta_layout.TRUNKS[name])
             print(f"{net} at {x}: nearest output lane {nearest:.1f} um away")
             assert nearest >= 1.2 - 1e-9
+
+
+def test_bias_rows_label_each_port_once(build):
+    found = vdta_layout.ports(build / "gds" / "vdta_bias.gds")
+    print({name: shapes for name, shapes in found.items()})
+    assert sorted(found) == ["B", "IN", "OUT1", "OUT2", "S"]
+    assert all(len(shapes) == 1 for shapes in found.values())
+
+
+def test_rows_stack_about_the_axis(build):
+    placed, rings, _, _, _ = vdta_layout.plan(vdta_layout.cell_files(build))
+    print(f"substrate ring {rings['nmos'].outer}")
+    rows = [vdta_layout.union(placed[role].box for role, _ in row) for _, row in vdta_layout.FLOORPLAN]
+    for (_, row), box in zip(vdta_layout.FLOORPLAN, rows):
+        print(f"{[role for role, _ in row]}: {box}")
+        assert abs(box[0] + box[2]) < 0.02
+    for upper, lower in zip(rows, rows[1:]):
+        assert lower[3] <= upper[1] - vdta_layout.GAP_ROW + 1e-9
+
+    # the two halves of a shared row mirror each other
+    a, b = placed["load2a"].box, placed["load2b"].box
+    assert abs(a[0] + b[2]) < 0.02 and abs(a[2] + b[0]) < 0.02 and a[1::2] == b[1::2]

@@ -68,8 +68,11 @@ def vdta_parts(sizing):
             parts[f"flip{stage}{side}"] = (cascode_mirror, dict(device="nmos", w=flip["w_um"], l=flip["l_um"],
                                                                 cascode_l=cascode["l_um"], reference=flip_fingers,
                                                                 outputs=outputs))
+
+    # The bias mirror is folded one finger pair to a row, so that its 8 um gates stack in y.
+    outputs = [tail["fingers"], 2 * tail["fingers"]]
     parts["bias"] = (mirror, dict(device="nmos", w=tail["w_um"], l=tail["l_um"], reference=tail["fingers"],
-                                  outputs=[tail["fingers"], 2 * tail["fingers"]]))
+                                  outputs=outputs, rows=(tail["fingers"] + sum(outputs)) // 2))
     return parts
 
 

@@ -37,6 +37,9 @@ EXITS = [
 # The IN line also runs on to its spine, so node p is one straight line across the VDTA.
 THROUGH = {"IN"}
 
+# the array bus at the far end of each signal spine: C1's top plate for p and C2's for z
+ENDS = {"IN": "T1", "Z": "T2"}
+
 # supply taps on the VDTA's rings: the ring, its side and what the tap reaches
 TAPS = [("pmos", "left", "VDD"), ("nmos", "left", "VSS"),
         ("nmos", "right", "spine"), ("nmos", "right", "spine"), ("nmos", "right", "spine")]
@@ -100,18 +103,23 @@ class Block:
         return not any(other_layer == layer and other_net != net and near(box, other, SPACE)
                        for other_layer, other_net, other in self.wiring.shapes)
 
-    def line(self, net, xs, x1, x2, spans):
-        """The first Metal5 line from x1 to x2 at a height that every trunk reaches and no other net comes near."""
+    def line(self, net, xs, x1, x2, spans, toward=None):
+        """The first Metal5 line from x1 to x2 at a height that every trunk reaches and no other net comes near.
+
+        toward is the height of the array bus that the net's spine runs to, if it has one.
+        """
         low = max(span[0] for span in spans) + LINE
         high = min(span[1] for span in spans) - LINE
         steps = int((high - low) / STEP)
         if steps < 0:
             raise kit.ParameterError(f"the trunks of {net} share no height")
 
-        # Try heights from the middle of the shared span outwards.
+        # Try heights nearest the spine's bus first, so the spine is short, or else from the middle outwards.
         middle = steps // 2
-        for offset in range(steps + 1):
-            index = middle + (offset + 1) // 2 * (1 if offset % 2 else -1)
+        indexes = [middle + (offset + 1) // 2 * (1 if offset % 2 else -1) for offset in range(steps + 1)]
+        if toward is not None:
+            indexes = sorted(range(steps + 1), key=lambda index: abs(low + index * STEP - toward))
+        for index in indexes:
             if not 0 <= index <= steps:
                 continue
             y = kit.snap(low + index * STEP)
@@ -132,7 +140,11 @@ class Block:
                     x2 = self.spines[net] + SPINE / 2
             else:
                 x1, x2 = min(xs), self.spines[target] + SPINE / 2
-            y = self.line(net, xs, x1, x2, [(low, high) for _, low, high in found])
+            toward = None
+            if net in ENDS:
+                _, (_, y1, _, y2) = self.bus(ENDS[net])
+                toward = (y1 + y2) / 2
+            y = self.line(net, xs, x1, x2, [(low, high) for _, low, high in found], toward)
             self.wiring.add("metal5", net, x1, y - LINE / 2, x2, y + LINE / 2)
             for x in xs:
                 self.wiring.via(["via4"], net, x, y)

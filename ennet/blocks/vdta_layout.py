@@ -31,15 +31,22 @@ WELL_TO_TAP = 1.5
 # the GDS writer grows the tap implant 0.03 um past the substrate ring's diffusion
 IMPLANT = 0.03
 
-# rows from top to bottom, each cell with its side (-1 left, 0 centred, 1 right)
+# Rows from top to bottom, each cell with its side (-1 left, 0 centred, 1 right). The cells
+# are stacked in one column as wide as the folded bias mirror, so the block is about as high
+# as the capacitor array beside it, and only the gm2 loads are narrow enough to sit side by
+# side. The PMOS band is at the bottom, which puts the gm1 pair (node p in the biquad) near
+# the foot of the p spine and the gm1 flips near the head of the z spine.
 FLOORPLAN = [
-    ("pmos", [("load1a", -1), ("load1b", 1)]),
-    ("pmos", [("load2a", -1), ("load2b", 1)]),
-    ("nmos", [("pair1", 0)]),
-    ("nmos", [("pair2", 0)]),
-    ("nmos", [("flip1a", -1), ("flip1b", 1)]),
     ("nmos", [("bias", 0)]),
-    ("nmos", [("flip2a", -1), ("flip2b", 1)]),
+    ("nmos", [("flip2b", 0)]),
+    ("nmos", [("flip2a", 0)]),
+    ("nmos", [("flip1b", 0)]),
+    ("nmos", [("flip1a", 0)]),
+    ("nmos", [("pair2", 0)]),
+    ("nmos", [("pair1", 0)]),
+    ("pmos", [("load2a", -1), ("load2b", 1)]),
+    ("pmos", [("load1b", 0)]),
+    ("pmos", [("load1a", 0)]),
 ]
 
 
@@ -92,7 +99,7 @@ def place(cells):
         height_top = max(box[3] for box in boxes.values())
         height_bottom = min(box[1] for box in boxes.values())
         gap = GAP_ROW
-        if previous == "pmos" and kind == "nmos":
+        if previous and previous != kind:
             gap = CLEARANCE + NWELL_RING + WELL_SURROUND + WELL_TO_TAP
         y = kit.snap(top - (gap if previous else 0) - height_top)
         for role, side in row:
@@ -105,23 +112,20 @@ def place(cells):
 
 # Trunks on Metal4 by net, x from the block's axis. A net on two trunks joins them on a
 # Metal5 jog, numbered down from the top of the channel between the PMOS band and the pairs.
-# The diode nodes keep to lanes of their own, at least 1.2 um from the outputs' lanes,
-# since a few tens of femtofarads of coupling there lower the mirror poles.
+# The diode nodes keep to lanes of their own, at least 1.2 um from the outputs' lanes, since
+# a few tens of femtofarads of coupling there lower the mirror poles. Every lane lands inside
+# the straps of the narrowest cell it taps (gm2 on the a side left of the axis, b side right).
 TRUNKS = {
-    "S1": [-0.6], "S2": [0.6],
-    "A2": [-4.8], "B2": [1.8],
-    "A1": [-2.1], "B1": [2.7],
-    "Z": [-3.3, 7.8], "ZN": [-7.8, 3.9],
-    "ZC": [-6.0, 6.0],
-    "XP": [-6.6, 8.4], "XN": [-8.4, 6.6],
-    "FA1": [-10.2], "FB1": [10.2],
-    "FA2": [-11.4], "FB2": [11.4],
-    "P": [0.0], "N": [0.0], "VCM": [0.0], "IBIAS": [0.0],
+    "XP": [-5.7], "A2": [-4.5], "FA2": [-3.9],
+    "FA1": [-3.3], "FB1": [-2.7], "A1": [-2.1], "B1": [-1.5],
+    "S1": [-0.9], "P": [0.0], "N": [0.0], "VCM": [0.0], "IBIAS": [0.0],
+    "Z": [0.6], "ZN": [1.2], "ZC": [1.8], "S2": [2.4],
+    "FB2": [3.9], "B2": [4.5], "XN": [5.7],
 }
-JOGS = {"Z": 0, "ZN": 1, "ZC": 2, "XP": 3, "XN": 4}
+JOGS = {}
 
 # the trunk that carries each port's label
-PORTS = {"P": 0, "N": 0, "VCM": 0, "IBIAS": 0, "Z": 0, "ZC": 0, "ZN": 1, "XP": 0, "XN": 1}
+PORTS = {"P": 0, "N": 0, "VCM": 0, "IBIAS": 0, "Z": 0, "ZC": 0, "ZN": 0, "XP": 0, "XN": 0}
 
 STUB = 1.0
 JOG_PITCH = 0.6
@@ -267,7 +271,10 @@ def plan(cells):
 
     wiring = Wiring()
     supplies(placed, wiring, rings)
-    channel_top = min(placed[role].box[1] for kind, row in FLOORPLAN if kind == "pmos" for role, _ in row) - SPACE
+
+    # jogs run in the channel between the PMOS band and the row next to it on the pairs' side
+    above = [cell.box[1] for cell in placed.values() if cell.box[1] >= pmos[3]]
+    channel_top = (min(above) if above else pmos[1]) - SPACE
     labels = route(placed, wiring, channel_top)
     return placed, rings, wiring, labels, pmos
 

@@ -11,7 +11,7 @@ from .. import layout, ngspice
 from ..blocks import khn, vdta_layout
 from ..primitives.caps import cap_array
 from ..primitives.cascode import CascodeMirror
-from ..primitives.mirror import mirror, mirror_row
+from ..primitives.mirror import FoldedMirror, mirror, mirror_row
 from ..primitives.pair import diffpair, pair_row
 from ..render import render
 
@@ -100,7 +100,15 @@ def rows(sizing):
         others = {key: value for key, value in arguments.items() if key != "device"}
         if function is diffpair:
             found[role] = [(pair_row(device, **others), f"vdta_{role}")]
+        elif function is mirror and others.get("rows", 1) > 1:
+            folded = FoldedMirror(device, **others)
+            kinds = []
+            for row in folded.rows:
+                if row.contacts not in kinds:
+                    kinds.append(row.contacts)
+            found[role] = [(row, f"vdta_{role}_row{kinds.index(row.contacts) + 1}") for row in folded.rows]
         elif function is mirror:
+            others.pop("rows", None)
             found[role] = [(mirror_row(device, **others), f"vdta_{role}")]
         else:
             found[role] = [(CascodeMirror(device, **others).cascode, f"vdta_{role}_cascode")]
