@@ -327,6 +327,16 @@ def run_figures(path, names):
     return {name: found[name] for name in names}
 
 
+def append_sections(text, paths):
+    """The report with each markdown file added after it, as it is."""
+    for path in paths:
+        body = Path(path).read_text()
+        if not body.strip():
+            raise ReportError(f"{path} is empty")
+        text += "\n" + body
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the biquad's schematic or extracted report from a sign-off run")
     parser.add_argument("--values", default="build/signoff/khn/spec/values.csv")
@@ -339,6 +349,8 @@ def main(argv=None):
     parser.add_argument("--report-json", default="build/signoff/khn/report.json")
     parser.add_argument("--steps", nargs=2, metavar=("VALUES", "RUN"),
                         help="values.csv of a signoff sim at other supplies or crossings, and words that name it")
+    parser.add_argument("--sections", nargs="*", default=[],
+                        help="markdown files that other scripts wrote, appended to the extracted report as they are")
     args = parser.parse_args(argv)
     try:
         if args.schematic:
@@ -347,6 +359,7 @@ def main(argv=None):
                                                      "vdta.area_um2", "vdta.wiring_fF"])
             text = extracted(args.values, args.schematic, args.limits, args.run, figures, args.netlist,
                              caps_pf(khn.load_sizing()), args.steps, goals=True)
+            text = append_sections(text, args.sections)
         else:
             text = schematic(args.values, args.limits, args.run, args.ibias_ua)
     except (OSError, ReportError, RuntimeError) as error:

@@ -272,3 +272,19 @@ def test_values_line_with_a_field_too_many_or_too_few_fails(tmp_path, line):
     values.write_text("row,where,value,unit,netlist\n" + line + "\n")
     with pytest.raises(reports.ReportError, match="fields expected"):
         reports.read_values(values)
+
+
+def test_sections_are_appended_in_order(tmp_path):
+    first, second = tmp_path / "first.md", tmp_path / "second.md"
+    first.write_text("## First\n")
+    second.write_text("## Second\n")
+    assert reports.append_sections("# Report\n", [first, second]) == "# Report\n\n## First\n\n## Second\n"
+
+
+def test_a_missing_or_empty_section_fails(tmp_path):
+    empty = tmp_path / "empty.md"
+    empty.write_text("\n")
+    with pytest.raises(reports.ReportError, match="empty"):
+        reports.append_sections("# Report\n", [empty])
+    with pytest.raises(OSError):
+        reports.append_sections("# Report\n", [tmp_path / "absent.md"])

@@ -11,7 +11,7 @@ make         # installs the Python dependencies and builds every netlist, layout
 make test    # builds, runs pytest, the ring check, the kit's KLayout LVS, `signoff run` on every configuration and the model check, then prints signoff/pending
 ```
 
-`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`, and `make klayout-lvs` the kit's KLayout LVS deck. Three design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`, and `make vdta-read` puts the extracted VDTA into the biquad and writes `doc/reports/vdta.md`.
+`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`, and `make klayout-lvs` the kit's KLayout LVS deck. Three design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`, and `make vdta-read` puts the extracted VDTA into the biquad and writes `doc/reports/vdta.md`. Three more targets are run by hand on the extracted biquad after `make build`: `make picture` renders the layout picture below, `make yields` runs 300 mismatch samples of `ac` at tt and of `thd` at ss_hot and counts them against their rows (`python3 -m ennet.yields`), and `make crossings` runs the corner crossings of `signoff/crossings/khn.toml` and writes `doc/reports/crossings.md` (`python3 -m ennet.crossings`). Each takes `JOBS=N` for its cores.
 
 ## Folders
 
@@ -81,21 +81,27 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 
 ### VDTA layout
 
-The VDTA is drawn symmetric about a vertical axis, the a-side cells on the left and the b-side on the right. Each primitive is its own cell (`vdta_pair1`, `vdta_load1a` and so on, named as the netlist's subcircuits), so LVS compares the VDTA cell by cell.
+The VDTA is drawn as one column, symmetric about a vertical axis, about as high as the capacitor array beside it. Each primitive is its own cell (`vdta_pair1`, `vdta_load1a` and so on, named as the netlist's subcircuits), so LVS compares the VDTA cell by cell.
 
 | band, top to bottom | cells | ring |
 |---|---|---|
-| PMOS | `load1a` and `load1b`, then `load2a` and `load2b` | one n-well ring on VDD, 1 um wide |
-| pairs | `pair1`, then `pair2`, centred | the substrate ring |
-| NMOS | `flip1a` and `flip1b`, the bias mirror centred, then `flip2a` and `flip2b` | the substrate ring |
+| NMOS | the bias mirror, then `flip2b`, `flip2a`, `flip1b` and `flip1a`, each centred | the substrate ring |
+| pairs | `pair2`, then `pair1`, centred | the substrate ring |
+| PMOS | `load2a` and `load2b` side by side, then `load1b` and `load1a`, centred | one n-well ring on VDD, 1 um wide |
 
-The substrate ring on VSS, also 1 um wide, encloses the whole, 1.5 um clear of the n-well. Metal1 to Metal3 belong to the primitives. Each cell's bulk ring is tied on Metal1 to the ring of its band on its own side, and a source strap on a supply runs on Metal3 past its cell's ring to a via stack on that tie. Every other net is routed by the explicit table `TRUNKS`: one Metal4 trunk a net at a given distance from the axis, which drops a via stack on each of the net's straps (or gate strips) that it crosses. A net with ports on both sides has two trunks, joined by a Metal5 jog in the channel between the PMOS band and the pairs. The diode nodes (A1, B1, FA1, FB1 and their gm2 twins) have lanes of their own, at least 1.2 um from every output's lane. The wiring refuses two nets closer than 0.21 um on Metal4 or Metal5. Each port is labelled on its Metal4 trunk, VDD and VSS on their rings, and the lower-left corner of the layout is at 0,0.
+The bias mirror is folded into eight rows of one two-finger unit each (`mirror(..., rows=8)`), in the palindromic order OUT2, OUT1, OUT2, IN, IN, OUT2, OUT1, OUT2 from the top, so IN, OUT1 and OUT2 share one centroid and the IBIAS diode sits at the centre. Every row keeps its end dummies and its 8 um gates, and the rows are joined net by net on Metal2 lanes over the dummies. The PMOS band is at the bottom, which puts the gm1 pair (node p) near the foot of the p spine.
 
-The VDTA measures 155.3 by 76.1 um (11815 um², `vdta.area_um2`), and signoff's R-C extraction gives 410 fF of wiring capacitance (`vdta.wiring_fF`), both from `signoff run signoff/khn.toml` at bdd6e24. The bias mirror's row sets the width: its sixteen fingers are 8 um long. `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
+The substrate ring on VSS, also 1 um wide, encloses the whole, 1.5 um clear of the n-well. Metal1 to Metal3 belong to the primitives. Each cell's bulk ring is tied on Metal1 to the ring of its band on its own side, and a source strap on a supply runs on Metal3 past its cell's ring to a via stack on that tie. Every other net is routed by the explicit table `TRUNKS`: one Metal4 trunk a net at a given distance from the axis, which drops a via stack on each of the net's straps (or gate strips) that it crosses. The diode nodes (A1, B1, FA1, FB1 and their gm2 twins) have lanes of their own, at least 1.2 um from every output's lane. The wiring refuses two nets closer than 0.21 um on Metal4 or Metal5. Each port is labelled on its Metal4 trunk, VDD and VSS on their rings, and the lower-left corner of the layout is at 0,0.
+
+The VDTA measures 41.0 by 140.4 um (5756 um², `vdta.area_um2`), and signoff's R-C extraction gives 462 fF of wiring capacitance (`vdta.wiring_fF`), both from `signoff run signoff/khn.toml` at f87e3e0. The folded bias mirror, 34.9 um wide, sets the width. `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
 
 ### Biquad layout
 
-The capacitor array (`khn_caps`, 10 and 40 units of 22.52 um in five rows, inside a ring of dummy units on VSS) sits to the right of the VDTA, both centred on one horizontal line. The array's buses run along its bottom (C1's top plate on TopMetal2 and its bottom plate on Metal4) and its top (C2's), and its dummy ring is tied to VSS at its lower-left corner, next to the VDTA.
+The capacitor array (`khn_caps`, 10 and 40 units of 24.44 um in five rows of ten, at a pitch of 26.24 um) sits to the right of the VDTA, which is centred on the array's height. The array's buses run along its bottom (C1's top plate on TopMetal2 and its bottom plate on Metal4) and its top (C2's). A dummy frame of MIM 2.4 um wide surrounds the 50 units: one narrow dummy beside each outer side of every edge unit, of that unit's length, and a square piece at each corner, all drawn by the kit's `cap_cmim` generator with both plates on VSS and tied at the lower-left corner, next to the VDTA. Each frame piece stands across the same 1.8 um of MIM spacing as two units inside the array, so every outer unit sees a plate edge on each side while the plates are etched, which is all that a dummy is there for. 2.4 um is the narrowest frame whose top plate carries a whole 2 um link on TopMetal1 (the generator's own minimum side is 2 um). The frame replaces a ring of 34 full-size dummy units and takes the array from 317.3 by 191.1 um to 273.2 by 147.0 um.
+
+![Layout of khn_biquad](doc/khn_biquad.png)
+
+The picture is rendered from `build/gds/khn_biquad.gds` of f87e3e0 by `make picture` (`ennet/picture.py`, KLayout in batch mode with the kit's `sg13g2.lyp`), with the MIM via layer and the text layers hidden. The VDTA is the narrow column on the left and the array fills the rest.
 
 | net | route |
 |---|---|
@@ -106,9 +112,9 @@ The capacitor array (`khn_caps`, 10 and 40 units of 22.52 um in five rows, insid
 | VDD, VSS | via stacks on the left sides of the n-well and substrate rings, out to pins on the left edge |
 | HP | C1's bottom plate bus, along the bottom edge |
 
-The spines lie in a gap of 5 um between the two cells, 1.2 um apart. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height, from the middle of its trunks' shared span outwards, at which no other net comes within 0.21 um. Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
+The spines lie in a gap of 5 um between the two cells, 1.2 um apart. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height at which no other net comes within 0.21 um, tried from the middle of its trunks' shared span outwards. The p and z lines are tried from the height of their spine's bus instead, so the spines stay short: 66.8 um for p (109.2 um on the layout of 9cb6226) and 90.3 um for z (92.3 um). Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
 
-The biquad measures 477.6 by 191.1 um (91252 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at bdd6e24), 52 % above the stretch row's 60000 um², since the VDTA beside the array grew with its 8 um tails; `ennet:stretch:khn_area` keeps the row open. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic.
+The biquad measures 319.2 by 147.0 um (46922 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at f87e3e0 on eight cores), which meets the stretch row's 60000 um² and is 4 % above the plan's aim of 45000 um². The array over the VDTA (the layer plan of the shared design review's finding R3) would take the box to the array's 40160 um², and it was not drawn. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic.
 
 The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. `signoff` must see `q_bp` fail on it. In the run at bdd6e24 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
 
