@@ -337,8 +337,8 @@ Reading after the extracted biquad
 
 After the biquad was signed off after extraction, the plan's remaining steps
 were read against what ``signoff run`` already does and against the extracted
-figures. Rows E1 to E4 of that reading are below, each with the run that covers
-it. Rows E5 to E7 belong to the area, crossings and sensor work that follows.
+figures. Rows E1 to E5 of that reading are below, each with the run that covers
+it. Rows E6 and E7 belong to the sensor work that follows.
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +390,80 @@ it. Rows E5 to E7 belong to the area, crossings and sensor work that follows.
      - ``make headroom`` on all 99 points at bdd6e24: the bottom of the list
        reads −21 mV (Xvdta/Xflip2a diode, ff_hot), so ``ennet:headroom``
        stays pending with that figure.
+   * - E5
+     - Wire resistance in series with C2 cancels part of the f0 split, and
+       a compacted floorplan moves exactly those wires, so the area work
+       can undo row 1's margin under mismatch.
+     - The split and f0 were read at tt after compaction, and the 300
+       sample count is reported beside the row, not gated. The split was
+       not held by design before compaction: no drawn resistance in series
+       with C2 and no change to the mirror poles were made.
+     - ``signoff run signoff/khn.toml`` at f87e3e0: f0_lp 0.9870 MHz and
+       f0_bp 1.0061 MHz at tt, still either side of 1 MHz, so IBIAS was not
+       moved. The split grew from 1.24 % to 1.92 %, against the goal of
+       1 %, because the diode nodes' trunks now run side by side in one
+       column (FA1 13.1 to 25.5 fF, the VDTA report at f87e3e0).
+       ``signoff sim signoff/khn.toml ac --corner tt --samples 300`` on the
+       layout of f87e3e0: 300 of 300 samples hold both f0 inside 0.95 to
+       1.05 MHz (f0_lp 0.952 to 1.022 MHz, σ/µ 1.25 %; 300 of 300 and
+       1.14 % at 9cb6226).
+
+Reading after the span redesign
+-------------------------------
+
+After the span redesign, the extracted biquad was measured on a clean clone
+and the plan gained its area breakdown. Rows H1 to H3 and R3 of that reading
+are below, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and what it shows
+   * - H1
+     - 300 mismatch samples of ``thd`` at ss_hot read 0.80 to 1.07 %, 5 of
+       them above the row's 1 %, since mismatch adds HD2 to the 0.85 % of
+       HD3.
+     - The count is reported beside the row and the compact layout must
+       not raise it. The device whose mismatch dominates HD2 was not
+       enlarged.
+     - ``signoff sim signoff/khn.toml thd --corner ss_hot --samples 300``
+       on the layout of f87e3e0: 294 of 300 samples at or under 1 %, THD
+       0.82 to 1.065 %, HD2 0.11 to 0.63 % (295 of 300 at 9cb6226). The
+       compact layout leaves one sample more above the row; the finding
+       stays open.
+   * - H2
+     - The layout was 91252 um² against the stretch row's 60000: a ring of
+       34 full-size dummy units, and a bias mirror in one row 152 um wide.
+     - The bias mirror folded into eight common-centroid rows with the
+       IBIAS diode at the centre and its 8 um gates kept, a dummy frame
+       2.4 um wide in place of the ring, and the VDTA one column 41.0 by
+       140.4 um beside an array of 273.2 by 147.0 um.
+     - ``signoff run signoff/khn.toml`` at f87e3e0: SIGNOFF PASS with the
+       area row met at 46922 um² (4 % above the aim of 45000), every
+       binding row met after extraction at 11 corners and 40 samples, and
+       the gm2 fault caught. The measured S at tt is 0.833 (0.832 before).
+       ``ennet:stretch:khn_area`` left the pending list.
+   * - H3
+     - At the ff_hot bottom of the 27.7 to 1 list the flips' diodes sit at
+       a VGS of 111 mV against a VDSAT of 132 mV, and no sizing or cascode
+       bias reaches 50 mV there.
+     - The headroom row stands with its best figure and the recorded
+       attempts. Attempts 1, 2 and 3b now have their sizing files and one
+       command each (Saturation margins: attempts, section Attempts for a
+       span of about 20 to 1).
+     - ``make headroom`` in ``.ci/run``: −21 mV at the bottom of the list
+       (Xvdta/Xflip2a diode, ff_hot); ``ennet:headroom`` stays pending.
+       The attempts' own runs at d889ac8 read −20, −21 and −18 mV there.
+   * - R3
+     - Placing the array over the VDTA leaves no layer for the VDTA's
+       crossings, and a shield would short the HP bus to VSS.
+     - Not needed for the row: the array stands beside the VDTA and no
+       layer is shared over either outline. The array over the VDTA, with
+       R3's layer plan, would take the box to about 40160 um² and was not
+       drawn.
+     - LVS (netgen in ``signoff`` and the kit's KLayout deck) and R-C
+       extraction of the compacted biquad at f87e3e0 pass.

@@ -83,3 +83,17 @@ def draw(cell, body, build):
     if not gds.exists():
         raise RuntimeError(f"magic wrote no {gds}")
     return mag / f"{cell}.mag", gds
+
+
+def paint(lines, layer, x1, y1, x2, y2):
+    """Add the Tcl that paints one box, given by two corners in any order."""
+    lines.append(f"box values {kit.snap(min(x1, x2))}um {kit.snap(min(y1, y2))}um "
+                 f"{kit.snap(max(x1, x2))}um {kit.snap(max(y1, y2))}um")
+    lines.append(f"paint {layer}")
+
+
+def port(lines, net, layer, x, y, half):
+    """Add a square of metal at a point, labelled as a port."""
+    paint(lines, layer, x - half, y - half, x + half, y + half)
+    lines.append(f"label {net} c {layer}")
+    lines.append("port make")

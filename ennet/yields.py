@@ -150,13 +150,14 @@ def main(argv=None):
     parser.add_argument("--thd", default="build/yields/thd", help="--out folder of the thd run at ss_hot")
     parser.add_argument("--samples", type=int, default=300)
     parser.add_argument("--limits", default="signoff/khn.limits.toml")
+    parser.add_argument("--revision", help="the commit the runs were made at, when it is not the tree's")
     args = parser.parse_args(argv)
     if args.samples < 1:
         print(f"yields: {args.samples} samples asked, at least 1 is needed", file=sys.stderr, flush=True)
         return 1
     print(f"yields: reading {args.ac} and {args.thd}", file=sys.stderr, flush=True)
     try:
-        text = table(args.limits, args.ac, args.thd, args.samples, commit())
+        text = table(args.limits, args.ac, args.thd, args.samples, args.revision or commit())
     except (OSError, ReportError) as error:
         print(f"yields: {error}", file=sys.stderr, flush=True)
         return 1

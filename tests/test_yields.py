@@ -189,3 +189,12 @@ def test_schematic_values_fail(tree, capsys):
     status, _, error = run(tree, capsys)
     assert status == 1
     assert "not from the extracted netlist" in error
+
+
+def test_named_revision_stands_in_the_table(tree, capsys):
+    status = yields.main(["--ac", str(tree / "ac"), "--thd", str(tree / "thd"), "--samples", "3",
+                          "--limits", str(tree / "limits.toml"), "--revision", "abc1234"])
+    table = capsys.readouterr().out
+    print(table)
+    assert status == 0
+    assert table.splitlines()[0].endswith("at abc1234:")

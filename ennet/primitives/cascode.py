@@ -1,4 +1,5 @@
 # Cascoded current mirror
+import functools
 from pathlib import Path
 
 from .. import kit, layout, magic
@@ -131,15 +132,8 @@ class CascodeMirror:
 
         lines = []
 
-        def paint(layer, x1, y1, x2, y2):
-            lines.append(f"box values {kit.snap(min(x1, x2))}um {kit.snap(min(y1, y2))}um "
-                         f"{kit.snap(max(x1, x2))}um {kit.snap(max(y1, y2))}um")
-            lines.append(f"paint {layer}")
-
-        def port(net, layer, x, y, half):
-            paint(layer, x - half, y - half, x + half, y + half)
-            lines.append(f"label {net} c {layer}")
-            lines.append("port make")
+        paint = functools.partial(magic.paint, lines)
+        port = functools.partial(magic.port, lines)
 
         lines.append("# rows")
         lines.append("box values 0 0 0 0")

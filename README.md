@@ -54,14 +54,16 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 ### Run times
 
-`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives both sign-off runs of `.ci/run` on a clean clone of main at ed0ffb0, restricted to two cores with `taskset -c 0,1`, as CI has. The primitives' row covers the seven primitive cells, and the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild.
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives both sign-off runs of `.ci/run` on a clean clone of main at 0c21381, restricted to two cores with `taskset -c 5,6` and an empty HOME, as CI has. The primitives' row covers the eight primitive cells, and the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild.
 
 | configuration | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|
-| `signoff/primitives.toml` | 20.4 s | 10.8 s | 10.8 s | 25.5 s | 15.4 s |
-| `signoff/khn.toml` | 15 s | 2 s | 10 s | 837 s | 70 s |
+| `signoff/primitives.toml` | 11 s | 5 s | 6 s | 15 s | 13 s |
+| `signoff/khn.toml` | 11 s | 2 s | 9 s | 587 s | 43 s |
 
-At 2249b35 the extracted biquad had about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. That whole `signoff run` took 21.6 minutes on two cores. In `.ci/run` on a clean clone of main at ed0ffb0, on two cores, `signoff run signoff/khn.toml` gave SIGNOFF PASS with 837 s of spec and 70 s of faults, and the whole `.ci/run`, with the headroom runs, the model check, the datasheet's two runs at tt and the sensitivity split, took 19.7 minutes. The per-bench split of that run was not read.
+The whole `.ci/run` of that clone, with pytest, the ring check, the kit's KLayout LVS, the headroom runs, the gm/ID sweeps and the sensitivity split, the model check and the datasheet's two runs at tt, took 841 s (14.0 minutes) and ended green. At ed0ffb0, with the biquad's ring of full-size dummy units, the same `.ci/run` took 19.7 minutes and the biquad's spec 837 s.
+
+At 2249b35 the extracted biquad had about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. That whole `signoff run` took 21.6 minutes on two cores. The per-bench split of the runs at 0c21381 was not read.
 
 ## Blocks
 
@@ -114,9 +116,9 @@ The picture is rendered from `build/gds/khn_biquad.gds` of f87e3e0 by `make pict
 
 The spines lie in a gap of 5 um between the two cells, 1.2 um apart. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height at which no other net comes within 0.21 um, tried from the middle of its trunks' shared span outwards. The p and z lines are tried from the height of their spine's bus instead, so the spines stay short: 66.8 um for p (109.2 um on the layout of 9cb6226) and 90.3 um for z (92.3 um). Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
 
-The biquad measures 319.2 by 147.0 um (46922 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at f87e3e0 on eight cores), which meets the stretch row's 60000 um² and is 4 % above the plan's aim of 45000 um². The array over the VDTA (the layer plan of the shared design review's finding R3) would take the box to the array's 40160 um², and it was not drawn. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic.
+The biquad measures 319.2 by 147.0 um (46922 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at f87e3e0 on eight cores), which meets the stretch row's 60000 um² and is 4 % above the plan's aim of 45000 um². The array over the VDTA (the layer plan of the shared design review's finding R3) would take the box to the array's 40160 um², and it was not drawn. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic. It ends with the counts of 300 mismatch samples on the layout of f87e3e0 (`make yields`): both f0 inside 0.95 to 1.05 MHz in 300 of 300 samples of `ac` at tt, and THD at or under 1 % in 294 of 300 samples of `thd` at ss_hot (295 of 300 on the layout of 9cb6226). `doc/reports/crossings.md` gives the corner crossings of the same layout (`make crossings`), every row met. The split between f0_lp and f0_bp at tt grew with the compaction from 1.24 % to 1.92 %, against the plan's goal of 1 %, because the diode nodes' trunks now run side by side in one column, which raised their capacitance by up to about twice (FA1 from 13.1 to 25.5 fF, `doc/reports/vdta.md`).
 
-The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. `signoff` must see `q_bp` fail on it. In the run at bdd6e24 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
+The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. The folded bias mirror then has five rows instead of eight. `signoff` must see `q_bp` fail on it. In the run at f87e3e0 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
 
 ### KLayout LVS
 

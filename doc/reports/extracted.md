@@ -158,3 +158,17 @@ Rows of signoff sim signoff/khn.toml tune at every corner with --at vdd=1.14,1.2
 | z | 264.0 | 36.00 | 0.73 % | 2 % |
 
 Figures of the run: khn_biquad.area_um2 = 46922.4, khn_biquad.wiring_fF = 891.863, vdta.area_um2 = 5755.58, vdta.wiring_fF = 462.015.
+
+## Mismatch counts
+
+Mismatch counts of `signoff sim signoff/khn.toml ac --corner tt --samples 300 --out build/yields/ac` and `signoff sim signoff/khn.toml thd --corner ss_hot --samples 300 --out build/yields/thd` at f87e3e0 (its tree differed only in documents and the report writer):
+
+| figure | corner | limit | samples inside | least | greatest | mean | sigma/mean |
+|---|---|---|---|---|---|---|---|
+| f0_lp_mhz | tt | 0.95 to 1.05 MHz | 300 of 300 | 0.95242 | 1.0222 | 0.98553 | 1.25 % |
+| f0_bp_mhz | tt | 0.95 to 1.05 MHz | 300 of 300 | 0.97081 | 1.0429 | 1.0046 | 1.26 % |
+| both f0 | tt | both rows | 300 of 300 |  |  |  |  |
+| lp_thd_pct | ss_hot | at most 1 % | 294 of 300 | 0.82159 | 1.0647 | 0.90072 | 4.45 % |
+
+The worst THD is 1.0647 % in ss_hot sample 162, against 0.8835 % at ss_hot without mismatch.
+
