@@ -103,7 +103,7 @@ The capacitor array (`khn_caps`, 10 and 40 units of 24.44 um in five rows of ten
 
 ![Layout of khn_biquad](doc/khn_biquad.png)
 
-The picture is rendered from `build/gds/khn_biquad.gds` of f87e3e0 by `make picture` (`ennet/picture.py`, KLayout in batch mode with the kit's `sg13g2.lyp`), with the MIM via layer and the text layers hidden. The VDTA is the narrow column on the left and the array fills the rest.
+The picture is rendered from `build/gds/khn_biquad.gds` of 95d5d81, whose layout is that of f87e3e0, by `make picture` (`ennet/picture.py`, KLayout in batch mode with the kit's `sg13g2.lyp`), with the MIM via layer and the text layers hidden. The VDTA is the narrow column on the left and the array fills the rest.
 
 | net | route |
 |---|---|
