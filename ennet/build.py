@@ -32,7 +32,7 @@ def main(argv=None):
     # read the sizing and the block netlists made from it
     try:
         sizing = khn.load_sizing(args.sizing)
-        bias = khn.bias(sizing)
+        bias = khn.bias(sizing, args.sizing)
         netlists = {name: BLOCKS[name][0](sizing, name) for name in names if name in BLOCKS}
     except (OSError, ValueError, KeyError) as error:
         print(f"BUILD FAIL: cannot use the sizing {args.sizing}: {error}", flush=True)
@@ -42,9 +42,6 @@ def main(argv=None):
     for folder in ("spice", "rings"):
         (build / folder).mkdir(parents=True, exist_ok=True)
 
-    # The bias writer names the committed sizing in its title, so another file's name is put there instead.
-    if args.sizing != khn.SIZING:
-        bias = bias.replace("ennet/blocks/khn_sizing.toml", str(args.sizing), 1)
     (build / "spice" / "khn_bias.spice").write_text(bias)
     print(f"bias    khn_bias from {args.sizing}", flush=True)
 

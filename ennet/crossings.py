@@ -7,8 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .reports import ReportError, corner_table, limit_text, read_limits, worst
-from .yields import commit, extracted_values
+from .reports import ReportError, commit, corner_table, limit_text, read_extracted, read_limits, worst
 
 CONFIG = "signoff/crossings/khn.toml"
 SUPPLIES = "vdd=1.14,1.26"
@@ -96,7 +95,7 @@ def run_lines(folder, rows):
     """Lines of one run's section, with every row of its benches checked at every point of the run."""
     title, benches, corners, sweep, text, revision = read_record(folder)
     values_path = Path(folder) / "spec" / "values.csv"
-    values = extracted_values(values_path)
+    values = read_extracted(values_path)
 
     # every row of the benches at every corner and supply
     wheres = [corner + point for corner in corners for point in sweep_points(sweep)]

@@ -98,7 +98,7 @@ def main(argv=None):
         print(f"picture: {error}", flush=True)
         return 1
     try:
-        from .yields import commit
+        from .reports import commit
         revision = commit()
     except ValueError as error:
         revision = f"no commit ({error})"

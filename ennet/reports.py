@@ -3,6 +3,7 @@ import argparse
 import csv
 import json
 import math
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -34,22 +35,46 @@ def read_values(path):
     path = Path(path)
     values = {}
     with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise ReportError(f"{path} lacks the columns row, where, value and netlist")
-        for number, record in enumerate(reader, start=2):
-            if None in record or None in record.values():
-                raise ReportError(f"{path} line {number}: {len(reader.fieldnames)} fields expected")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ReportError(f"{path} line {number}: '{record['value']}' is not a number") from None
-            if not math.isfinite(value):
-                raise ReportError(f"{path} line {number}: {value} is not finite")
-            values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+        lines = list(csv.reader(handle))
+    header = lines[0] if lines else []
+    if not {"row", "where", "value", "netlist"} <= set(header):
+        raise ReportError(f"{path} lacks the columns row, where, value and netlist")
+    for number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise ReportError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        record = dict(zip(header, fields))
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise ReportError(f"{path} line {number}: '{record['value']}' is not a number") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{path} line {number}: {value} is not finite")
+        values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
     if not values:
         raise ReportError(f"{path} holds no values")
     return values
+
+
+def read_extracted(path):
+    """Every value of a values.csv, which must all come from the extracted netlist."""
+    values = read_values(path)
+    if any(netlist != "layout" for entries in values.values() for _, _, netlist in entries):
+        raise ReportError(f"{path} holds figures that are not from the extracted netlist")
+    return values
+
+
+def commit(root=ROOT):
+    """The short commit of the tree, marked dirty if the tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ReportError(f"no commit for {root}: {error}") from None
+    return f"{head} (dirty)" if changes else head
 
 
 def margin(row, value):
@@ -198,13 +223,11 @@ def worst_of(rows, values, name, source):
 def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, caps_pf, steps=None, goals=False):
     """Markdown of the extracted biquad's rows at every corner beside the schematic's."""
     corners, rows = read_limits(limits_path)
-    values = read_values(values_path)
+    values = read_extracted(values_path)
     reference = {}
     for path in schematic_paths:
         for name, entries in read_values(path).items():
             reference.setdefault(name, []).extend(entries)
-    if any(netlist_kind != "layout" for entries in values.values() for _, _, netlist_kind in entries):
-        raise ReportError(f"{values_path} holds figures that are not from the extracted netlist")
     binding = [name for name, row in rows.items() if not row.get("stretch")]
     per_corner = [name for name in binding if "samples" not in rows[name]]
     for name in binding:

@@ -1,47 +1,15 @@
 # Mismatch counts
 import argparse
-import csv
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
-from .reports import ReportError, bench_figures, limit_text, margin, read_limits, read_values, worst
+from .reports import ReportError, bench_figures, commit, limit_text, margin, read_extracted, read_limits, worst
 
-ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/khn.toml"
 F0_ROWS = ("f0_lp", "f0_bp")
 THD_ROW = "lp_thd"
-
-
-def commit(root=ROOT):
-    """The short commit of the tree, marked dirty if the tree differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
-                                 text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ReportError(f"no commit for {root}: {error}") from None
-    return f"{head} (dirty)" if changes else head
-
-
-def extracted_values(path):
-    """Every value of a values.csv from the extracted netlist, each line with exactly the header's fields."""
-    path = Path(path)
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-
-    # read_values takes a line with a field too many as a value and a unit
-    if lines:
-        for number, fields in enumerate(lines[1:], start=2):
-            if len(fields) != len(lines[0]):
-                raise ReportError(f"{path} line {number} has {len(fields)} fields, not {len(lines[0])}")
-    values = read_values(path)
-    if any(netlist != "layout" for entries in values.values() for _, _, netlist in entries):
-        raise ReportError(f"{path} holds figures that are not from the extracted netlist")
-    return values
 
 
 def command(bench, corner, samples, out):
@@ -65,7 +33,7 @@ def sample_figures(out, bench, corner, samples, names):
     """Each sample's figures, read from its run log, after the sample count is checked."""
     spec = Path(out) / "spec"
     values_path = spec / "values.csv"
-    values = extracted_values(values_path)
+    values = read_extracted(values_path)
 
     # count the sample runs
     pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
@@ -86,6 +54,14 @@ def spread(numbers):
     return min(numbers), max(numbers), mean, sigma / mean if mean else float("nan")
 
 
+def count_line(figure, corner, row, numbers):
+    """Table line of one figure's samples: how many lie inside the row, and their spread."""
+    inside = sum(margin(row, value) >= 0 for value in numbers)
+    least, greatest, mean, relative = spread(numbers)
+    return (f"| {figure} | {corner} | {limit_text(row)} {row.get('unit', '')} | {inside} of {len(numbers)} | "
+            f"{least:.5g} | {greatest:.5g} | {mean:.5g} | {100 * relative:.2f} % |")
+
+
 def f0_counts(rows, out, samples):
     """Rows of the table for the two pole frequencies at tt."""
     judged = [bench_row(rows, name, "ac") for name in F0_ROWS]
@@ -101,9 +77,7 @@ def f0_counts(rows, out, samples):
         numbers = [sample[figure] for sample in figures]
         inside = [margin(row, value) >= 0 for value in numbers]
         inside_both = [both and this for both, this in zip(inside_both, inside)]
-        least, greatest, mean, relative = spread(numbers)
-        lines.append(f"| {figure} | tt | {limit_text(row)} {row.get('unit', '')} | {sum(inside)} of {samples} | "
-                     f"{least:.5g} | {greatest:.5g} | {mean:.5g} | {100 * relative:.2f} % |")
+        lines.append(count_line(figure, "tt", row, numbers))
     lines.append(f"| both f0 | tt | both rows | {sum(inside_both)} of {samples} |  |  |  |  |")
     return lines, sum(inside_both)
 
@@ -118,11 +92,8 @@ def thd_counts(rows, out, samples):
 
     numbers = [sample[figure] for sample in figures]
     inside = sum(margin(row, value) >= 0 for value in numbers)
-    least, greatest, mean, relative = spread(numbers)
     _, where, value = worst(row, [(f"ss_hot sample {k}", number, "") for k, number in enumerate(numbers, 1)])
-    line = (f"| {figure} | ss_hot | {limit_text(row)} {row.get('unit', '')} | {inside} of {samples} | "
-            f"{least:.5g} | {greatest:.5g} | {mean:.5g} | {100 * relative:.2f} % |")
-    return line, (where, value, nominal[0]), inside
+    return count_line(figure, "ss_hot", row, numbers), (where, value, nominal[0]), inside
 
 
 def table(limits, ac, thd, samples, revision):

@@ -270,7 +270,7 @@ def test_step_rows_of_a_bad_file_fail(tmp_path):
 def test_values_line_with_a_field_too_many_or_too_few_fails(tmp_path, line):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n" + line + "\n")
-    with pytest.raises(reports.ReportError, match="fields expected"):
+    with pytest.raises(reports.ReportError, match="fields, not 5"):
         reports.read_values(values)
 
 

@@ -16,9 +16,9 @@ def tree(tmp_path):
     return tmp_path / "case"
 
 
-def run(tree, capsys, samples=3):
+def run(tree, capsys, samples=3, *options):
     status = yields.main(["--ac", str(tree / "ac"), "--thd", str(tree / "thd"), "--samples", str(samples),
-                          "--limits", str(tree / "limits.toml")])
+                          "--limits", str(tree / "limits.toml"), *options])
     captured = capsys.readouterr()
     print(captured.out, captured.err)
     return status, captured.out, captured.err
@@ -126,18 +126,32 @@ def test_garbled_values_fail(tree, capsys, change, message):
     assert message in error
 
 
-def test_values_with_other_samples_fail(tree, capsys):
-    garble_values(tree, "ac", lambda text: text.replace("q_bp_mismatch,tt sample 3,0.71334665559,,layout\n", ""))
-    status, _, error = run(tree, capsys)
-    assert status == 1
-    assert "lists 2 samples, not 3" in error
+def drop_line(text):
+    return text.replace("q_bp_mismatch,tt sample 3,0.71334665559,,layout\n", "")
 
 
-def test_thd_values_without_the_row_fail(tree, capsys):
-    garble_values(tree, "thd", lambda text: text.replace("lp_thd,", "idd,"))
+def drop_figure(tree):
+    log = tree / "ac" / "spec" / "ac" / "tt_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("f0_bp_mhz = 1.0600\n", ""))
+
+
+@pytest.mark.parametrize("breaks, message", [
+    (lambda tree: garble_values(tree, "ac", drop_line), "lists 2 samples, not 3"),
+    (lambda tree: garble_values(tree, "thd", lambda text: text.replace("lp_thd,", "idd,")), "has no lp_thd at ss_hot"),
+    (lambda tree: shutil.rmtree(tree / "thd" / "spec" / "thd" / "ss_hot_sample_2"),
+     "holds 2 samples at ss_hot, not the 3 asked"),
+    (lambda tree: (tree / "ac" / "spec" / "ac" / "tt_sample_2" / "run.log").unlink(), "run.log"),
+    (drop_figure, "does not print f0_bp_mhz"),
+    (lambda tree: (tree / "limits.toml").unlink(), "limits.toml"),
+    (lambda tree: garble_values(tree, "ac", lambda text: text.replace(
+        "tt sample 2,0.68893650818,,layout", "tt sample 2,0.68893650818,,schematic")), "not from the extracted netlist"),
+], ids=["other samples in values", "thd values without the row", "missing sample", "missing run log",
+        "missing figure", "missing limits", "schematic values"])
+def test_broken_input_fails(tree, capsys, breaks, message):
+    breaks(tree)
     status, _, error = run(tree, capsys)
     assert status == 1
-    assert "has no lp_thd at ss_hot" in error
+    assert message in error
 
 
 @pytest.mark.parametrize("samples", [2, 4])
@@ -145,28 +159,6 @@ def test_other_sample_count_fails(tree, capsys, samples):
     status, table, error = run(tree, capsys, samples)
     assert status == 1 and table == ""
     assert f"holds 3 samples at tt, not the {samples} asked" in error
-
-
-def test_missing_sample_fails(tree, capsys):
-    shutil.rmtree(tree / "thd" / "spec" / "thd" / "ss_hot_sample_2")
-    status, _, error = run(tree, capsys)
-    assert status == 1
-    assert "holds 2 samples at ss_hot, not the 3 asked" in error
-
-
-def test_missing_run_log_fails(tree, capsys):
-    (tree / "ac" / "spec" / "ac" / "tt_sample_2" / "run.log").unlink()
-    status, _, error = run(tree, capsys)
-    assert status == 1
-    assert "run.log" in error
-
-
-def test_missing_figure_fails(tree, capsys):
-    log = tree / "ac" / "spec" / "ac" / "tt_sample_2" / "run.log"
-    log.write_text(log.read_text().replace("f0_bp_mhz = 1.0600\n", ""))
-    status, _, error = run(tree, capsys)
-    assert status == 1
-    assert "does not print f0_bp_mhz" in error
 
 
 @pytest.mark.parametrize("text, message", [("fast", "is not a figure"), ("nan", "is not finite")])
@@ -177,24 +169,7 @@ def test_non_numeric_figure_fails(tree, capsys, text, message):
     assert message in error
 
 
-def test_missing_limits_fail(tree, capsys):
-    (tree / "limits.toml").unlink()
-    status, _, error = run(tree, capsys)
-    assert status == 1
-    assert "limits.toml" in error
-
-
-def test_schematic_values_fail(tree, capsys):
-    garble_values(tree, "ac", lambda text: text.replace("tt sample 2,0.68893650818,,layout", "tt sample 2,0.68893650818,,schematic"))
-    status, _, error = run(tree, capsys)
-    assert status == 1
-    assert "not from the extracted netlist" in error
-
-
 def test_named_revision_stands_in_the_table(tree, capsys):
-    status = yields.main(["--ac", str(tree / "ac"), "--thd", str(tree / "thd"), "--samples", "3",
-                          "--limits", str(tree / "limits.toml"), "--revision", "abc1234"])
-    table = capsys.readouterr().out
-    print(table)
+    status, table, _ = run(tree, capsys, 3, "--revision", "abc1234")
     assert status == 0
     assert table.splitlines()[0].endswith("at abc1234:")

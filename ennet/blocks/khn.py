@@ -96,13 +96,16 @@ def khn_biquad(sizing, name="khn_biquad"):
     return vdta(sizing) + spice + render("khn_biquad.spice.j2", name=name, vdta="vdta", caps="khn_caps")
 
 
-def bias(sizing):
-    """Parameters of the biquad's benches: the nominal IBIAS, VCM and the tuning list."""
+def bias(sizing, source=SIZING):
+    """Parameters of the biquad's benches: the nominal IBIAS, VCM and the tuning list, from the file source."""
     values = sizing["bias"]
     tune = values["tune_ua"]
     if len(tune) != TUNE_POINTS or tune != sorted(tune):
         raise ValueError(f"the tune bench takes {TUNE_POINTS} rising IBIAS values, not {tune}")
-    lines = ["* bias of the KHN biquad benches, written by ennet.build from ennet/blocks/khn_sizing.toml",
+    source = Path(source).resolve()
+    root = SIZING.parents[2]
+    name = source.relative_to(root).as_posix() if source.is_relative_to(root) else source.as_posix()
+    lines = [f"* bias of the KHN biquad benches, written by ennet.build from {name}",
              f".param ibias = {values['ibias_ua']:g}u",
              f".param vcm = {values['vcm_v']:g}"]
     lines += [f".param tune_{index} = {value:g}u" for index, value in enumerate(tune, start=1)]

@@ -102,11 +102,8 @@ def rows(sizing):
             found[role] = [(pair_row(device, **others), f"vdta_{role}")]
         elif function is mirror and others.get("rows", 1) > 1:
             folded = FoldedMirror(device, **others)
-            kinds = []
-            for row in folded.rows:
-                if row.contacts not in kinds:
-                    kinds.append(row.contacts)
-            found[role] = [(row, f"vdta_{role}_row{kinds.index(row.contacts) + 1}") for row in folded.rows]
+            cells, _ = folded.row_cells(f"vdta_{role}")
+            found[role] = list(zip(folded.rows, cells))
         elif function is mirror:
             others.pop("rows", None)
             found[role] = [(mirror_row(device, **others), f"vdta_{role}")]

@@ -1,5 +1,7 @@
 # Interleaved MIM capacitor array
-from .. import kit
+import functools
+
+from .. import kit, magic
 from ..render import render
 from .mirror import unit_order
 
@@ -160,19 +162,13 @@ class CapArray:
         def box(x1, y1, x2, y2):
             lines.append(f"box values {kit.snap(x1)}um {kit.snap(y1)}um {kit.snap(x2)}um {kit.snap(y2)}um")
 
-        def paint(layer, x1, y1, x2, y2):
-            box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-            lines.append(f"paint {layer}")
+        paint = functools.partial(magic.paint, lines)
 
         # The generator always draws about the origin, so each unit is drawn there and moved to its site.
         lines.append("# units and frame pieces from the kit generator")
         shapes = {(self.unit, self.unit): "unit", (self.unit, self.frame): "edge",
                   (self.frame, self.unit): "side", (self.frame, self.frame): "corner"}
-        names = {}
         for (width, length), name in shapes.items():
-            if (width, length) in names:
-                continue
-            names[(width, length)] = name
             parameters = (f"w {width} l {length} nx 1 ny 1 guard 0 doports 0 "
                           "bconnect 0 tconnect 0 upcontact 0")
             lines.append(f"set {name} [dict merge [sg13g2::cap_cmim_defaults] {{{parameters}}}]")
@@ -180,7 +176,7 @@ class CapArray:
             x, y = self.center(row, column)
             width, length = self.size(row, column)
             lines.append("box values 0 0 0 0")
-            lines.append(f"sg13g2::cap_cmim_draw ${names[(width, length)]}")
+            lines.append(f"sg13g2::cap_cmim_draw ${shapes[(width, length)]}")
             box(-width / 2 - PLATE_SURROUND, -length / 2 - PLATE_SURROUND,
                 width / 2 + PLATE_SURROUND, length / 2 + PLATE_SURROUND)
             lines.append("select area")

@@ -126,19 +126,20 @@ class FoldedMirror:
     def row_y(self, index, pitch):
         return kit.snap(((len(self.rows) - 1) / 2 - index) * pitch)
 
+    def row_cells(self, name):
+        """The cell of each row, one cell for each kind of row, and each kind's first row."""
+        kinds = {}
+        for row in self.rows:
+            kinds.setdefault(tuple(row.contacts), (f"{name}_row{len(kinds) + 1}", row))
+        return [kinds[tuple(row.contacts)][0] for row in self.rows], list(kinds.values())
+
     def tcl(self, name, build, bulk_label=BULK):
         """Draw each kind of row as a cell of its own, and return the Tcl that stacks and joins them."""
         build = Path(build)
-        kinds = []
-        for row in self.rows:
-            if row.contacts not in [kind.contacts for kind in kinds]:
-                kinds.append(row)
-        cells, boxes = [], []
-        for row in self.rows:
-            index = [kind.contacts for kind in kinds].index(row.contacts)
-            cells.append(f"{name}_row{index + 1}")
-        for index, kind in enumerate(kinds):
-            _, gds = magic.draw(f"{name}_row{index + 1}", kind.tcl(), build)
+        cells, kinds = self.row_cells(name)
+        boxes = []
+        for cell, kind in kinds:
+            _, gds = magic.draw(cell, kind.tcl(), build)
             boxes.append(layout.bbox(gds, "activ"))
         ring = (min(box[0] for box in boxes), min(box[1] for box in boxes),
                 max(box[2] for box in boxes), max(box[3] for box in boxes))
@@ -213,12 +214,13 @@ def mirror(name, device, w, l, reference, outputs, kit_name=kit.KIT, bulk_label=
     kit.check_kit(kit_name)
     if rows != 1:
         cell = FoldedMirror(device, w, l, reference, list(outputs), rows)
-        spice = render("mirror.spice.j2", name=name, ports=cell.ports, model=kit.DEVICES[device]["model"],
-                       w=w, l=l, devices=cell.devices())
-        return spice, lambda build: cell.tcl(name, build, bulk_label)
-    row = mirror_row(device, w, l, reference, list(outputs))
-    row.bulk_label = bulk_label
-    ports = ["IN"] + [f"OUT{index}" for index in range(1, len(outputs) + 1)] + ["S", "B"]
+        ports, devices = cell.ports, cell.devices()
+        drawing = functools.partial(cell.tcl, name, bulk_label=bulk_label)
+    else:
+        row = mirror_row(device, w, l, reference, list(outputs))
+        row.bulk_label = bulk_label
+        ports = ["IN"] + [f"OUT{index}" for index in range(1, len(outputs) + 1)] + ["S", "B"]
+        devices, drawing = row.devices(), row.tcl()
     spice = render("mirror.spice.j2", name=name, ports=ports, model=kit.DEVICES[device]["model"],
-                   w=w, l=l, devices=row.devices())
-    return spice, row.tcl()
+                   w=w, l=l, devices=devices)
+    return spice, drawing
