@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import layout
 from .blocks import khn
-from .primitives.caps import cap_array
+from .primitives.caps import cap_array, mim
 from .primitives.cascode import cascode_mirror
 from .primitives.mirror import mirror
 from .primitives.pair import diffpair
@@ -26,6 +26,12 @@ CASCODE_N = sizes("flip1b")
 CAPS = {"unit": 10.0, "counts": (2, 8), "rows": 2}
 
 
+def feedforward():
+    """Width and length of the biquad's feed-forward capacitor."""
+    values = khn.load_sizing()["feedforward"]
+    return {"width": values["w_um"], "length": values["l_um"]}
+
+
 def ringed(name, build, kind, net, inner, draw, ports):
     """A built primitive drawn again inside a guard ring, with its bulk joined to the ring."""
     gds = Path(build) / "gds" / f"{inner}.gds"
@@ -45,6 +51,7 @@ CELLS = {
     "mirror_p": lambda name, build: mirror(name, "pmos", **MIRROR_P),
     "cascode_n": lambda name, build: cascode_mirror(name, "nmos", **CASCODE_N),
     "cap_array": lambda name, build: cap_array(name, **CAPS),
+    "mim": lambda name, build: mim(name, **feedforward()),
     "ring_sub_pair_n": lambda name, build: ringed(
         name, build, "substrate", "VSS", "pair_n",
         lambda cell, **label: diffpair(cell, "nmos", **PAIR, **label), ["D1", "D2", "G1", "G2", "S", "B"]),

@@ -32,6 +32,20 @@ def test_biquad_pins_and_instances(sizing):
     assert cells["khn_biquad"]["ports"] == ["VDD", "VSS", "IBIAS", "VCM", "IN", "LP", "BP", "HP"]
     assert cells["vdta"]["ports"] == ["VDD", "VSS", "IBIAS", "VCM", "P", "N", "Z", "ZC", "ZN", "XP", "XN"]
     assert "Xcaps IN HP Z VSS VSS khn_caps" in cells["khn_biquad"]["lines"]
+    assert "Xff IN Z khn_cff" in cells["khn_biquad"]["lines"]
+
+
+def test_feedforward_capacitor_from_the_sizing(sizing):
+    cells = subcircuits(khn.khn_biquad(sizing))
+    size = sizing["feedforward"]
+    assert cells["khn_cff"]["ports"] == ["T", "B"]
+    assert cells["khn_cff"]["lines"] == [f"XC0 T B cap_cmim w={size['w_um']}u l={size['l_um']}u"]
+
+
+def test_biquad_without_a_feedforward_capacitor_fails(sizing):
+    broken = {key: value for key, value in sizing.items() if key != "feedforward"}
+    with pytest.raises(KeyError, match="feedforward"):
+        khn.khn_biquad(broken)
 
 
 def test_no_ideal_element_and_no_multiplier(sizing):

@@ -49,8 +49,48 @@ def test_array_beside_the_vdta(build):
     print(f"vdta ends at {vdta_right}, spines at {spines}, array starts at {caps_left}")
     assert vdta_right < spines[0] and spines[-1] < caps_left
 
-    # spines of three nets, each 0.5 um wide, with room for a 1 um via pad between neighbours
-    assert all(second - first >= 1.2 - 1e-9 for first, second in zip(spines, spines[1:]))
+    # spines of three nets with room for a 1 um via pad between neighbours, edge to edge
+    halves = {net: khn_layout.SPINE_WIDTH[net] / 2 for net in block.spines}
+    edges = sorted((x - halves[net], x + halves[net]) for net, x in block.spines.items())
+    assert all(second[0] - first[1] >= 0.5 - 1e-9 for first, second in zip(edges, edges[1:]))
+
+
+def test_feedforward_capacitor_in_the_gap(build):
+    block = khn_layout.Block(khn.load_sizing(), build)
+    block.route()
+    (x, y), (width, length) = block.feedforward_at, block.feedforward
+    plate = width / 2 + khn_layout.PLATE_SURROUND
+    caps_left = block.caps_at[0] + block.caps_box[0]
+    print(f"feed-forward capacitor {width} by {length} um at {x}, {y}, array from {caps_left}")
+    assert block.vdta_box[2] < x - plate and x + plate < caps_left
+
+
+def fit_limits(build):
+    """The widest and longest feed-forward capacitor that the gap holds, from the placed one."""
+    block = khn_layout.Block(khn.load_sizing(), build)
+    block.route()
+    (_, y), (_, length) = block.feedforward_at, block.feedforward
+    _, (_, y1, _, y2) = block.bus("T2")
+    stack = (y1 + y2) / 2 - khn_layout.TOP_METAL1
+    longest = stack - khn_layout.TOP_METAL1_SPACE + khn_layout.TOP_INSET - (y - length / 2)
+    widest = khn_layout.GAP - khn_layout.PLATE_LEFT - khn_layout.SPACE - 2 * khn_layout.PLATE_SURROUND
+    return widest, longest
+
+
+@pytest.mark.parametrize("side, step, fits", [("w_um", -0.01, True), ("w_um", 0.02, False),
+                                              ("l_um", -0.02, True), ("l_um", 0.02, False)])
+def test_feedforward_capacitor_just_inside_and_past_the_gap(build, side, step, fits):
+    widest, longest = fit_limits(build)
+    sizing = khn.load_sizing()
+    limit = widest if side == "w_um" else longest
+    sizing["feedforward"][side] = round(round(limit / 0.01) * 0.01 + step, 2)
+    print(f"{side} = {sizing['feedforward'][side]} against a limit of {limit:.3f} um")
+    block = khn_layout.Block(sizing, build)
+    if fits:
+        block.route()
+    else:
+        with pytest.raises(kit.ParameterError, match="does not fit the|runs into the Z stack"):
+            block.route()
 
 
 def test_biquad_before_its_vdta_fails(tmp_path):

@@ -5,7 +5,7 @@ import pytest
 
 from ennet import kit, layout, magic
 from ennet.primitives.mirror import FoldedMirror, fold_order, mirror, mirror_row, unit_order
-from ennet.primitives.caps import FRAME, MIN_FRAME, CapArray, cap_array
+from ennet.primitives.caps import FRAME, MIN_FRAME, CapArray, cap_array, mim
 from ennet.primitives.cascode import CascodeMirror, cascode_mirror
 from ennet.primitives.pair import diffpair, pair_row
 from ennet.primitives.ring import Ring, ring_around
@@ -348,11 +348,34 @@ def test_bad_cap_parameters(call, words):
         call()
 
 
+def test_mim_netlist_and_plate_labels():
+    spice, tcl = mim("mim_x", 5.3, 41.0)
+    print(spice)
+    assert ".subckt mim_x T B" in spice
+    assert "XC0 T B cap_cmim w=5.3u l=41.0u" in spice
+    assert "label T c metal6" in tcl and "label B c metal5" in tcl
+    assert "sg13g2::cap_cmim_draw" in tcl
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: mim("m", 1.995, 10.0), "width = 1.995 um is below the kit minimum of 2.0 um"),
+    (lambda: mim("m", 10.0, 1.995), "length = 1.995 um is below the kit minimum"),
+    (lambda: mim("m", 5.305, 10.0), "width = 5.305 um puts the plate edges off"),
+    (lambda: mim("m", 5.3, "long"), "length = 'long' is not a size in um"),
+    (lambda: mim("m", 5.3, 10.0, kit_name="nokit"), "kit 'nokit' is not supported"),
+])
+def test_bad_mim_parameters(call, words):
+    print(f"expecting: {words}")
+    with pytest.raises(kit.ParameterError, match=re.escape(words)):
+        call()
+
+
 def test_cap_limits_just_inside():
     print("smallest and largest units")
     cap_array("c", 4.0, (2, 8), 2)
     cap_array("c", 28.8, (2, 8), 2)
     cap_array("c", 10.0, (2, 8), 2, frame=2.0)
+    mim("m", 2.0, 2.0)
 
 
 # cascoded mirror

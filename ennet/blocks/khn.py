@@ -2,7 +2,7 @@
 import tomllib
 from pathlib import Path
 
-from ..primitives.caps import cap_array
+from ..primitives.caps import cap_array, mim
 from ..primitives.cascode import cascode_mirror
 from ..primitives.mirror import mirror
 from ..primitives.pair import diffpair
@@ -89,11 +89,18 @@ def vdta(sizing, name="vdta"):
                                                                      groups=groups)
 
 
+def biquad_cells(sizing):
+    """Netlists of the biquad's capacitor array and its feed-forward capacitor."""
+    caps, feedforward = sizing["caps"], sizing["feedforward"]
+    array, _ = cap_array("khn_caps", caps["unit_um"], tuple(caps["counts"]), caps["rows"])
+    single, _ = mim("khn_cff", feedforward["w_um"], feedforward["l_um"])
+    return array + single
+
+
 def khn_biquad(sizing, name="khn_biquad"):
     """Netlist of the biquad, ports VDD VSS IBIAS VCM IN LP BP HP."""
-    caps = sizing["caps"]
-    spice, _ = cap_array("khn_caps", caps["unit_um"], tuple(caps["counts"]), caps["rows"])
-    return vdta(sizing) + spice + render("khn_biquad.spice.j2", name=name, vdta="vdta", caps="khn_caps")
+    return vdta(sizing) + biquad_cells(sizing) + render("khn_biquad.spice.j2", name=name, vdta="vdta",
+                                                        caps="khn_caps", feedforward="khn_cff")
 
 
 def bias(sizing, source=SIZING):

@@ -2,16 +2,28 @@
 from pathlib import Path
 
 from .. import kit, layout, magic
-from ..primitives.caps import CapArray, cap_array
+from ..primitives.caps import PLATE_SURROUND, TOP_INSET, TOP_WIDTH, CapArray, cap_array, mim
 from . import vdta_layout
 from .vdta_layout import SPACE, Wiring, near
 
 CAPS = "khn_caps"
+FEEDFORWARD = "khn_cff"
 
 # spines on Metal4 in the gap between the VDTA and the array, x from the VDTA's right edge
-SPINES = {"IN": 1.0, "Z": 2.2, "VSS": 3.4}
+SPINES = {"IN": 1.0, "Z": 2.5, "VSS": 4.5}
 SPINE = 0.5
-GAP = 5.0
+
+# The Z and VSS spines carry C2's current, and their resistance gives z a lead that grows with
+# f0, which the feed-forward capacitor's lead does not, so they are wide.
+SPINE_WIDTH = {"IN": SPINE, "Z": 1.5, "VSS": 1.5}
+GAP = 8.0
+
+# The feed-forward capacitor stands in the gap over the spines, above the highest line that
+# crosses it: its Metal5 plate from the VDTA's edge plus PLATE_LEFT, and its MIM from the Z line
+# plus MIM_ABOVE. TopMetal1 keeps its wide spacing from the Z stack at the top.
+PLATE_LEFT = 0.5
+MIM_ABOVE = 2.0
+TOP_METAL1_SPACE = 1.64
 
 # Stacks from TopMetal2 down to Metal4 at a spine's end. The three vias are set side by side,
 # since Magic drops the lower cut where TopVia2, TopVia1 and Via4 are painted on one spot.
@@ -65,6 +77,9 @@ class Block:
         if self.vdta_box[:2] != (0, 0):
             raise kit.ParameterError(f"vdta's lower-left corner is at {self.vdta_box[:2]}, not at 0 0")
         self.caps_box = layout.bbox(build / "gds" / f"{CAPS}.gds")
+        feedforward = sizing["feedforward"]
+        self.feedforward = (feedforward["w_um"], feedforward["l_um"])
+        self.feedforward_at = None
 
         # array right of the VDTA, both centred on one line
         width, height = self.vdta_box[2], self.vdta_box[3]
@@ -231,8 +246,8 @@ class Block:
         self.labels["HP"] = ("metal4", (x1 + x2) / 2, (y1 + y2) / 2)
 
     def spine(self, net, low, high):
-        x = self.spines[net]
-        self.wiring.add("metal4", net, x - SPINE / 2, low - SPINE / 2, x + SPINE / 2, high + SPINE / 2)
+        x, half = self.spines[net], SPINE_WIDTH[net] / 2
+        self.wiring.add("metal4", net, x - half, low - SPINE / 2, x + half, high + SPINE / 2)
 
     def join_vcm(self, rows):
         low, high = min(rows["VCM"]), max(rows["VCM"])
@@ -240,11 +255,48 @@ class Block:
         for y in rows["VCM"]:
             self.wiring.via(["via4"], "VCM", JOIN_X, y)
 
+    def feedforward_wiring(self, rows):
+        """The feed-forward capacitor over the spines: its plate on the Z line, its top plate down to the IN line."""
+        width, length = self.feedforward
+        plate = width / 2 + PLATE_SURROUND
+        x = kit.snap(self.vdta_box[2] + PLATE_LEFT + plate)
+        line = max(rows["Z"] + rows["IN"])
+        y = kit.snap(line + LINE / 2 + MIM_ABOVE + length / 2)
+        self.feedforward_at = (x, y)
+
+        # Check the plate against the array and the top plate against the Z stack.
+        _, (_, y1, _, y2) = self.bus("T2")
+        if x + plate + SPACE > self.vdta_box[2] + GAP:
+            raise kit.ParameterError(f"the feed-forward plate, {2 * plate} um wide, does not fit the {GAP} um gap")
+        if y + length / 2 - TOP_INSET + TOP_METAL1_SPACE > (y1 + y2) / 2 - TOP_METAL1:
+            raise kit.ParameterError(f"the feed-forward capacitor, {length} um long, runs into the Z stack")
+        self.wiring.add("metal5", "Z", x - plate, y - length / 2 - PLATE_SURROUND,
+                        x + plate, y + length / 2 + PLATE_SURROUND)
+
+        # Join the plate to the Z line where it meets its spine.
+        spine = self.spines["Z"]
+        z_line = max(rows["Z"])
+        self.wiring.add("metal5", "Z", spine - SPINE / 2, z_line - LINE / 2, spine + SPINE / 2,
+                        y - length / 2 - PLATE_SURROUND)
+
+        # Take the top plate down to the IN line's end on TopMetal1, and through TopVia1 to Metal5.
+        spine = self.spines["IN"]
+        p_line = max(rows["IN"])
+        # The strap overlaps the top plate by TopMetal1's least width each way, so no notch is narrower.
+        top_plate = (x - width / 2 + TOP_INSET, y - length / 2 + TOP_INSET)
+        self.wiring.add("metal6", "IN", spine - TOP_METAL1, p_line - TOP_METAL1,
+                        max(spine + TOP_METAL1, top_plate[0] + TOP_WIDTH), top_plate[1] + TOP_WIDTH)
+        self.wiring.add("metal5", "IN", spine - LOW_PAD / 2, p_line - LOW_PAD / 2, spine + LOW_PAD / 2,
+                        p_line + LOW_PAD / 2)
+        self.wiring.add("via5", "IN", spine - LOW_PAD / 2, p_line - LOW_PAD / 2, spine + LOW_PAD / 2,
+                        p_line + LOW_PAD / 2)
+
     def route(self):
         rows = self.exits()
         self.join_vcm(rows)
         ring_taps = self.supplies()
         self.spine_wiring(rows, ring_taps)
+        self.feedforward_wiring(rows)
         return self.wiring.shapes[self.own:]
 
 
@@ -260,11 +312,14 @@ def draw(sizing, build, name="khn_biquad"):
     caps = sizing["caps"]
     _, tcl = cap_array(CAPS, caps["unit_um"], tuple(caps["counts"]), caps["rows"])
     magic.draw(CAPS, tcl, build)
+    feedforward = sizing["feedforward"]
+    _, tcl = mim(FEEDFORWARD, feedforward["w_um"], feedforward["l_um"])
+    magic.draw(FEEDFORWARD, tcl, build)
     block = Block(sizing, build)
     shapes = block.route()
 
     lines = ["# cells"]
-    for cell, (x, y) in (("vdta", block.vdta_at), (CAPS, block.caps_at)):
+    for cell, (x, y) in (("vdta", block.vdta_at), (CAPS, block.caps_at), (FEEDFORWARD, block.feedforward_at)):
         lines.append("box values 0 0 0 0")
         lines.append(f"getcell {cell} child 0 0 parent {kit.snap(x)}um {kit.snap(y)}um")
     lines.append("# wiring")

@@ -9,7 +9,6 @@ from pathlib import Path
 
 from .. import layout, ngspice
 from ..blocks import khn, vdta_layout
-from ..primitives.caps import cap_array
 from ..primitives.cascode import CascodeMirror
 from ..primitives.mirror import FoldedMirror, mirror, mirror_row
 from ..primitives.pair import diffpair, pair_row
@@ -160,9 +159,8 @@ def wire_estimate(net, placed, wiring, sizing, build):
 
 def biquad_netlist(sizing, vdta_spice):
     """The biquad with the given VDTA subcircuit in place of the schematic's."""
-    caps = sizing["caps"]
-    spice, _ = cap_array("khn_caps", caps["unit_um"], tuple(caps["counts"]), caps["rows"])
-    return vdta_spice + spice + render("khn_biquad.spice.j2", name="khn_biquad", vdta="vdta", caps="khn_caps")
+    return vdta_spice + khn.biquad_cells(sizing) + render("khn_biquad.spice.j2", name="khn_biquad", vdta="vdta",
+                                                          caps="khn_caps", feedforward="khn_cff")
 
 
 def run_ac(netlist, bias, run_dir):

@@ -240,3 +240,25 @@ def cap_array(name, unit, counts, rows, kit_name=kit.KIT, frame=FRAME):
     spice = render("cap_array.spice.j2", name=name, unit=unit, frame=frame, counts=array.counts,
                    units=array.units())
     return spice, array.tcl()
+
+
+def mim(name, width, length, kit_name=kit.KIT):
+    """Netlist and Magic Tcl of one MIM capacitor with ports T (top plate) and B (bottom plate)."""
+    kit.check_kit(kit_name)
+    for side, value in (("width", width), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise kit.ParameterError(f"{side} = {value!r} is not a size in um")
+        if value < MIN_FRAME - 1e-9:
+            raise kit.ParameterError(f"{side} = {value} um is below the kit minimum of {MIN_FRAME} um")
+        if not on_grid(value / 2):
+            raise kit.ParameterError(f"{side} = {value} um puts the plate edges off the {kit.GRID} um grid")
+    spice = render("mim.spice.j2", name=name, width=width, length=length)
+
+    # Draw the capacitor about the origin, and label each plate where only that plate lies.
+    parameters = f"w {width} l {length} nx 1 ny 1 guard 0 doports 0 bconnect 0 tconnect 0 upcontact 0"
+    lines = [f"set mim [dict merge [sg13g2::cap_cmim_defaults] {{{parameters}}}]",
+             "box values 0 0 0 0",
+             "sg13g2::cap_cmim_draw $mim"]
+    magic.port(lines, "T", "metal6", 0.0, 0.0, TOP_WIDTH / 2)
+    magic.port(lines, "B", "metal5", 0.0, kit.snap(-length / 2 - PLATE_SURROUND / 2), 0.2)
+    return spice, "\n".join(lines) + "\n"

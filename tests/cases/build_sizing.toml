@@ -11,6 +11,10 @@ unit_um = 20.5
 counts = [10, 40]
 rows = 5
 
+[feedforward]
+w_um = 5.3
+l_um = 41
+
 [pair]
 device = "nmos"
 w_um = 7.3
