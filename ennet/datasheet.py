@@ -266,6 +266,8 @@ def main(argv=None):
     parser.add_argument("--plots", default=str(PLOTS))
     parser.add_argument("--check", action="store_true",
                         help="write into build/datasheet/ and compare with the committed datasheet")
+    parser.add_argument("--run", help="words that name the sign-off run, where it ran on other cores than this "
+                                      "command or on a tree that is not yet a commit")
     args = parser.parse_args(argv)
     build = Path(args.build)
     output, folder = Path(args.output), Path(args.plots)
@@ -279,7 +281,7 @@ def main(argv=None):
         tune = tune_points(build / "signoff" / "khn" / "spec", corners)
         curves = {"ac": read_columns(build / "signoff" / "khn.sim.ac" / "spec" / "ac" / "tt" / "khn_ac.txt", 3),
                   "noise": read_columns(build / "signoff" / "khn.sim.noise" / "spec" / "noise" / "tt" / "khn_noise.txt", 1)}
-        run = describe_run(report_path)
+        run = args.run or describe_run(report_path)
         markdown = text(report, values, args.limits, tune, run)
         plots(folder, curves, tune, run + ", and signoff sim signoff/khn.toml ac and noise --corner tt")
     except (OSError, KeyError, ValueError, json.JSONDecodeError, DatasheetError, ReportError) as error:

@@ -338,6 +338,12 @@ def caps_pf(sizing):
     return tuple(count * each for count in sizing["caps"]["counts"])
 
 
+def feedforward_pf(sizing):
+    """The feed-forward capacitor at the typical MIM corner, from the kit's area and edge capacitance."""
+    width, length = sizing["feedforward"]["w_um"], sizing["feedforward"]["l_um"]
+    return (MIM_AREA_F_UM2 * width * length + 2 * MIM_EDGE_F_UM * (width + length)) / 1000
+
+
 def run_figures(path, names):
     """Named figures of a sign-off run's report.json."""
     try:

@@ -56,6 +56,9 @@ module khn_biquad(VDD, VSS, IBIAS, VCM, IN, LP, BP, HP);
         I(zr, VSS) <+ V(zr, VSS) / r2;
         I(z, VCM) <+ 1e-12 * V(z, VCM);
 
+        // feed-forward capacitor from p to z
+        I(IN, z) <+ cff * ddt(V(IN, z));
+
         // outputs, current out of the pin, limited near the tail currents
         I(VCM, BP) <+ it1 * tanh(gm1 * vp / it1);
         I(VCM, LP) <+ it2 * tanh(gm2 * vz / it2);

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 
 import pytest
+from scipy import optimize
 
 from ennet.checks import model_check
 from ennet.design import model_fit
@@ -76,11 +77,31 @@ def test_figures_against_the_closed_form():
     assert (f_lp / f0, f_bp / f0) == pytest.approx((0.940, 1.058), rel=0.002)
 
 
-def test_solve_returns_the_point_it_was_given():
+def test_feedforward_against_the_closed_form():
+    # with no pole and no R2 the loop is s2 (C1 C2 + Cff (C1 + C2)) + s (gm1 C2 + gm2 Cff) + gm1 gm2
+    gm1, cff = 70e-6, 0.05 * C1
+    mass = C1 * C2 + cff * (C1 + C2)
+    w0 = math.sqrt(2 * gm1 ** 2 / mass)
+    q = w0 * mass / (gm1 * C2 + 2 * gm1 * cff)
+
+    # LP = gm2 (gm1 + s Cff) / D, so its phase is -90 degrees where D leads by 90 degrees plus the zero's
+    def lead(w):
+        return math.atan2(w * (gm1 * C2 + 2 * gm1 * cff), 2 * gm1 ** 2 - w ** 2 * mass) - math.pi / 2 \
+            - math.atan(w * cff / gm1)
+    w_lp = optimize.brentq(lead, 0.5 * w0, 2 * w0)
+    f_lp, f_bp, found_q = model_fit.figures(gm1, 1e15, 0.0, C1, C2, cff)
+    print(f"Cff {cff:.3g} F: LP {f_lp:.6g} BP {f_bp:.6g} Q {found_q:.5g}, by hand "
+          f"{w_lp / 2 / math.pi:.6g} {w0 / 2 / math.pi:.6g} {q:.5g}")
+    assert f_bp == pytest.approx(w0 / (2 * math.pi), rel=1e-4) and found_q == pytest.approx(q, rel=1e-4)
+    assert f_lp == pytest.approx(w_lp / (2 * math.pi), rel=1e-4) and f_lp > f_bp
+
+
+@pytest.mark.parametrize("cff", [0.0, 0.04 * C1])
+def test_solve_returns_the_point_it_was_given(cff):
     given = (60e-6, 2 * math.pi * 25e6, 150.0)
-    measured = model_fit.figures(*given, C1, C2)
-    found = model_fit.solve_point(*measured, C1, C2)
-    print(f"given {given}, found {found}")
+    measured = model_fit.figures(*given, C1, C2, cff)
+    found = model_fit.solve_point(*measured, C1, C2, cff)
+    print(f"Cff {cff:.3g} F: given {given}, found {found}")
     assert found == pytest.approx(given, rel=1e-3)
 
 

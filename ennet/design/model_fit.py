@@ -10,7 +10,7 @@ from scipy import optimize
 
 from .. import ngspice
 from ..blocks import khn
-from ..reports import caps_pf
+from ..reports import caps_pf, feedforward_pf
 
 ROOT = Path(__file__).resolve().parents[2]
 FIT = ROOT / "models" / "khn_biquad_fit.vams"
@@ -24,22 +24,25 @@ class FitError(RuntimeError):
     pass
 
 
-def response(gm1, wp, r2, c1, c2, frequencies):
-    """LP and BP of the model's small-signal loop: one pole a stage and R2 in series with C2."""
+def response(gm1, wp, r2, c1, c2, frequencies, cff=0.0):
+    """LP and BP of the model's small-signal loop: one pole a stage, R2 in series with C2 and Cff from p to z."""
     s = 2j * math.pi * frequencies
     lag = 1 / (1 + s / wp)
     gm2 = 2 * gm1
-    z_impedance = r2 + 1 / (s * c2)
+    z_admittance = 1 / (r2 + 1 / (s * c2))
+    feed = s * cff
 
-    # node p: s C1 Vp = Iin - gm1 lag Vp - gm2 lag Vz, with Vz = gm1 lag Vp Zc2
-    vp = 1 / (s * c1 + gm1 * lag + gm2 * lag * gm1 * lag * z_impedance)
-    vz = gm1 * lag * vp * z_impedance
+    # node z: gm1 lag Vp + s Cff (Vp - Vz) = Vz / Zc2
+    # node p: s C1 Vp + s Cff (Vp - Vz) = Iin - gm1 lag Vp - gm2 lag Vz
+    ratio = (gm1 * lag + feed) / (z_admittance + feed)
+    vp = 1 / (s * c1 + feed + gm1 * lag + (gm2 * lag - feed) * ratio)
+    vz = ratio * vp
     return gm2 * lag * vz, gm1 * lag * vp
 
 
-def figures(gm1, wp, r2, c1, c2):
+def figures(gm1, wp, r2, c1, c2, cff=0.0):
     """f0 of LP (phase -90 degrees), f0 of BP (geometric mean of its -3 dB points) and Q, as the ac bench."""
-    lp, bp = response(gm1, wp, r2, c1, c2, GRID)
+    lp, bp = response(gm1, wp, r2, c1, c2, GRID, cff)
     phase = np.unwrap(np.angle(lp))
     crossing = np.nonzero((phase[:-1] > -math.pi / 2) & (phase[1:] <= -math.pi / 2))[0]
     magnitude = np.abs(bp)
@@ -62,13 +65,13 @@ def figures(gm1, wp, r2, c1, c2):
     return f_lp, f_bp, f_bp / (f_hi - f_lo)
 
 
-def solve_point(f_lp, f_bp, q, c1, c2):
+def solve_point(f_lp, f_bp, q, c1, c2, cff=0.0):
     """gm1, pole and R2 at which the model reads the measured f0_lp, f0_bp and Q."""
     f0 = math.sqrt(f_lp * f_bp)
     guess = [math.log(2 * math.pi * f0 * math.sqrt(c1 * c2 / 2)), math.log(2 * math.pi * 30 * f0), math.log(50.0)]
 
     def error(x):
-        got = figures(math.exp(x[0]), math.exp(x[1]), math.exp(x[2]), c1, c2)
+        got = figures(math.exp(x[0]), math.exp(x[1]), math.exp(x[2]), c1, c2, cff)
         return [math.log(got[0] / f_lp), math.log(got[1] / f_bp), math.log(got[2] / q)]
 
     result = optimize.least_squares(error, guess, x_scale=[1, 1, 1], xtol=1e-12, ftol=1e-12, max_nfev=400)
@@ -77,10 +80,10 @@ def solve_point(f_lp, f_bp, q, c1, c2):
     return [math.exp(value) for value in result.x]
 
 
-def lp_noise(white, flicker, gm1, wp, r2, c1, c2):
+def lp_noise(white, flicker, gm1, wp, r2, c1, c2, cff=0.0):
     """LP noise integrated over 1 kHz to 2 MHz for a current noise density put in at node p, in A rms."""
     frequencies = np.logspace(3, math.log10(2e6), 2001)
-    lp, _ = response(gm1, wp, r2, c1, c2, frequencies)
+    lp, _ = response(gm1, wp, r2, c1, c2, frequencies, cff)
     density = (white + flicker / frequencies) * np.abs(lp) ** 2
     integrate = getattr(np, "trapezoid", None) or np.trapz
     return math.sqrt(integrate(density, frequencies))
@@ -132,6 +135,7 @@ def table_function(name, xs, ys):
 def fit(tune, nominal, noise, supply, sizing, run):
     """Text of khn_biquad_fit.vams."""
     c1, c2 = (value * 1e-12 for value in caps_pf(sizing))
+    cff = feedforward_pf(sizing) * 1e-12
     bias = sizing["bias"]
     points = [(bias["tune_ua"][k - 1] * 1e-6, tune[f"f0_lp_{k}"] * 1e6, tune[f"f0_bp_{k}"] * 1e6, tune[f"q_{k}"])
               for k in range(1, 10)]
@@ -140,7 +144,7 @@ def fit(tune, nominal, noise, supply, sizing, run):
     points.sort()
     rows = []
     for ib, f_lp, f_bp, q in points:
-        gm1, wp, r2 = solve_point(f_lp, f_bp, q, c1, c2)
+        gm1, wp, r2 = solve_point(f_lp, f_bp, q, c1, c2, cff)
         print(f"model fit: IBIAS {ib * 1e6:7.3f} uA: gm1 {gm1 * 1e6:7.2f} uS, pole {wp / 2 / math.pi / 1e6:6.1f} MHz "
               f"({wp / (2 * math.pi * math.sqrt(f_lp * f_bp)):5.1f} f0), R2 {r2:6.1f} ohm", flush=True)
         rows.append((ib, gm1, wp, r2))
@@ -150,10 +154,11 @@ def fit(tune, nominal, noise, supply, sizing, run):
     flicker = (d1 ** 2 - d10 ** 2) / (1 / 1e3 - 1 / 1e4)
     nominal_row = next(row for row in rows if abs(row[0] - bias["ibias_ua"] * 1e-6) < 1e-12)
     target = noise["lp_noise_na"] * 1e-9
-    flicker_only = lp_noise(0.0, flicker, *nominal_row[1:], c1, c2)
+    flicker_only = lp_noise(0.0, flicker, *nominal_row[1:], c1, c2, cff)
     if flicker_only >= target:
         raise FitError(f"the flicker term alone gives {flicker_only * 1e9:.2f} nA, above {target * 1e9:.2f} nA")
-    white = optimize.brentq(lambda w: lp_noise(w, flicker, *nominal_row[1:], c1, c2) - target, 0, 1e-18, xtol=1e-32)
+    white = optimize.brentq(lambda w: lp_noise(w, flicker, *nominal_row[1:], c1, c2, cff) - target, 0, 1e-18,
+                            xtol=1e-32)
 
     # supply current besides IBIAS, a power of IBIAS through the three biases
     currents = np.array([sizing_current(bias, name) for name in ("tune_1", "ibias", "tune_9")])
@@ -177,6 +182,8 @@ def fit(tune, nominal, noise, supply, sizing, run):
         f"    // C1 and C2 at the typical MIM corner, from the sizing",
         f"    parameter real c1 = {c1:.6g};",
         f"    parameter real c2 = {c2:.6g};",
+        "    // feed-forward capacitor from p to z at the typical MIM corner, from the sizing",
+        f"    parameter real cff = {cff:.6g};",
         f"    // IBIAS diode, from the pin voltage at {currents[0] * 1e6:.3g} and {currents[2] * 1e6:.3g} uA (supply bench)",
         f"    parameter real diode_is = {diode_is:.6g};",
         f"    parameter real diode_n = {diode_n:.6g};",

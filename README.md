@@ -95,26 +95,26 @@ The bias mirror is folded into eight rows of one two-finger unit each (`mirror(.
 
 The substrate ring on VSS, also 1 um wide, encloses the whole, 1.5 um clear of the n-well. Metal1 to Metal3 belong to the primitives. Each cell's bulk ring is tied on Metal1 to the ring of its band on its own side, and a source strap on a supply runs on Metal3 past its cell's ring to a via stack on that tie. Every other net is routed by the explicit table `TRUNKS`: one Metal4 trunk a net at a given distance from the axis, which drops a via stack on each of the net's straps (or gate strips) that it crosses. The diode nodes (A1, B1, FA1, FB1 and their gm2 twins) have lanes of their own, at least 1.2 um from every output's lane. The wiring refuses two nets closer than 0.21 um on Metal4 or Metal5. Each port is labelled on its Metal4 trunk, VDD and VSS on their rings, and the lower-left corner of the layout is at 0,0.
 
-The VDTA measures 41.0 by 140.4 um (5756 um², `vdta.area_um2`), and signoff's R-C extraction gives 462 fF of wiring capacitance (`vdta.wiring_fF`), both from `signoff run signoff/khn.toml` at f87e3e0. The folded bias mirror, 34.9 um wide, sets the width. `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
+The VDTA measures 41.0 by 139.9 um (5737 um², `vdta.area_um2`), and signoff's R-C extraction gives 461 fF of wiring capacitance (`vdta.wiring_fF`), both from `signoff run signoff/khn.toml` on the tree of 069b830. The folded bias mirror, 34.9 um wide, sets the width. `doc/reports/vdta.md` reads the extracted VDTA inside the biquad at tt.
 
 ### Biquad layout
 
-The capacitor array (`khn_caps`, 10 and 40 units of 24.44 um in five rows of ten, at a pitch of 26.24 um) sits to the right of the VDTA, which is centred on the array's height. The array's buses run along its bottom (C1's top plate on TopMetal2 and its bottom plate on Metal4) and its top (C2's). A dummy frame of MIM 2.4 um wide surrounds the 50 units: one narrow dummy beside each outer side of every edge unit, of that unit's length, and a square piece at each corner, all drawn by the kit's `cap_cmim` generator with both plates on VSS and tied at the lower-left corner, next to the VDTA. Each frame piece stands across the same 1.8 um of MIM spacing as two units inside the array, so every outer unit sees a plate edge on each side while the plates are etched, which is all that a dummy is there for. 2.4 um is the narrowest frame whose top plate carries a whole 2 um link on TopMetal1 (the generator's own minimum side is 2 um). The frame replaces a ring of 34 full-size dummy units and takes the array from 317.3 by 191.1 um to 273.2 by 147.0 um.
+The capacitor array (`khn_caps`, 10 and 40 units of 24.2 um in five rows of ten, at a pitch of 26.0 um) sits to the right of the VDTA, which is centred on the array's height. The array's buses run along its bottom (C1's top plate on TopMetal2 and its bottom plate on Metal4) and its top (C2's). A dummy frame of MIM 2.4 um wide surrounds the 50 units: one narrow dummy beside each outer side of every edge unit, of that unit's length, and a square piece at each corner, all drawn by the kit's `cap_cmim` generator with both plates on VSS and tied at the lower-left corner, next to the VDTA. Each frame piece stands across the same 1.8 um of MIM spacing as two units inside the array, so every outer unit sees a plate edge on each side while the plates are etched, which is all that a dummy is there for. 2.4 um is the narrowest frame whose top plate carries a whole 2 um link on TopMetal1 (the generator's own minimum side is 2 um). The frame replaces a ring of 34 full-size dummy units, and the array measures 270.8 by 145.8 um.
 
 ![Layout of khn_biquad](doc/khn_biquad.png)
 
-The picture is rendered from `build/gds/khn_biquad.gds` of 95d5d81, whose layout is that of f87e3e0, by `make picture` (`ennet/picture.py`, KLayout in batch mode with the kit's `sg13g2.lyp`), with the MIM via layer and the text layers hidden. The VDTA is the narrow column on the left and the array fills the rest.
+The picture is rendered from `build/gds/khn_biquad.gds` of 069b830 by `make picture` (`ennet/picture.py`, KLayout in batch mode with the kit's `sg13g2.lyp`), with the MIM via layer and the text layers hidden. The VDTA is the narrow column on the left and the array fills the rest.
 
 | net | route |
 |---|---|
 | IN (node p) | one Metal5 line across the VDTA that takes P and the left trunks of ZN and XN, runs out to the left edge as the pin, and on the right drops to a Metal4 spine that runs down to C1's top plate bus |
-| z | a Metal5 line from the VDTA's right Z trunk to a Metal4 spine that runs up to C2's top plate bus |
+| z | a Metal5 line from the VDTA's right Z trunk to a Metal4 spine that runs up to C2's top plate bus, and a Metal5 tab up to the feed-forward capacitor's bottom plate |
 | VSS | a Metal4 spine from C2's bottom plate bus down past the dummy tie, joined on Metal5 to three via stacks on the right side of the VDTA's substrate ring |
 | LP, BP, IBIAS, VCM | Metal5 lines from the VDTA's trunks (XP, ZC, IBIAS, and N and VCM joined by a Metal4 bar) to pins on the left edge |
 | VDD, VSS | via stacks on the left sides of the n-well and substrate rings, out to pins on the left edge |
 | HP | C1's bottom plate bus, along the bottom edge |
 
-The spines lie in a gap of 5 um between the two cells, 1.2 um apart. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height at which no other net comes within 0.21 um, tried from the middle of its trunks' shared span outwards. The p and z lines are tried from the height of their spine's bus instead, so the spines stay short: 66.8 um for p (109.2 um on the layout of 9cb6226) and 90.3 um for z (92.3 um). Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
+The spines lie in a gap of 8 um between the two cells. The p spine is 0.5 um wide, and the z and VSS spines, which carry C2's current, are 1.5 um wide, since their resistance gives z a lead that grows with f0. The feed-forward capacitor `khn_cff` (one MIM of 5.3 by 51.6 um, from the single-MIM primitive `mim()`) stands over the spines above the highest line that crosses the gap. Its Metal5 bottom plate joins the z line where the line meets its spine, and its TopMetal1 top plate runs down on TopMetal1 to the end of the IN line, where TopVia1 takes it to Metal5. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height at which no other net comes within 0.21 um, tried from the middle of its trunks' shared span outwards. The p and z lines are tried from the height of their spine's bus instead, so the spines stay short: 44.1 um for p and 67.9 um for z. Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
 
 The biquad measures 319.2 by 147.0 um (46922 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at f87e3e0 on eight cores), which meets the stretch row's 60000 um² and is 4 % above the plan's aim of 45000 um². The array over the VDTA (the layer plan of the shared design review's finding R3) would take the box to the array's 40160 um², and it was not drawn. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic. It ends with the counts of 300 mismatch samples on the layout of f87e3e0 (`make yields`): both f0 inside 0.95 to 1.05 MHz in 300 of 300 samples of `ac` at tt, and THD at or under 1 % in 294 of 300 samples of `thd` at ss_hot (295 of 300 on the layout of 9cb6226). `doc/reports/crossings.md` gives the corner crossings of the same layout (`make crossings`), every row met. The split between f0_lp and f0_bp at tt grew with the compaction from 1.24 % to 1.92 %, against the plan's goal of 1 %, because the diode nodes' trunks now run side by side in one column, which raised their capacitance by up to about twice (FA1 from 13.1 to 25.5 fF, `doc/reports/vdta.md`).
 

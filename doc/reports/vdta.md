@@ -1,23 +1,23 @@
 # Extracted VDTA
 
-This report is written by `python3 -m ennet.design.vdta_read` (python3 -m ennet.design.vdta_read on main at f87e3e0, 2026-12-24, after signoff run signoff/khn.toml on the same build). It extracts the drawn VDTA with R-C parasitics (`signoff extract signoff/khn.toml vdta`), puts it in place of the schematic VDTA inside the biquad, and runs the `ac` bench at tt with the project's ngspice runner. The capacitor array stays the schematic's, so the change is the VDTA's layout alone.
+This report is written by `python3 -m ennet.design.vdta_read` (python3 -m ennet.design.vdta_read on the tree of 069b830, 2026-12-25, after signoff run signoff/khn.toml on the same build). It extracts the drawn VDTA with R-C parasitics (`signoff extract signoff/khn.toml vdta`), puts it in place of the schematic VDTA inside the biquad, and runs the `ac` bench at tt with the project's ngspice runner. The capacitor array stays the schematic's, so the change is the VDTA's layout alone.
 
 ## Response at tt
 
 | figure | schematic, signoff sim | schematic, own runner | extracted VDTA | change |
 |---|---|---|---|---|
-| `f0_lp_mhz` | 0.98008 | 0.98008 | 0.97657 | -0.0035 (-0.36 %) |
-| `f0_bp_mhz` | 1.0186 | 1.0186 | 1.017 | -0.0016 (-0.16 %) |
-| `q_bp` | 0.71433 | 0.71433 | 0.71523 | +0.0009 (+0.13 %) |
-| `f0_split_pct` | 3.8552 | 3.8552 | 4.0532 | +0.1980 points |
+| `f0_lp_mhz` | 0.99767 | 0.99767 | 0.99399 | -0.0037 (-0.37 %) |
+| `f0_bp_mhz` | 1.014 | 1.014 | 1.0123 | -0.0016 (-0.16 %) |
+| `q_bp` | 0.71816 | 0.71816 | 0.71909 | +0.0009 (+0.13 %) |
+| `f0_split_pct` | 1.6199 | 1.6199 | 1.8274 | +0.2076 points |
 
-The split grew by 0.20 points and Q moved by +0.13 %, inside the 0.5 points and 2 % that the layout may cost.
+The split grew by 0.21 points and Q moved by +0.13 %, inside the 0.5 points and 2 % that the layout may cost.
 
-The own runner agrees with `signoff sim signoff/khn.toml ac --schematic --corner tt --samples 0` within 0.001 % on f0 and Q, against the 0.1 % asked of it.
+The own runner agrees with `signoff sim signoff/khn.toml ac --schematic --corner tt --samples 0` within 0.004 % on f0 and Q, against the 0.1 % asked of it.
 
 ## Area and wiring
 
-The VDTA is 5756 um² (0.0058 mm²), and signoff's R-C extraction gives 462.0 fF of wiring capacitance in all (`vdta.area_um2` and `vdta.wiring_fF` of `signoff run signoff/khn.toml`).
+The VDTA is 5737 um² (0.0057 mm²), and signoff's R-C extraction gives 460.5 fF of wiring capacitance in all (`vdta.area_um2` and `vdta.wiring_fF` of `signoff run signoff/khn.toml`).
 
 ## Diode nodes
 
@@ -25,11 +25,11 @@ The mirror poles are set at the gates and drains of the diodes. Each node's extr
 
 | node | extracted (fF) | wires (um) | wires down (fF) | wires beside (fF) | gates (fF) | estimate (fF) | extracted / estimate |
 |---|---|---|---|---|---|---|---|
-| A1 | 26.1 | 45 | 2.8 | 12.2 | 1.2 | 16.2 | 1.61 |
-| B1 | 15.8 | 34 | 2.1 | 8.0 | 0.9 | 11.0 | 1.44 |
-| FA1 | 25.5 | 74 | 4.6 | 22.9 | 0.6 | 28.1 | 0.91 |
-| FB1 | 24.9 | 77 | 4.8 | 22.1 | 1.0 | 27.9 | 0.89 |
-| A2 | 32.4 | 50 | 3.2 | 12.9 | 1.8 | 17.9 | 1.81 |
-| B2 | 27.4 | 49 | 3.1 | 10.4 | 1.8 | 15.3 | 1.79 |
-| FA2 | 29.1 | 87 | 5.4 | 22.5 | 1.3 | 29.3 | 0.99 |
-| FB2 | 24.8 | 97 | 6.0 | 14.4 | 1.3 | 21.7 | 1.14 |
+| A1 | 25.9 | 45 | 2.8 | 12.1 | 1.2 | 16.2 | 1.60 |
+| B1 | 15.7 | 34 | 2.1 | 7.9 | 0.9 | 10.9 | 1.43 |
+| FA1 | 25.4 | 73 | 4.5 | 22.7 | 0.6 | 27.9 | 0.91 |
+| FB1 | 24.8 | 77 | 4.8 | 22.0 | 1.0 | 27.8 | 0.89 |
+| A2 | 32.1 | 50 | 3.2 | 12.8 | 1.8 | 17.8 | 1.81 |
+| B2 | 27.2 | 49 | 3.1 | 10.3 | 1.8 | 15.2 | 1.79 |
+| FA2 | 29.0 | 86 | 5.4 | 22.4 | 1.3 | 29.1 | 0.99 |
+| FB2 | 24.7 | 96 | 6.0 | 14.3 | 1.3 | 21.7 | 1.14 |
