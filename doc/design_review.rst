@@ -394,19 +394,26 @@ it. Rows E6 and E7 belong to the sensor work that follows.
      - Wire resistance in series with C2 cancels part of the f0 split, and
        a compacted floorplan moves exactly those wires, so the area work
        can undo row 1's margin under mismatch.
-     - The split and f0 were read at tt after compaction, and the 300
-       sample count is reported beside the row, not gated. The split was
-       not held by design before compaction: no drawn resistance in series
-       with C2 and no change to the mirror poles were made.
-     - ``signoff run signoff/khn.toml`` at f87e3e0: f0_lp 0.9870 MHz and
-       f0_bp 1.0061 MHz at tt, still either side of 1 MHz, so IBIAS was not
-       moved. The split grew from 1.24 % to 1.92 %, against the goal of
-       1 %, because the diode nodes' trunks now run side by side in one
-       column (FA1 13.1 to 25.5 fF, the VDTA report at f87e3e0).
-       ``signoff sim signoff/khn.toml ac --corner tt --samples 300`` on the
-       layout of f87e3e0: 300 of 300 samples hold both f0 inside 0.95 to
-       1.05 MHz (f0_lp 0.952 to 1.022 MHz, σ/µ 1.25 %; 300 of 300 and
-       1.14 % at 9cb6226).
+     - The split is held by design: a feed-forward capacitor of 415 fF
+       from p to z puts a zero at gm1/Cff that follows the bias as the
+       mirror poles do, the z and VSS spines are 1.5 um wide so that less
+       of the lead comes from wire resistance, and the nominal IBIAS is
+       trimmed by 1.008 on the extracted biquad so that f0_lp and f0_bp
+       lie either side of 1 MHz. The mismatch study by device group found
+       no one group that dominates, so no device was enlarged.
+     - ``signoff run signoff/khn.toml`` at a5320fc: SIGNOFF PASS, f0_lp
+       0.9993 MHz and f0_bp 1.0006 MHz at tt, a split of 0.12 % (1.92 %
+       at f87e3e0), Q 0.706 at tt, tune_q_min 0.685 at ss_cold and
+       tune_f0_high 2.101 MHz at ss_hot. The probes behind the capacitor
+       and the spines are in the extracted split report, section The f0
+       split and the feed-forward capacitor. The mismatch study
+       (``python3 -m ennet.design.mismatch`` at a5320fc) gives the
+       loads of the two stages, the bias mirror and the first flip each
+       18 to 26 % of the f0_lp variance, which 40 samples do not tell
+       apart. ``make yields JOBS=4`` at a5320fc: 300 of 300 samples of
+       ``ac`` at tt hold both f0 inside 0.95 to 1.05 MHz (f0_lp 0.964 to
+       1.032 MHz, σ/µ 1.16 %; f0_bp 0.965 to 1.034 MHz, σ/µ 1.19 %; 300
+       of 300 at f87e3e0 with f0_lp 0.952 to 1.022 MHz).
 
 Reading after the span redesign
 -------------------------------
@@ -430,11 +437,12 @@ are below, each with the run that covers it.
      - The count is reported beside the row and the compact layout must
        not raise it. The device whose mismatch dominates HD2 was not
        enlarged.
-     - ``signoff sim signoff/khn.toml thd --corner ss_hot --samples 300``
-       on the layout of f87e3e0: 294 of 300 samples at or under 1 %, THD
-       0.82 to 1.065 %, HD2 0.11 to 0.63 % (295 of 300 at 9cb6226). The
-       compact layout leaves one sample more above the row; the finding
-       stays open.
+     - ``make yields JOBS=4`` at a5320fc (``signoff sim signoff/khn.toml
+       thd --corner ss_hot --samples 300``): 297 of 300 samples at or
+       under 1 %, THD 0.795 to 1.025 % (sample 142 the worst), against
+       0.855 % without mismatch. On the layout of f87e3e0 it was 294 of
+       300 (0.82 to 1.065 %), and 295 of 300 at 9cb6226. The finding
+       stays open: three samples remain above the row.
    * - H2
      - The layout was 91252 um² against the stretch row's 60000: a ring of
        34 full-size dummy units, and a bias mirror in one row 152 um wide.
@@ -455,8 +463,11 @@ are below, each with the run that covers it.
        attempts. Attempts 1, 2 and 3b now have their sizing files and one
        command each (Saturation margins: attempts, section Attempts for a
        span of about 20 to 1).
-     - ``make headroom`` in ``.ci/run``: −21 mV at the bottom of the list
-       (Xvdta/Xflip2a diode, ff_hot); ``ennet:headroom`` stays pending.
+     - ``make headroom`` in ``.ci/run`` at 0c21381: −21 mV at the bottom
+       of the list (Xvdta/Xflip2a diode, ff_hot), and −20 mV with the
+       sizing of the feed-forward capacitor (``python3 -m
+       ennet.design.headroom`` at a5320fc); ``ennet:headroom`` stays
+       pending.
        The attempts' own runs at d889ac8 read −20, −21 and −18 mV there.
    * - R3
      - Placing the array over the VDTA leaves no layer for the VDTA's

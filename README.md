@@ -11,7 +11,7 @@ make         # installs the Python dependencies and builds every netlist, layout
 make test    # builds, runs pytest, the ring check, the kit's KLayout LVS, `signoff run` on every configuration and the model check, then prints signoff/pending
 ```
 
-`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`, and `make klayout-lvs` the kit's KLayout LVS deck. Three design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`, and `make vdta-read` puts the extracted VDTA into the biquad and writes `doc/reports/vdta.md`. Three more targets are run by hand on the extracted biquad after `make build`: `make picture` renders the layout picture below, `make yields` runs 300 mismatch samples of `ac` at tt and of `thd` at ss_hot and counts them against their rows (`python3 -m ennet.yields`), and `make crossings` runs the corner crossings of `signoff/crossings/khn.toml` and writes `doc/reports/crossings.md` (`python3 -m ennet.crossings`). Each takes `JOBS=N` for its cores.
+`make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`, and `make klayout-lvs` the kit's KLayout LVS deck. Three design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`, and `make vdta-read` puts the extracted VDTA into the biquad and writes `doc/reports/vdta.md`. One more design step, `python3 -m ennet.design.mismatch --build build --jobs N`, runs the `ac` bench on the schematic with the mismatch of one device group at a time and writes `doc/reports/mismatch.md`, each group's share of the f0 spread. Three more targets are run by hand on the extracted biquad after `make build`: `make picture` renders the layout picture below, `make yields` runs 300 mismatch samples of `ac` at tt and of `thd` at ss_hot and counts them against their rows (`python3 -m ennet.yields`), and `make crossings` runs the corner crossings of `signoff/crossings/khn.toml` and writes `doc/reports/crossings.md` (`python3 -m ennet.crossings`). Each takes `JOBS=N` for its cores.
 
 ## Folders
 
@@ -116,7 +116,7 @@ The picture is rendered from `build/gds/khn_biquad.gds` of 069b830 by `make pict
 
 The spines lie in a gap of 8 um between the two cells. The p spine is 0.5 um wide, and the z and VSS spines, which carry C2's current, are 1.5 um wide, since their resistance gives z a lead that grows with f0. The feed-forward capacitor `khn_cff` (one MIM of 5.3 by 51.6 um, from the single-MIM primitive `mim()`) stands over the spines above the highest line that crosses the gap. Its Metal5 bottom plate joins the z line where the line meets its spine, and its TopMetal1 top plate runs down on TopMetal1 to the end of the IN line, where TopVia1 takes it to Metal5. Each spine meets its TopMetal2 bus through Via4, TopVia1 and TopVia2 set side by side, since Magic loses the lower cut where all three are painted on one spot. Each Metal5 line takes the first height at which no other net comes within 0.21 um, tried from the middle of its trunks' shared span outwards. The p and z lines are tried from the height of their spine's bus instead, so the spines stay short: 44.1 um for p and 67.9 um for z. Every pin is labelled on Metal5 at the left edge (HP on Metal4), and the lower-left corner is at 0,0.
 
-The biquad measures 319.2 by 147.0 um (46922 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at f87e3e0 on eight cores), which meets the stretch row's 60000 um² and is 4 % above the plan's aim of 45000 um². The array over the VDTA (the layer plan of the shared design review's finding R3) would take the box to the array's 40160 um², and it was not drawn. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic. It ends with the counts of 300 mismatch samples on the layout of f87e3e0 (`make yields`): both f0 inside 0.95 to 1.05 MHz in 300 of 300 samples of `ac` at tt, and THD at or under 1 % in 294 of 300 samples of `thd` at ss_hot (295 of 300 on the layout of 9cb6226). `doc/reports/crossings.md` gives the corner crossings of the same layout (`make crossings`), every row met. The split between f0_lp and f0_bp at tt grew with the compaction from 1.24 % to 1.92 %, against the plan's goal of 1 %, because the diode nodes' trunks now run side by side in one column, which raised their capacitance by up to about twice (FA1 from 13.1 to 25.5 fF, `doc/reports/vdta.md`).
+The biquad measures 319.8 by 145.8 um (46627 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at a5320fc on four cores), which meets the stretch row's 60000 um² and is 4 % above the plan's aim of 45000 um². The array over the VDTA (the layer plan of the shared design review's finding R3) would take the box to about the array's 39500 um², and it was not drawn. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic. It ends with the counts of 300 mismatch samples on the layout of a5320fc (`make yields`): both f0 inside 0.95 to 1.05 MHz in 300 of 300 samples of `ac` at tt, and THD at or under 1 % in 297 of 300 samples of `thd` at ss_hot (294 of 300 on the layout of f87e3e0). `doc/reports/crossings.md` gives the corner crossings of the same layout (`make crossings`), every row met; the tightest is the top of the tuning list at ss_hot and 1.14 V, 2.049 MHz against the row's 2 MHz. The split between f0_lp and f0_bp at tt is 0.12 % after extraction (1.92 % at f87e3e0, against the plan's goal of 1 %): the feed-forward capacitor puts a zero at gm1/Cff that cancels the lead that the mirror poles and the wire resistance in series with C2 leave, and it follows the bias as they do, so the split along the tuning list stays between −2.4 % (ss_cold, top of the list) and +0.7 %. `doc/reports/extracted_split.md` gives the probes that chose the capacitor and the spines' width, and `doc/reports/mismatch.md` the share of each device group in the f0 spread: no group dominates, so no device was enlarged.
 
 The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. The folded bias mirror then has five rows instead of eight. `signoff` must see `q_bp` fail on it. In the run at f87e3e0 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
 
@@ -138,7 +138,7 @@ The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves 
 
 ## Datasheet
 
-`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. `make datasheet` (part of `make test`) runs those two and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared.
+`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. `make datasheet` (part of `make test`) runs those two and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared. `--run WORDS` names the sign-off run in place of the line read from `report.json`, for a run made on other cores than the command's or on a tree that is not yet a commit.
 
 ## Models
 
@@ -153,7 +153,7 @@ The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves 
 | part | model |
 |---|---|
 | IBIAS pin | an exponential diode to VSS through the pin voltages at both ends of the tuning list; the current through it is the bias |
-| integrators | C1 from IN to HP and C2 from z to VSS, at the sizing's typical values |
+| integrators | C1 from IN to HP and C2 from z to VSS, and the feed-forward capacitor from IN to z, at the sizing's typical values |
 | gm1 and gm2 = 2·gm1 | ln gm1 on straight lines in ln IBIAS through every point of the `tune` bench and the nominal bias |
 | excess phase | one pole on each stage's outputs, and a resistance in series with C2, both tabulated in ln IBIAS |
 | output limit | every copy is a tail current times tanh(gm·V / tail current), the gm1 tail being IBIAS and the gm2 tail twice that |
@@ -162,7 +162,7 @@ The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves 
 
 `make model-fit` (by hand) extracts the biquad, runs the `tune`, `ac`, `noise` and `supply` benches on it at tt with the project's runner, solves at each bias for the gm1, pole and resistance at which the model's f0_lp, f0_bp and Q equal the extracted ones, and writes `models/khn_biquad_fit.vams`, which names its run. `make model-check` (part of `make test`) runs the `ac` bench on the model and on the last sign-off run's extracted biquad at tt, at the nominal bias and at both ends of the list, prints f0_lp, f0_bp and Q of each with their differences, and prints `MODEL CHECK PASS` when every difference is within 5 %. Its tests move the model's f0 by 6 % and 4 % either way (`f0_scale` on a copy of the wrapper) and read a missing `.osdi` and a missing netlist as failures.
 
-Against the fitted points the model reads within 0.02 % (`python3 -m ennet.checks.model_check` after `make model-fit` at bdd6e24). The figures that follow are of the earlier fit to the layout of 2249b35 and were not run again on this fit: beside the fitted points it gave 8.83 nA of LP noise against 8.83, a supply of 8.32, 65.4 and 307.1 uA against 8.33, 65.1 and 307.8 uA at the three biases, and an IBIAS pin voltage of 0.312 V against 0.281 V at the nominal bias. Its THD at tt was 0.80 % (all HD3) against 0.51 % (HD3 0.46 %, HD2 0.22 %), because a tanh at the tail current compresses more than the pairs in moderate inversion do and nothing in the model is asymmetric. The model holds only at tt and 27 °C.
+The fit in `models/khn_biquad_fit.vams` is of the extracted biquad with the feed-forward capacitor (`python3 -m ennet.design.model_fit` on the tree of 069b830, whose layout is that of a5320fc), and `make model-check` reads it within 0.01 % of the extracted biquad at the nominal bias and both ends of the list (after `signoff run signoff/khn.toml` at a5320fc). The figures that follow are of the earlier fit to the layout of 2249b35 and were not run again on this fit: beside the fitted points it gave 8.83 nA of LP noise against 8.83, a supply of 8.32, 65.4 and 307.1 uA against 8.33, 65.1 and 307.8 uA at the three biases, and an IBIAS pin voltage of 0.312 V against 0.281 V at the nominal bias. Its THD at tt was 0.80 % (all HD3) against 0.51 % (HD3 0.46 %, HD2 0.22 %), because a tanh at the tail current compresses more than the pairs in moderate inversion do and nothing in the model is asymmetric. The model holds only at tt and 27 °C.
 
 ## Testbenches
 

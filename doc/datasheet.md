@@ -97,4 +97,4 @@ f0 of BP in MHz at each point of the tuning list, and Q, at every corner.
 
 The sign-off run gave PASS.
 
-Run: signoff run signoff/khn.toml on the tree of 069b830, 2026-12-25, on 6 cores
+Run: signoff run signoff/khn.toml at a5320fc, 2026-12-25, on 4 cores (taskset -c 0-3)

@@ -2,7 +2,7 @@
 
 The f0 spread of the KHN biquad at tt comes from the mismatch of the VDTA's transistors and of the MIM capacitors (the array and the feed-forward capacitor). Each group below was simulated alone on the schematic netlist, with the kit's mismatch models on its own devices and mm_ok=0 on every other device, so that those keep their typical values. The kit's cap_cmim takes the same mm_ok switch as its MOS devices, so the array is a group as well. Every group runs the ac bench with the 40 seeds 1 to 40 that the sign-off tool draws for its samples at tt, with the same model libraries. A group's share is its variance over the sum of the groups' variances.
 
-This report was written by `python3 -m ennet.design.mismatch --build build --jobs 2` at commit 069b830 (dirty).
+This report was written by `python3 -m ennet.design.mismatch --build build --jobs 2` at commit a5320fc.
 
 | group | f0_lp sigma/mean | f0_lp share | f0_bp sigma/mean | f0_bp share |
 |---|---|---|---|---|
