@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing headroom sensitivity vdta-read model-fit model-check datasheet clean
+.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing sizing-check headroom sensitivity vdta-read model-fit model-check datasheet clean
 
 all: deps build
 
@@ -56,6 +56,14 @@ vdta-read: build
 	$(PYTHON) -m ennet.design.vdta_read --build build
 
 # measured f0 sensitivity, from the last signoff run, against the gm/ID tables
+# The generator run again for the biquad's f0, Q and gm2/gm1 must write the committed sizing. Its
+# calibration writes its netlists into build/spice/, so they are built again from the sizing after.
+sizing-check: gmid build
+	@echo "== sizing of the biquad, against the committed one"
+	$(PYTHON) -m ennet.design.sizing --build build --output build/sizing_check/khn_sizing.toml --report build/sizing_check/sizing.md --run "make sizing-check"
+	$(PYTHON) -m ennet.build --no-layout
+	cmp build/sizing_check/khn_sizing.toml ennet/blocks/khn_sizing.toml && echo "SIZING CHECK PASS" || { echo "SIZING CHECK FAIL: the generator does not write the committed sizing"; diff build/sizing_check/khn_sizing.toml ennet/blocks/khn_sizing.toml; exit 1; }
+
 sensitivity: gmid
 	@echo "== f0 sensitivity"
 	signoff sim signoff/khn.toml tune --schematic --corner tt
@@ -85,7 +93,7 @@ signoff: build
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity model-check datasheet
+test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity model-check datasheet sizing-check
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -9,8 +9,16 @@ from . import magic
 from .blocks import khn, khn_layout, vdta_layout
 from .cells import CELLS
 
+
+
+def lp4_netlist(sizing, name):
+    """The low-pass from its own section sizings, which the biquad's sizing does not set."""
+    return khn.khn_lp4(khn.lp4_sizings(), name)
+
+
 # Blocks built from the sizing: the netlist, and the layout where it is drawn
-BLOCKS = {"vdta": (khn.vdta, vdta_layout.draw), "khn_biquad": (khn.khn_biquad, khn_layout.draw)}
+BLOCKS = {"vdta": (khn.vdta, vdta_layout.draw), "khn_biquad": (khn.khn_biquad, khn_layout.draw),
+          "khn_lp4": (lp4_netlist, None)}
 
 # blocks handed over with a LEF abstract
 LEF = {"khn_biquad"}
@@ -33,6 +41,7 @@ def main(argv=None):
     try:
         sizing = khn.load_sizing(args.sizing)
         bias = khn.bias(sizing, args.sizing)
+        lp4_bias = khn.lp4_bias(khn.lp4_sizings()) if "khn_lp4" in names else None
         netlists = {name: BLOCKS[name][0](sizing, name) for name in names if name in BLOCKS}
     except (OSError, ValueError, KeyError) as error:
         print(f"BUILD FAIL: cannot use the sizing {args.sizing}: {error}", flush=True)
@@ -44,6 +53,9 @@ def main(argv=None):
 
     (build / "spice" / "khn_bias.spice").write_text(bias)
     print(f"bias    khn_bias from {args.sizing}", flush=True)
+    if lp4_bias:
+        (build / "spice" / "khn_lp4_bias.spice").write_text(lp4_bias)
+        print("bias    khn_lp4_bias from the low-pass's section sizings", flush=True)
 
     for name in names:
         if name in BLOCKS:

@@ -62,6 +62,29 @@ def corners(limits):
             for corner in values["corner"]]
 
 
+def read_log(path, names):
+    """The named figures of a run log, each printed once as a finite number; any error line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"run log {path} is missing")
+    text = path.read_text()
+    errors = [line for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"{path}: {errors[0].strip()}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise SimulationError(f"{path} prints {name} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{path}: {name} = {found[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"{path}: {name} = {found[0]} is not finite")
+    return values
+
+
 def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=(), header=None, init=()):
     """Run a bench in batch mode in its own folder and return its name = number figures.
 

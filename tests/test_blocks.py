@@ -101,3 +101,73 @@ def test_bias_parameters(sizing):
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         khn.load_sizing(tmp_path / "khn_sizing.toml")
+
+
+# fourth-order low-pass from two sections
+def lp4_sections(sizing):
+    """Two section sizings from the biquad's: a high-Q one at 15:20 units and a low-Q one with gm2/gm1 = 4."""
+    import copy
+    high, low = copy.deepcopy(sizing), copy.deepcopy(sizing)
+    high["caps"]["counts"] = [15, 20]
+    low["caps"]["counts"] = [10, 135]
+    low["stages"] = {"gm2_units": 4}
+    low["bias"]["tune_ua"] = [value * 1.1 for value in low["bias"]["tune_ua"]]
+    return high, low
+
+
+def test_lp4_cascade_and_ties(sizing):
+    cells = subcircuits(khn.khn_lp4(lp4_sections(sizing)))
+    top = cells["khn_lp4"]
+    print(top)
+    assert top["ports"] == ["VDD", "VSS", "IBIAS", "VCM", "IN", "LP"]
+
+    # the high-Q section first, its LP into IN of the second; BP to VCM and HP to VSS in both
+    first, second = (line.split() for line in top["lines"])
+    assert first == ["Xs1", "VDD", "VSS", "IBIAS", "VCM", "IN", "MID", "VCM", "VSS", "khn_lp4_s1"]
+    assert second == ["Xs2", "VDD", "VSS", "IBIAS", "VCM", "MID", "LP", "VCM", "VSS", "khn_lp4_s2"]
+
+    # each section has cells of its own, at its own counts
+    for name, counts in (("khn_lp4_s1", (15, 20)), ("khn_lp4_s2", (10, 135))):
+        caps = cells[f"{name}_caps"]["lines"]
+        found = tuple(sum(1 for line in caps if line.split()[1:3] == plates) for plates in (["T1", "B1"], ["T2", "B2"]))
+        assert found == counts
+        assert f"{name}_vdta_pair2" in cells and f"{name}_feedforward" in cells
+    assert "vdta" not in cells and "khn_caps" not in cells
+
+
+def test_lp4_gm2_stage_at_four_units(sizing):
+    cells = subcircuits(khn.khn_lp4(lp4_sections(sizing)))
+    for name, units in (("khn_lp4_s1", 2), ("khn_lp4_s2", 4)):
+        one, two = ([line for line in cells[f"{name}_vdta_{role}"]["lines"] if line.split()[2] != "B"]
+                    for role in ("pair1", "pair2"))
+        tail1, tail2 = ([line for line in cells[f"{name}_vdta_bias"]["lines"] if line.split()[1] == pin]
+                        for pin in ("OUT1", "OUT2"))
+        print(f"{name}: pair {len(one)}:{len(two)}, tails {len(tail1)}:{len(tail2)}")
+        assert len(two) == units * len(one) and len(tail2) == units * len(tail1)
+
+
+@pytest.mark.parametrize("units", [0, 2.5, True, "4"])
+def test_bad_gm2_units_fail(sizing, units):
+    import copy
+    bad = copy.deepcopy(sizing)
+    bad["stages"] = {"gm2_units": units}
+    with pytest.raises(ValueError):
+        khn.vdta(bad)
+
+
+def test_lp4_bias_adds_the_sections(sizing):
+    high, low = lp4_sections(sizing)
+    text = khn.lp4_bias([high, low], sources=["high.toml", "low.toml"])
+    print(text)
+    assert f".param ibias = {2 * sizing['bias']['ibias_ua']:.6g}u" in text
+    first = sizing["bias"]["tune_ua"][0] * 2.1
+    assert f".param tune_1 = {first:.6g}u" in text
+
+    # the sections must agree on VCM, and each list must rise
+    low["bias"]["vcm_v"] = 0.65
+    with pytest.raises(ValueError):
+        khn.lp4_bias([high, low], sources=["high.toml", "low.toml"])
+    low["bias"]["vcm_v"] = sizing["bias"]["vcm_v"]
+    low["bias"]["tune_ua"] = list(reversed(low["bias"]["tune_ua"]))
+    with pytest.raises(ValueError):
+        khn.lp4_bias([high, low], sources=["high.toml", "low.toml"])

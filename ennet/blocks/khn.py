@@ -10,6 +10,9 @@ from ..render import render
 
 SIZING = Path(__file__).resolve().parent / "khn_sizing.toml"
 
+# sizings of the fourth-order low-pass's sections, the high-Q section first
+LP4_SECTIONS = [Path(__file__).resolve().parent / f"khn_lp4_{section}.toml" for section in ("high_q", "low_q")]
+
 # points of the tune bench's IBIAS list
 TUNE_POINTS = 9
 
@@ -27,7 +30,7 @@ VDTA = {
         "flip1a": {"IN": "FA1", "OUT1": "ZN", "S": "VSS", "B": "VSS"},
         "flip1b": {"IN": "FB1", "OUT1": "Z", "OUT2": "ZC", "S": "VSS", "B": "VSS"},
     },
-    "gm2 stage: two units of every gm1 device": {
+    "gm2 stage: gm2/gm1 units of every gm1 device": {
         "pair2": {"D1": "A2", "D2": "B2", "G1": "Z", "G2": "VCM", "S": "S2", "B": "VSS"},
         "load2a": {"IN": "A2", "OUT1": "FA2", "OUT2": "XP", "S": "VDD", "B": "VDD"},
         "load2b": {"IN": "B2", "OUT1": "FB2", "OUT2": "XN", "S": "VDD", "B": "VDD"},
@@ -46,14 +49,23 @@ def load_sizing(path=SIZING):
     return tomllib.loads(Path(path).read_text())
 
 
+def gm2_units(sizing):
+    """Units of every gm1 device in the gm2 stage: two, unless the sizing's [stages] says otherwise."""
+    units = sizing.get("stages", {}).get("gm2_units", 2)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ValueError(f"gm2_units = {units!r} is not a whole count of units")
+    return units
+
+
 def vdta_parts(sizing):
-    """Primitive function and arguments of each cell of the VDTA by role, the gm2 stage at twice the gm1 units."""
+    """Primitive function and arguments of each cell of the VDTA by role, the gm2 stage at gm2/gm1 units."""
     pair, load, flip, cascode, tail = (sizing[group] for group in ("pair", "load", "flip", "cascode", "tail"))
+    ratio = gm2_units(sizing)
     parts = {}
-    for stage in (1, 2):
-        pair_fingers = pair["fingers"] * stage
-        load_fingers = load["fingers"] * stage
-        flip_fingers = flip["fingers"] * stage
+    for stage, units in ((1, 1), (2, ratio)):
+        pair_fingers = pair["fingers"] * units
+        load_fingers = load["fingers"] * units
+        flip_fingers = flip["fingers"] * units
         parts[f"pair{stage}"] = (diffpair, dict(device="nmos", w=pair["w_um"], l=pair["l_um"],
                                                 fingers=pair_fingers))
 
@@ -70,37 +82,81 @@ def vdta_parts(sizing):
                                                                 outputs=outputs))
 
     # The bias mirror is folded one finger pair to a row, so that its 8 um gates stack in y.
-    outputs = [tail["fingers"], 2 * tail["fingers"]]
+    outputs = [tail["fingers"], ratio * tail["fingers"]]
     parts["bias"] = (mirror, dict(device="nmos", w=tail["w_um"], l=tail["l_um"], reference=tail["fingers"],
                                   outputs=outputs, rows=(tail["fingers"] + sum(outputs)) // 2))
     return parts
 
 
-def vdta_cells(sizing):
+def vdta_cells(sizing, prefix="vdta"):
     """Netlist and layout of each primitive cell of the VDTA by role."""
-    return {role: function(f"vdta_{role}", **arguments) for role, (function, arguments) in vdta_parts(sizing).items()}
+    return {role: function(f"{prefix}_{role}", **arguments) for role, (function, arguments) in vdta_parts(sizing).items()}
 
 
 def vdta(sizing, name="vdta"):
-    """Netlist of the VDTA with its primitive cells, ports VDD VSS IBIAS VCM P N Z ZC ZN XP XN."""
-    units = vdta_cells(sizing)
+    """Netlist of the VDTA with its primitive cells, named after it, ports VDD VSS IBIAS VCM P N Z ZC ZN XP XN."""
+    units = vdta_cells(sizing, name)
     groups = {title: {role: list(nets.values()) for role, nets in group.items()} for title, group in VDTA.items()}
     return "".join(spice for spice, _ in units.values()) + render("vdta.spice.j2", name=name, ports=VDTA_PORTS,
                                                                      groups=groups)
 
 
-def biquad_cells(sizing):
+# names of the biquad's own cells; a section of another block prefixes them with its name
+BIQUAD_CELLS = {"vdta": "vdta", "caps": "khn_caps", "feedforward": "khn_cff"}
+
+
+def section_cells(name):
+    """Cell names of a biquad or of a section named name."""
+    if name == "khn_biquad":
+        return dict(BIQUAD_CELLS)
+    return {role: f"{name}_{role}" for role in BIQUAD_CELLS}
+
+
+def biquad_cells(sizing, names=BIQUAD_CELLS):
     """Netlists of the biquad's capacitor array and its feed-forward capacitor."""
     caps, feedforward = sizing["caps"], sizing["feedforward"]
-    array, _ = cap_array("khn_caps", caps["unit_um"], tuple(caps["counts"]), caps["rows"])
-    single, _ = mim("khn_cff", feedforward["w_um"], feedforward["l_um"])
+    array, _ = cap_array(names["caps"], caps["unit_um"], tuple(caps["counts"]), caps["rows"])
+    single, _ = mim(names["feedforward"], feedforward["w_um"], feedforward["l_um"])
     return array + single
 
 
 def khn_biquad(sizing, name="khn_biquad"):
-    """Netlist of the biquad, ports VDD VSS IBIAS VCM IN LP BP HP."""
-    return vdta(sizing) + biquad_cells(sizing) + render("khn_biquad.spice.j2", name=name, vdta="vdta",
-                                                        caps="khn_caps", feedforward="khn_cff")
+    """Netlist of the biquad or of a section, ports VDD VSS IBIAS VCM IN LP BP HP."""
+    names = section_cells(name)
+    return vdta(sizing, names["vdta"]) + biquad_cells(sizing, names) + render(
+        "khn_biquad.spice.j2", name=name, **names)
+
+
+def khn_lp4(sections, name="khn_lp4"):
+    """Netlist of the fourth-order low-pass from the sizings of its two sections, high-Q first; ports VDD VSS IBIAS VCM IN LP."""
+    first, second = (f"{name}_s{index}" for index in (1, 2))
+    return (khn_biquad(sections[0], first) + khn_biquad(sections[1], second)
+            + render("khn_lp4.spice.j2", name=name, first=first, second=second))
+
+
+def lp4_sizings(paths=None):
+    """The low-pass's section sizings, high-Q first."""
+    return [load_sizing(path) for path in (paths or LP4_SECTIONS)]
+
+
+def lp4_bias(sections, sources=None):
+    """Bias of the low-pass's benches: each section's IBIAS and tuning list added, since the sections' diodes share the pin."""
+    for values in sections:
+        bias(values)
+    sources = [Path(source).resolve() for source in (sources or LP4_SECTIONS)]
+    root = SIZING.parents[2]
+    names = " and ".join(source.relative_to(root).as_posix() if source.is_relative_to(root) else source.as_posix()
+                         for source in sources)
+    ibias = sum(values["bias"]["ibias_ua"] for values in sections)
+    vcm = {values["bias"]["vcm_v"] for values in sections}
+    if len(vcm) != 1:
+        raise ValueError(f"the sections ask for different VCM: {sorted(vcm)}")
+    tune = [sum(points) for points in zip(*(values["bias"]["tune_ua"] for values in sections))]
+    lines = [f"* bias of the fourth-order low-pass benches, written by ennet.build from {names}",
+             f".param ibias = {ibias:.6g}u",
+             f".param vcm = {vcm.pop():g}"]
+    lines += [f".param tune_{index} = {value:.6g}u" for index, value in enumerate(tune, start=1)]
+    return "\n".join(lines) + "\n"
 
 
 def bias(sizing, source=SIZING):

@@ -122,25 +122,10 @@ def rewrite(text, keep):
 
 def read_figures(log):
     """f0_lp_mhz and f0_bp_mhz of one run log, each printed once as a finite number."""
-    log = Path(log)
-    if not log.is_file():
-        raise MismatchError(f"run log {log} is missing")
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if ngspice.ERROR.search(line)]
-    if errors:
-        raise MismatchError(f"{log}: {errors[0].strip()}")
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MismatchError(f"{log} prints {name} {len(found)} times, not once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MismatchError(f"{log}: {name} = {found[0]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise MismatchError(f"{log}: {name} = {found[0]} is not finite")
-    return values
+    try:
+        return ngspice.read_log(log, FIGURES)
+    except ngspice.SimulationError as error:
+        raise MismatchError(str(error)) from None
 
 
 def spread(numbers):

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,8 +23,6 @@ LIMITS = ROOT / "signoff" / "khn.limits.toml"
 
 VDD = 1.2
 VCM = 0.70
-F0 = 1.0e6
-Q = 1 / math.sqrt(2)
 PEAK = 5e-6
 TONE = 100e3
 BOLTZMANN = 1.380649e-23
@@ -81,8 +80,7 @@ FEEDFORWARD_WIDTH_UM = 5.3
 # the same distance either side of 1 MHz
 EXTRACTED_TRIM = 1.008
 
-# Capacitor units: C1 and C2 in columns of five, so the array is wide and low and the VDTA sits beside it
-CAP_UNITS = (10, 40)
+# Capacitor units in columns of five, so the array is wide and low and the VDTA sits beside it
 CAP_ROWS = 5
 
 # Targets of the tuning list with 5 % margin on the row: the LP f0 at the top at ss and 85 C,
@@ -99,6 +97,66 @@ CALIBRATION_SLOPE = 0.8
 CORNER_POINTS = {"tt": ("tt", 27), "ss_hot": ("ss", 85), "ff_cold": ("ff", -20)}
 
 
+@dataclass(frozen=True)
+class Section:
+    """What one biquad section is sized for: f0 in Hz, Q, and gm2/gm1 as the gm2 stage's units of each gm1 device."""
+    f0: float = 1.0e6
+    q: float = 1 / math.sqrt(2)
+    ratio: int = 2
+
+    def check(self):
+        if not (math.isfinite(self.f0) and self.f0 > 0 and math.isfinite(self.q) and self.q > 0):
+            raise ValueError(f"a section at f0 = {self.f0} Hz and Q = {self.q} cannot be sized")
+        if isinstance(self.ratio, bool) or not isinstance(self.ratio, int) or not 1 <= self.ratio <= 8:
+            raise ValueError(f"gm2/gm1 = {self.ratio} is not a whole count of units from 1 to 8")
+        return self
+
+    def aim(self):
+        """Product of the unit counts that the counts are chosen near."""
+        return COUNT_AIM * self.ratio
+
+    def title(self):
+        if self == BIQUAD:
+            return "KHN biquad sizing"
+        return f"KHN biquad section sizing: f0 {self.f0 / 1e6:g} MHz, Q {self.q:g}, gm2/gm1 {self.ratio}"
+
+
+# the KHN biquad of release 1
+BIQUAD = Section()
+UNIT_WORDS = dict(enumerate(("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten",
+                             "eleven", "twelve", "thirteen", "fourteen", "fifteen", "sixteen")))
+UNIT_WORDS.update({20: "twenty", 24: "twenty-four", 28: "twenty-eight", 32: "thirty-two"})
+
+# Unit counts that the sizing may choose: both multiples of the array's rows, with at most one odd
+# column count so both centroids fall on the middle column, and within this range in all. Of the
+# counts whose Q lies within the tolerance, the product C1·C2 in units nearest the aim wins. C1·C2
+# grows with gm2/gm1, and so does the aim, so the units keep about the biquad's size.
+COUNT_RANGE = (30, 160)
+COUNT_AIM = 200
+COUNT_Q_TOLERANCE = 0.02
+
+
+def counts_for(ratio, rows=CAP_ROWS, total=COUNT_RANGE, aim=2 * COUNT_AIM, tolerance=COUNT_Q_TOLERANCE):
+    """C1 and C2 unit counts for a C1/C2 ratio: of those within the Q tolerance the product nearest the aim, else the nearest ratio."""
+    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
+        raise ValueError(f"C1/C2 = {ratio} has no unit counts")
+    candidates = []
+    for first in range(rows, total[1], rows):
+        for second in range(rows, total[1] - first + 1, rows):
+            if first + second < total[0] or (first // rows) % 2 and (second // rows) % 2:
+                continue
+
+            # Q goes as the root of C1/C2
+            error = abs(math.log(first / second / ratio)) / 2
+            candidates.append((error, abs(math.log(first * second / aim)), first, second))
+    close = [candidate for candidate in candidates if candidate[0] <= tolerance]
+    if close:
+        _, _, first, second = min(close, key=lambda candidate: (candidate[1], candidate[0], candidate[2]))
+    else:
+        _, _, first, second = min(candidates)
+    return first, second
+
+
 def snap(value, grid=0.05):
     return round(round(value / grid) * grid, 4)
 
@@ -106,9 +164,11 @@ def snap(value, grid=0.05):
 class Design:
     """Widths, capacitors and bias of one scale of the biquad, with hand estimates of each row."""
 
-    def __init__(self, table, scale=SCALE, calibration=None, pair_top=GM_ID_PAIR_TOP):
+    def __init__(self, table, scale=SCALE, calibration=None, pair_top=GM_ID_PAIR_TOP, section=BIQUAD, counts=None):
         self.table = table
         self.scale = scale
+        self.section = section.check()
+        self.counts = tuple(counts) if counts else counts_for(section.q**2 / section.ratio, aim=section.aim())
         self.pair_top = pair_top
         self.calibration = dict(calibration or {"f0": 1.0})
         self.ibias = IBIAS_UNIT_UA * 1e-6 * scale
@@ -123,10 +183,12 @@ class Design:
             self.width = {"pair": self.finger("pair", self.unit_current * self.k_top * 1e6 / top_density
                                               / FINGERS["pair"])}
 
-            # capacitors from gm2 at tt
+            # capacitors from gm2 at tt, the unit from C1·C2 so the counts' ratio keeps f0
             self.gm1 = self.gm("pair", "tt", 27, 1.0)
-            c2 = 2 * self.gm1 / (Q * 2 * math.pi * F0) * self.calibration["f0"]
-            self.unit = self.cap_unit(c2 / 4 / CAP_UNITS[0])
+            ratio, omega = section.ratio, 2 * math.pi * section.f0
+            c2 = ratio * self.gm1 / (section.q * omega) * self.calibration["f0"]
+            c1 = c2 * section.q**2 / ratio
+            self.unit = self.cap_unit(math.sqrt(c1 * c2 / (self.counts[0] * self.counts[1])))
             if "top" in self.calibration:
                 break
             self.k_top = self.solve_k("ss", 85, "wcs", F0_TOP_TARGET)
@@ -173,15 +235,19 @@ class Design:
     def unit_cap(self, cap=None):
         return CAP_CORNER[cap] * MIM_AREA_F_UM2 * 1e-15 * self.unit**2 + 4 * MIM_EDGE_F_UM * 1e-15 * self.unit
 
+    def hand_q(self):
+        """Q of the counts and gm2/gm1 alone."""
+        return math.sqrt(self.section.ratio * self.counts[0] / self.counts[1])
+
     def caps(self, cap=None):
-        return CAP_UNITS[0] * self.unit_cap(cap), CAP_UNITS[1] * self.unit_cap(cap)
+        return self.counts[0] * self.unit_cap(cap), self.counts[1] * self.unit_cap(cap)
 
     # rows
     def f0(self, corner, temp, cap, k):
-        """Hand f0 with the measured correction, from gm1 and gm2 = 2 gm1."""
+        """Hand f0 with the measured correction, from gm1 and gm2 = ratio·gm1."""
         c1, c2 = self.caps(cap)
         gm1 = self.gm("pair", corner, temp, k)
-        return math.sqrt(gm1 * 2 * gm1 / (c1 * c2)) / (2 * math.pi) * self.calibration["f0"]
+        return math.sqrt(gm1 * self.section.ratio * gm1 / (c1 * c2)) / (2 * math.pi) * self.calibration["f0"]
 
     def solve_k(self, corner, temp, cap, target):
         """Bias factor at which the hand f0 reaches a target, by bisection over a fixed count."""
@@ -200,7 +266,7 @@ class Design:
         return [round(value, 3) for value in np.geomspace(ends[0], ends[1], TUNE_POINTS)]
 
     def supply(self):
-        it1, it2 = self.ibias, 2 * self.ibias
+        it1, it2 = self.ibias, self.section.ratio * self.ibias
         return 3.5 * it1 + 3 * it2 + self.ibias
 
     def device_noise(self, group, corner, temp, stage, frequency):
@@ -223,7 +289,8 @@ class Design:
         s = 2j * math.pi * frequency
         c1, c2 = self.caps(cap)
         gm1 = self.gm("pair", corner, temp, 1.0)
-        gm2 = 2 * gm1
+        gm2 = self.section.ratio * gm1
+        second = self.section.ratio
         denominator = s**2 * c1 * c2 + s * gm1 * c2 + gm1 * gm2
         into_p = gm1 * gm2 / denominator
         into_z = gm2 * (s * c1 + gm1) / denominator
@@ -234,9 +301,9 @@ class Design:
             (1, ["pair", "pair", "load", "load"], into_z - into_p),
             (1, ["load", "flip"], into_p), (1, ["load", "flip"], into_z),
             (1, ["load", "flip"], into_z), (1, ["load", "flip"], into_p),
-            (2, ["pair", "pair", "load", "load"], direct - into_p),
-            (2, ["load", "flip"], into_p), (2, ["load", "flip"], direct),
-            (2, ["load", "flip"], direct), (2, ["load", "flip"], into_p),
+            (second, ["pair", "pair", "load", "load"], direct - into_p),
+            (second, ["load", "flip"], into_p), (second, ["load", "flip"], direct),
+            (second, ["load", "flip"], direct), (second, ["load", "flip"], into_p),
         ]
         total = flicker_total = 0.0
         for stage, groups, transfer in sources:
@@ -253,9 +320,9 @@ class Design:
     def pair_hd3(self, corner="ss", temp=85):
         """Open-loop HD3 of the gm2 pair at the swing of node z that gives a 5 uA fundamental."""
         rows = gmid.curve(self.table, "nmos", corner, temp, LENGTH["pair"])
-        scale = 2 * self.unit_width("pair") / gmid.WIDTH
+        scale = self.section.ratio * self.unit_width("pair") / gmid.WIDTH
         vgs, current = rows["vgs_v"], rows["id_a"] * scale
-        tail = 2 * self.ibias
+        tail = self.section.ratio * self.ibias
 
         def output(vd):
             # source voltage by bisection so that the two drains share the tail
@@ -285,7 +352,7 @@ class Design:
         """LP THD estimate at ss and 85 C: the pair's HD3 times the loop's 3 w / (Q w0)."""
         hd3, swing = self.pair_hd3()
         f0 = self.f0("ss", 85, "wcs", 1.0)
-        return hd3 * 3 * TONE / (Q * f0), hd3, swing
+        return hd3 * 3 * TONE / (self.section.q * f0), hd3, swing
 
     def poles(self, corner, temp, k):
         """Lowest mirror pole in Hz at one corner and bias, from the devices' fT and fan-out."""
@@ -324,7 +391,7 @@ class Design:
     def area(self):
         """Estimated layout area in um^2: the capacitor array and the VDTA's devices."""
         pitch = self.unit + 1.8
-        columns, rows = CAP_UNITS[0] // CAP_ROWS + CAP_UNITS[1] // CAP_ROWS + 2, CAP_ROWS + 2
+        columns, rows = self.counts[0] // CAP_ROWS + self.counts[1] // CAP_ROWS + 2, CAP_ROWS + 2
         caps = (columns * pitch) * (rows * pitch + 2 * 4.0)
 
         # Each finger takes its width plus the generator's ring by its length plus contacts,
@@ -336,9 +403,11 @@ class Design:
 
     def sizing(self):
         """The sizing as a TOML text."""
+        command = "python3 -m ennet.design.sizing" + ("" if self.section == BIQUAD else (
+            f" --f0 {self.section.f0:g} --q {self.section.q:g} --ratio {self.section.ratio}"))
         lines = [
-            "# KHN biquad sizing",
-            "# Generated by python3 -m ennet.design.sizing from the gm/ID tables in build/gmid.",
+            f"# {self.section.title()}",
+            f"# Generated by {command} from the gm/ID tables in build/gmid.",
             "# Do not edit: change the script and run it again.",
             "",
             "[bias]",
@@ -348,10 +417,12 @@ class Design:
             "",
             "[caps]",
             f"unit_um = {self.unit:g}",
-            f"counts = [{CAP_UNITS[0]}, {CAP_UNITS[1]}]",
+            f"counts = [{self.counts[0]}, {self.counts[1]}]",
             f"rows = {CAP_ROWS}",
         ]
         lines += ["", "[feedforward]", f"w_um = {FEEDFORWARD_WIDTH_UM:g}", f"l_um = {feedforward_length():g}"]
+        if self.section.ratio != BIQUAD.ratio:
+            lines += ["", "[stages]", f"gm2_units = {self.section.ratio}"]
         for group in LENGTH:
             lines += ["", f"[{group}]", f'device = "{DEVICE[group]}"', f"w_um = {self.width[group]:g}",
                       f"l_um = {LENGTH[group]:g}", f"fingers = {FINGERS[group]}"]
@@ -393,20 +464,23 @@ def report(design, trade, history, final, run, pair_trade=(), slopes=None):
     pole_ratio = min((design.poles(process, temp, k) / design.f0(process, temp, cap, k), name, k)
                      for name, process, temp, cap, _ in ngspice.corners(LIMITS) for k in (design.k_bottom, 1.0, design.k_top))
     area, caps_area = design.area()
+    section, ratio = design.section, design.section.ratio
+    hand_q = design.hand_q()
     lines = [
-        "# KHN biquad sizing",
+        f"# {design.section.title()}",
         "",
         f"This report was written by `python3 -m ennet.design.sizing` ({run}). Every figure in it is a hand "
         "estimate from the gm/ID tables of `build/gmid`, except where a simulation is named.",
         "",
         "## Design point",
         "",
-        f"The gm1 tail carries IBIAS = {design.ibias * 1e6:.2f} uA and the gm2 tail twice that, so gm2 = 2·gm1 "
-        f"and C2 = 4·C1 give Q = 0.707. VCM is {VCM} V. The pair is as wide as gm/ID = {design.pair_top:g} at the "
+        f"The gm1 tail carries IBIAS = {design.ibias * 1e6:.2f} uA and the gm2 tail {ratio} times that, so gm2 = "
+        f"{ratio}·gm1 and C1/C2 = {design.counts[0]}/{design.counts[1]} give Q = {hand_q:.3f} before the mirrors' "
+        f"excess phase, for a section at f0 = {section.f0 / 1e6:g} MHz and Q = {section.q:.4g}. VCM is {VCM} V. The pair is as wide as gm/ID = {design.pair_top:g} at the "
         f"top of the tuning list at ss and 85 C needs, and runs at gm/ID = "
         f"{design.point('pair', 'tt', 27, 1.0)['gm_id_per_v']:.1f} at tt and 27 C at the nominal bias, which gives "
-        f"gm1 = {design.gm1 * 1e6:.1f} uS and gm2 = {2 * design.gm1 * 1e6:.1f} uS. "
-        f"C1 and C2 are {CAP_UNITS[0]} and {CAP_UNITS[1]} units of {design.unit:g} um, "
+        f"gm1 = {design.gm1 * 1e6:.1f} uS and gm2 = {ratio * design.gm1 * 1e6:.1f} uS. "
+        f"C1 and C2 are {design.counts[0]} and {design.counts[1]} units of {design.unit:g} um, "
         f"{c1 * 1e12:.2f} pF and {c2 * 1e12:.2f} pF at the typical MIM corner. A feed-forward capacitor "
         f"of {FEEDFORWARD_FF:g} fF ({FEEDFORWARD_WIDTH_UM:g} by {feedforward_length():g} um) runs from p to z. "
         "Its zero at gm1/Cff gives z a lead that follows the bias as the mirror poles' lag does, and its "
@@ -422,8 +496,8 @@ def report(design, trade, history, final, run, pair_trade=(), slopes=None):
                      f"{FINGERS[group]} | {nominal:.1f} | {top:.1f} |")
     lines += [
         "",
-        "The gm2 stage takes two units of every gm1 device. The tails have four fingers a unit, so the gm2 "
-        "tail has eight. The tails are as narrow as the bias mirror's four straps allow and 8 um long, so the "
+        f"The gm2 stage takes {UNIT_WORDS[ratio]} units of every gm1 device. The tails have four fingers a unit, "
+        f"so the gm2 tail has {UNIT_WORDS[4 * ratio]}. The tails are as narrow as the bias mirror's four straps allow and 8 um long, so the "
         "IBIAS diode runs at the highest current density that the row takes, which lifts its VGS at the "
         "bottom of the list, and the long gate lowers the tails' excess over IBIAS there.",
         "",
@@ -433,7 +507,7 @@ def report(design, trade, history, final, run, pair_trade=(), slopes=None):
         "|---|---|---|---|",
         f"| f0 at tt | 0.95 to 1.05 MHz | {design.f0('tt', 27, None, 1.0) / 1e6:.3f} MHz | sqrt(gm1·gm2/(C1·C2)) "
         f"times {design.calibration['f0']:.3f}, the simulated over hand ratio |",
-        f"| Q | 0.60 to 0.85 | 0.707 | gm2/gm1 = 2 and C2/C1 = 4 by construction |",
+        f"| Q | {section.q:.4g} | {hand_q:.3f} | sqrt(gm2/gm1 · C1/C2) with gm2/gm1 = {ratio} and the unit counts |",
         f"| tuning | 0.25 to 2 MHz | {design.tune_list()[0]:.3f} to {design.tune_list()[-1]:.2f} uA of IBIAS | "
         f"f0 = {F0_BOTTOM_TARGET / 1e6:.3f} MHz at ff, -20 C, small MIM and {F0_TOP_TARGET / 1e6:.3f} MHz at ss, 85 C, "
         f"large MIM, a span of {design.span():.1f} to 1 |",
@@ -465,24 +539,27 @@ def report(design, trade, history, final, run, pair_trade=(), slopes=None):
         "The hand f0 leaves out the mirrors' excess phase and the tails' and pairs' drain voltages, so the "
         "script runs the `ac` bench on the schematic (`signoff sim signoff/khn.toml ac --schematic`, no "
         "mismatch) at tt at the nominal bias, at ss_hot at the top and at ff_cold at the bottom of the "
-        "tuning list. Each round scales the capacitors by the mean of the two f0 figures at tt, and moves "
+        "tuning list. Each round scales the capacitors by the mean of the two f0 figures at tt, moves "
         f"each end of the list by the ratio of its target to its harder f0 figure, taken to the power "
-        f"1/{CALIBRATION_SLOPE}.",
+        f"1/{CALIBRATION_SLOPE}, and chooses the unit counts again for the Q that the bench reads at tt over "
+        "the counts' hand figure.",
         "",
-        "| round | capacitor factor | top factor | bottom factor | tt f0 LP / BP (MHz) | ss_hot top LP / BP (MHz) | ff_cold bottom LP / BP (MHz) |",
-        "|---|---|---|---|---|---|---|",
+        "| round | C1:C2 units | capacitor factor | top factor | bottom factor | tt f0 LP / BP (MHz), Q | ss_hot top LP / BP (MHz) | ff_cold bottom LP / BP (MHz) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for index, (calibration, nominal, top, bottom) in enumerate(history + [(dict(design.calibration, top=design.k_top, bottom=design.k_bottom), *final)], start=1):
+    for index, (calibration, nominal, top, bottom) in enumerate(history + [(dict(design.calibration, top=design.k_top, bottom=design.k_bottom, counts=design.counts), *final)], start=1):
         label = str(index) if index <= len(history) else "final"
-        lines.append(f"| {label} | {calibration['f0']:.3f} | {calibration['top']:.3f} | {calibration['bottom']:.4f} | "
-                     f"{nominal[0] / 1e6:.4f} / {nominal[1] / 1e6:.4f} | {top[0] / 1e6:.4f} / {top[1] / 1e6:.4f} | "
+        units = calibration["counts"]
+        lines.append(f"| {label} | {units[0]}:{units[1]} | {calibration['f0']:.3f} | {calibration['top']:.3f} | "
+                     f"{calibration['bottom']:.4f} | {nominal[0] / 1e6:.4f} / {nominal[1] / 1e6:.4f}, {nominal[2]:.4f} | "
+                     f"{top[0] / 1e6:.4f} / {top[1] / 1e6:.4f} | "
                      f"{bottom[0] / 1e6:.4f} / {bottom[1] / 1e6:.4f} |")
     nominal = final[0]
     lines += [
         "",
         f"On the final sizing the `ac` bench at tt gives f0 = {nominal[0] / 1e6:.4f} MHz (LP) and "
         f"{nominal[1] / 1e6:.4f} MHz (BP), a split of {200 * (nominal[1] - nominal[0]) / (nominal[0] + nominal[1]):.2f} %, "
-        f"and Q = {nominal[2]:.4f}, against the hand 1.000 MHz and 0.707. The tuning targets are "
+        f"and Q = {nominal[2]:.4f}, against the hand {section.f0 / 1e6:.3f} MHz and {hand_q:.3f}. The tuning targets are "
         f"{F0_TOP_TARGET / 1e6:.3f} MHz for LP at the top and {F0_BOTTOM_TARGET / 1e6:.4f} MHz for BP at the bottom.",
         "",
         f"The nominal IBIAS written to the sizing is the calibrated {design.ibias * 1e6:.2f} uA times "
@@ -580,38 +657,57 @@ def simulate(design, build, corner, ibias_ua):
     return lp * 1e6, bp * 1e6, q
 
 
-def calibrate(table, build):
-    """Centre f0 at tt and find the tuning ends on the schematic, over a fixed count of rounds."""
-    design = Design(table)
+def calibrate(table, build, section=BIQUAD):
+    """Centre f0 and Q at tt and find the tuning ends on the schematic, over a fixed count of rounds."""
+    design = Design(table, section=section)
     history = []
     for round_number in range(1, CALIBRATION_ROUNDS + 1):
         print(f"sizing: calibration round {round_number} of {CALIBRATION_ROUNDS}", flush=True)
         nominal = simulate(design, build, "tt", design.ibias * 1e6)
         top = simulate(design, build, "ss_hot", design.k_top * design.ibias * 1e6)
         bottom = simulate(design, build, "ff_cold", design.k_bottom * design.ibias * 1e6)
-        history.append((dict(design.calibration, top=design.k_top, bottom=design.k_bottom), nominal, top, bottom))
+        history.append((dict(design.calibration, top=design.k_top, bottom=design.k_bottom, counts=design.counts),
+                        nominal, top, bottom))
 
         # The capacitors follow the mean of the two f0 figures, and each end its harder figure.
         mean = (nominal[0] + nominal[1]) / 2
         calibration = {
-            "f0": design.calibration["f0"] * mean / F0,
+            "f0": design.calibration["f0"] * mean / section.f0,
             "top": design.k_top * (F0_TOP_TARGET / min(top[:2])) ** (1 / CALIBRATION_SLOPE),
             "bottom": design.k_bottom * (F0_BOTTOM_TARGET / max(bottom[:2])) ** (1 / CALIBRATION_SLOPE),
         }
-        design = Design(table, calibration=calibration)
+
+        # The mirrors' excess phase raises Q over the counts' hand figure, so the counts are chosen again
+        # for the measured rise.
+        rise = nominal[2] / design.hand_q()
+        design = Design(table, calibration=calibration, section=section,
+                        counts=counts_for((section.q / rise)**2 / section.ratio, aim=section.aim()))
     return design, history
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="size the KHN biquad from the gm/ID tables")
+    parser = argparse.ArgumentParser(description="size a KHN biquad section from the gm/ID tables")
     parser.add_argument("--build", default="build")
     parser.add_argument("--run", default="a run of python3 -m ennet.design.sizing",
                         help="words that name the run in the report")
+    parser.add_argument("--f0", type=float, default=BIQUAD.f0, help="the section's f0 in Hz")
+    parser.add_argument("--q", type=float, default=BIQUAD.q, help="the section's Q")
+    parser.add_argument("--ratio", type=int, default=BIQUAD.ratio, help="gm2/gm1, in units of every gm1 device")
+    parser.add_argument("--output", type=Path, help="the sizing file; the biquad's by default")
+    parser.add_argument("--report", type=Path, help="the sizing report; the biquad's by default")
     args = parser.parse_args(argv)
+    try:
+        section = Section(args.f0, args.q, args.ratio).check()
+    except ValueError as error:
+        parser.error(str(error))
+    if section != BIQUAD and not (args.output and args.report):
+        parser.error("a section other than the biquad's needs --output and --report")
+    output, report_path = args.output or SIZING, args.report or REPORT
+    print(f"sizing: {section.title()}", flush=True)
 
     print("sizing: reading the gm/ID tables", flush=True)
     table = gmid.load(args.build)
-    design, history = calibrate(table, args.build)
+    design, history = calibrate(table, args.build, section)
     print(f"sizing: IBIAS {design.ibias * 1e6:.2f} uA, unit {design.unit} um, "
           f"tuning {design.k_bottom:.3f} to {design.k_top:.2f}", flush=True)
 
@@ -621,13 +717,15 @@ def main(argv=None):
              simulate(design, args.build, "ff_cold", design.k_bottom * design.ibias * 1e6))
     slopes = {corner: tuple(simulate(design, args.build, corner, design.ibias * 1e6 * factor)[1]
                             for factor in (1 - S_STEP, 1 + S_STEP)) for corner in S_CORNERS}
-    trade = [Design(table, scale, design.calibration) for scale in TRADE_SCALES]
-    pair_trade = [Design(table, SCALE, {"f0": design.calibration["f0"]}, pair_top) for pair_top in TRADE_PAIR_TOP]
+    trade = [Design(table, scale, design.calibration, section=section, counts=design.counts) for scale in TRADE_SCALES]
+    pair_trade = [Design(table, SCALE, {"f0": design.calibration["f0"]}, pair_top, section, design.counts)
+                  for pair_top in TRADE_PAIR_TOP]
     print("sizing: trade tables done", flush=True)
-    SIZING.write_text(design.sizing())
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(report(design, trade, history, final, args.run, pair_trade, slopes))
-    print(f"sizing: wrote {SIZING.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}", flush=True)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(design.sizing())
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(report(design, trade, history, final, args.run, pair_trade, slopes))
+    print(f"sizing: wrote {output} and {report_path}", flush=True)
     return 0
 
 

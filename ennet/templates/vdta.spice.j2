@@ -4,7 +4,7 @@
 
 * {{ title }}
 {% for role, nets in instances.items() %}
-X{{ role }} {{ nets | join(" ") }} vdta_{{ role }}
+X{{ role }} {{ nets | join(" ") }} {{ name }}_{{ role }}
 {% endfor %}
 {% endfor %}
 .ends {{ name }}

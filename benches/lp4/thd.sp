@@ -1,0 +1,47 @@
+Fourth-order low-pass LP distortion
+
+* IBIAS and VCM come from the sizing, in build/spice/khn_lp4_bias.spice.
+
+.options reltol=1e-5
+
+* supply, bias and reference
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ibias VDD IBIAS dc {ibias}
+vref VCM VSS dc {vcm}
+
+* 5 uA peak at 100 kHz into IN of section 1
+iin VCM IN dc 0 sin(0 5u 100k)
+
+* output load, the current positive out of the pin
+vlp LP VCM dc 0
+
+xdut VDD VSS IBIAS VCM IN LP khn_lp4
+
+.control
+set num_threads=1
+
+* Three periods settle the cascade, whose slowest envelope (the high-Q section)
+* decays with 2Q/w0, about 0.4 us at 1 MHz. The last two periods are measured
+* on a 5 ns grid.
+tran 5n 50u 30u 25n
+linearize i(vlp)
+
+* Fourier coefficients over exactly two periods: 4000 points, the last one dropped
+let x = i(vlp)[0,3999]
+let t = time[0,3999]
+let w = 2 * pi * 100e3
+let h1 = 2 * sqrt(mean(x * cos(w * t))^2 + mean(x * sin(w * t))^2)
+let h2 = 2 * sqrt(mean(x * cos(2 * w * t))^2 + mean(x * sin(2 * w * t))^2)
+let h3 = 2 * sqrt(mean(x * cos(3 * w * t))^2 + mean(x * sin(3 * w * t))^2)
+let h4 = 2 * sqrt(mean(x * cos(4 * w * t))^2 + mean(x * sin(4 * w * t))^2)
+let h5 = 2 * sqrt(mean(x * cos(5 * w * t))^2 + mean(x * sin(5 * w * t))^2)
+
+let lp_thd_pct = 100 * sqrt(h2^2 + h3^2 + h4^2 + h5^2) / h1
+let lp_hd2_pct = 100 * h2 / h1
+let lp_hd3_pct = 100 * h3 / h1
+let lp_peak_ua = 1e6 * h1
+print lp_thd_pct lp_hd2_pct lp_hd3_pct lp_peak_ua
+.endc
+
+.end

@@ -128,6 +128,18 @@ The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves 
 
 `python3 -m ennet.design.sizing` sizes the biquad from the gm/ID tables and writes the sizing file and `doc/reports/sizing.md`. It sizes the pairs for gm/ID = 20 at the top of the tuning list at ss and 85 C, a fixed point of eight rounds between the pair's width and the top of the list, and the loads and flips for their own gm/ID there, no narrower than their Metal3 straps need. The tails are 8 um long and as narrow as their straps allow, so that they copy IBIAS at a slope near 1 and the list spans less. The report's second trade table weighs the pairs' gm/ID at the top from 14 to 22 against THD, area and the span. It takes C1 and C2 from gm2/(Q·ω0), and estimates noise, THD, supply, mirror poles, margins and area at every corner. It then runs the `ac` bench on the schematic through `signoff sim` at tt, ss_hot and ff_cold, four rounds, to centre f0 at tt and to place the ends of the tuning list. The report gives the design point, the estimates against every row, the calibration runs and a table of the trade against the bias scale.
 
+The same command sizes a section of another block from its f0, Q and gm2/gm1 (`--f0`, `--q`, `--ratio`, the gm2 stage's units of every gm1 device), which then needs `--output` and `--report`. Without them it sizes the biquad's section (1 MHz, 0.707 and 2), and `make sizing-check` (part of `make test`) runs it so and fails unless it writes `ennet/blocks/khn_sizing.toml` byte for byte. C2 = (gm2/gm1)·gm1/(Q·ω0) and C1 = C2·Q²/(gm2/gm1) set the capacitors. The unit counts are multiples of the array's five rows with at most one odd column count, so that both centroids lie on the middle column. Of the counts whose hand Q lies within 2 % of the target, the sizing takes those whose product is nearest 200·(gm2/gm1), which keeps the units near the biquad's size. Each calibration round divides the target Q by the rise that the bench reads at tt over the counts' hand Q, which is what the mirrors' excess phase adds, and chooses the counts again. The biquad's 10 and 40 units lie 1.6 % from its centred Q, so its counts stay. The low-pass's high-Q section was sized with
+
+    python3 -m ennet.design.sizing --build build --q 1.3066 --ratio 2 --output ennet/blocks/khn_lp4_high_q.toml --report doc/reports/sizing_lp4_high_q.md
+
+which prints each calibration run and ends
+
+    sizing: ac at ff_cold, IBIAS 6.037 uA: f0 LP 1.3778 MHz, BP 1.3961 MHz, Q 1.3156
+    sizing: trade tables done
+    sizing: wrote ennet/blocks/khn_lp4_high_q.toml and doc/reports/sizing_lp4_high_q.md
+
+and its file names its inputs in its first two lines. A section whose gm2/gm1 is not 2 adds `[stages] gm2_units`.
+
 `python3 -m ennet.design.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.6, 0.8, 1, 2, 4 and 8 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.design.gmid.lookup` and `ennet.design.gmid.at_density` interpolate them at a gm/ID or a current density.
 
 ### Headroom and sensitivity
@@ -185,4 +197,8 @@ The biquad's benches read the nominal IBIAS, VCM and the nine values `tune_1` to
 
 ## Known misses
 
-A test case that fails stays in as an expected failure and is listed here, so that it shows in every pytest run without failing CI. No case is listed at present.
+A test case that fails stays in as an expected failure and is listed here, so that it shows in every pytest run without failing CI.
+
+| case | what it shows |
+|---|---|
+| `tests/test_lp4_benches.py::test_garbled_bias_suffix_raises` | ngspice reads an unknown scale suffix as none, so a bias file with `.param ibias = 5q` runs at 5 A and the `supply` bench prints figures instead of failing. The same holds for the biquad's benches, since the runner does not read the bias values. |
