@@ -11,9 +11,9 @@ from .cells import CELLS
 
 
 
-def lp4_netlist(sizing, name):
+def lp4_netlist(sizing, name, sections=None):
     """The low-pass from its own section sizings, which the biquad's sizing does not set."""
-    return khn.khn_lp4(khn.lp4_sizings(), name)
+    return khn.khn_lp4(khn.lp4_sizings(sections), name)
 
 
 # Blocks built from the sizing: the netlist, and the layout where it is drawn
@@ -30,6 +30,8 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--no-layout", action="store_true")
     parser.add_argument("--sizing", type=Path, default=khn.SIZING, help="sizing of the blocks and their bias")
+    parser.add_argument("--lp4", type=Path, nargs=2, metavar=("HIGH_Q", "LOW_Q"),
+                        help="sizings of the low-pass's sections in place of the committed ones")
     args = parser.parse_args(argv)
 
     names = args.cells or list(CELLS) + list(BLOCKS)
@@ -41,8 +43,10 @@ def main(argv=None):
     try:
         sizing = khn.load_sizing(args.sizing)
         bias = khn.bias(sizing, args.sizing)
-        lp4_bias = khn.lp4_bias(khn.lp4_sizings()) if "khn_lp4" in names else None
-        netlists = {name: BLOCKS[name][0](sizing, name) for name in names if name in BLOCKS}
+        lp4_bias = khn.lp4_bias(khn.lp4_sizings(args.lp4), args.lp4) if "khn_lp4" in names else None
+        netlists = {name: BLOCKS[name][0](sizing, name) for name in names if name in BLOCKS and name != "khn_lp4"}
+        if "khn_lp4" in names:
+            netlists["khn_lp4"] = lp4_netlist(sizing, "khn_lp4", args.lp4)
     except (OSError, ValueError, KeyError) as error:
         print(f"BUILD FAIL: cannot use the sizing {args.sizing}: {error}", flush=True)
         return 1
@@ -55,7 +59,7 @@ def main(argv=None):
     print(f"bias    khn_bias from {args.sizing}", flush=True)
     if lp4_bias:
         (build / "spice" / "khn_lp4_bias.spice").write_text(lp4_bias)
-        print("bias    khn_lp4_bias from the low-pass's section sizings", flush=True)
+        print(f"bias    khn_lp4_bias from {' and '.join(str(path) for path in args.lp4 or khn.LP4_SECTIONS)}", flush=True)
 
     for name in names:
         if name in BLOCKS:
