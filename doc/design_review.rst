@@ -478,3 +478,78 @@ are below, each with the run that covers it.
        drawn.
      - LVS (netgen in ``signoff`` and the kit's KLayout deck) and R-C
        extraction of the compacted biquad at f87e3e0 pass.
+
+Reading of the fourth-order low-pass
+------------------------------------
+
+The low-pass is built on the schematic from two generated sections, and
+rows L1 to L5 of the shared design review's reading of it are below, each
+with the run that covers it. The low-pass has no layout yet, so every
+figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and what it shows
+   * - L1
+     - Each section's gm2 HD3 reaches LP weighted by about 3ω/(Q·ω0), and
+       the two add in phase, so two sections of the biquad's gm2/gm1 read
+       about 1.6 % THD at ss_hot, and the low-Q section carries about 70 %
+       of it.
+     - The sizing takes gm2/gm1 as an input. The low-Q section takes four
+       units of every gm1 device in its gm2 stage (gm2/gm1 = 4, C1:C2 =
+       10:135), and the high-Q section keeps the biquad's 2.
+     - Three attempts at bd5c7c0 (the low-pass report, section Attempts
+       for noise, distortion and supply): THD at ss_hot 1.467 % at
+       gm2/gm1 = 2, 0.946 % at 3 and 0.782 % at 4. The attempts give the
+       low-Q section 66 % of the HD3 at 2 and 32 % at 4, and that split
+       predicts the third attempt within 1.9 %. ``signoff run
+       signoff/lp4.toml`` at bd5c7c0: THD at most 0.782 % over the 11
+       corners on the schematic.
+   * - L2
+     - With the low-Q section first, the high-Q section's noise reaches LP
+       unfiltered, and a larger gm2 tail brings the noise to the row.
+     - The high-Q section comes first. The noise is read at ff_cold beside
+       THD at ss_hot on each attempt.
+     - ``signoff run signoff/lp4.toml`` at bd5c7c0: LP noise 14.87 nA at
+       ff_cold and 14.40 nA at tt, against the row's 15 nA and the plan's
+       budget of 13.5 nA, which is not met. Attempt 3 (gm2/gm1 = 3) reads
+       13.74 nA with THD 0.946 %. The largest input near f3 for 1 % THD
+       is in the low-pass report, section Largest input near the
+       cut-off.
+   * - L3
+     - Halving section 2's C2 moves f0 with Q, so a fault on the peaking
+       row would not be caught.
+     - The fault ``lp4_c_swap`` swaps the high-Q section's C1 and C2 unit
+       counts (20:25 to 25:20), which keeps C1·C2 and raises its Q by
+       1.25.
+     - ``signoff run signoff/lp4.toml`` at bd5c7c0: the fault is caught by
+       the peaking row on the schematic, 0.62 to 0.84 dB over the 11
+       corners (0.84 dB at ff_cold), against the probe's 0.79 dB at tt.
+   * - L4
+     - f3 moves by about 0.6 times each section's Q error, and the Qs move
+       over the tuning list, so the biquad's f0 margins do not carry over
+       to f3.
+     - Each calibration round of the sizing chooses the unit counts again
+       for the Q that the bench reads, so each section's Q is centred at
+       tt within the 2 % that the counts allow. The tuning row is judged
+       on the cascade's f3.
+     - ``python3 -m ennet.design.lp4_sections`` at bd5c7c0: the high-Q
+       section's Q runs from −3.2 % (ss_hot, lowest bias) to +3.3 %
+       (ff_cold, highest), the low-Q section's from 0.0 to +1.7 %. f3 is
+       0.2362 MHz at the ff_cold bottom and 2.115 MHz at the ss_hot top,
+       and peaking stays at or under 0.060 dB and the gain at f3/2 at or
+       above −0.089 dB at every point. Q2 was not set high on purpose,
+       since the top of the list keeps 0.115 MHz.
+   * - L5
+     - A resistor-degenerated gm2 pair changes gm2/gm1 fifteen-fold in
+       gm·R over the list and fails the tuning rows.
+     - No source resistor. gm2/gm1 is set by unit copies of the gm1 stage's
+       own devices, so it holds at every bias.
+     - ``signoff run signoff/lp4.toml`` at bd5c7c0: peaking at most
+       0.060 dB and the gain at f3/2 at least −0.089 dB over the tuning
+       list at all 11 corners.

@@ -140,14 +140,14 @@ EXTRA = [("ac", ["f0_split_pct", "peak_above_5mhz_db"]), ("thd", ["lp_hd2_pct", 
          ("tune", ["f0_split_top_pct", "s_f0_ib"]), ("supply", ["lp_dc_ua"])]
 
 
-def printed_table(values_path, corners, title):
+def printed_table(values_path, corners, title, extra=EXTRA):
     """Lines of a table of the figures printed beside the rows, read from each corner's run log."""
     spec = Path(values_path).parent
     printed = {bench: bench_figures(spec, bench, names, [c for c in corners if (spec / bench / c).is_dir()])
-               for bench, names in EXTRA if (spec / bench).is_dir()}
+               for bench, names in extra if (spec / bench).is_dir()}
     if not printed:
         return []
-    columns = [(bench, name) for bench, names in EXTRA if bench in printed for name in names]
+    columns = [(bench, name) for bench, names in extra if bench in printed for name in names]
     lines = ["", title, "", "| corner | " + " | ".join(f"{bench}.{name}" for bench, name in columns) + " |",
              "|---|" + "---|" * len(columns)]
     for corner in corners:
@@ -157,7 +157,7 @@ def printed_table(values_path, corners, title):
     return lines
 
 
-def schematic(values_path, limits_path, run, ibias_ua=None):
+def schematic(values_path, limits_path, run, ibias_ua=None, title="Biquad on the schematic", extra=EXTRA):
     """Markdown of every binding figure at every corner, with the binding corner and margin of each row."""
     corners, rows = read_limits(limits_path)
     values = read_values(values_path)
@@ -169,7 +169,7 @@ def schematic(values_path, limits_path, run, ibias_ua=None):
     # one column a row measured at every corner
     per_corner = [name for name in binding if "samples" not in rows[name]]
     lines = [
-        "# Biquad on the schematic",
+        f"# {title}",
         "",
         f"This report is written by `python3 -m ennet.reports` from `{Path(values_path).as_posix()}`, "
         f"the figures of {run}. Every figure is from the schematic netlist, before any layout.",
@@ -200,7 +200,7 @@ def schematic(values_path, limits_path, run, ibias_ua=None):
             lines.append(f"- {name}: {value:.4g} {rows[name].get('unit', '')} at {where} "
                          f"({limit_text(rows[name])})")
 
-    lines += printed_table(values_path, corners, "Figures the benches print beside the rows:")
+    lines += printed_table(values_path, corners, "Figures the benches print beside the rows:", extra)
 
     # supply against the hand count
     if ibias_ua is not None and "idd" in values:
@@ -373,6 +373,9 @@ def main(argv=None):
     parser.add_argument("--ibias-ua", type=float, help="nominal IBIAS, for the supply's hand count")
     parser.add_argument("--run", required=True, help="words that name the run that made the values")
     parser.add_argument("--output", default="doc/reports/schematic.md")
+    parser.add_argument("--title", default="Biquad on the schematic", help="the schematic report's title")
+    parser.add_argument("--printed", nargs="*", metavar="BENCH=NAME,NAME",
+                        help="figures printed beside the rows, in place of the biquad's")
     parser.add_argument("--schematic", nargs="*", help="values.csv files of schematic runs: write the extracted report")
     parser.add_argument("--netlist", default="build/signoff/khn/netlists/khn_biquad.spice")
     parser.add_argument("--report-json", default="build/signoff/khn/report.json")
@@ -390,7 +393,14 @@ def main(argv=None):
                              caps_pf(khn.load_sizing()), args.steps, goals=True)
             text = append_sections(text, args.sections)
         else:
-            text = schematic(args.values, args.limits, args.run, args.ibias_ua)
+            extra = EXTRA
+            if args.printed is not None:
+                pairs = [entry.partition("=") for entry in args.printed]
+                if any(not bench or not names for bench, _, names in pairs):
+                    raise ReportError(f"--printed takes BENCH=NAME,NAME, not {' '.join(args.printed)}")
+                extra = [(bench, names.split(",")) for bench, _, names in pairs]
+            text = append_sections(schematic(args.values, args.limits, args.run, args.ibias_ua, args.title, extra),
+                                   args.sections)
     except (OSError, ReportError, RuntimeError) as error:
         print(f"report: {error}", flush=True)
         return 1

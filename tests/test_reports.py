@@ -288,3 +288,34 @@ def test_a_missing_or_empty_section_fails(tmp_path):
         reports.append_sections("# Report\n", [empty])
     with pytest.raises(OSError):
         reports.append_sections("# Report\n", [tmp_path / "absent.md"])
+
+
+def test_schematic_title_and_sections(tmp_path):
+    values, limits = write(tmp_path, [("noise", "tt", 8.0), ("reach", "tt", 3.0), ("q", "tt", 0.7)])
+    section = tmp_path / "study.md"
+    section.write_text("## Attempts\n\nwritten by hand\n")
+    status = reports.main(["--values", str(values), "--limits", str(limits), "--run", "a test run",
+                           "--title", "Low-pass on the schematic", "--sections", str(section),
+                           "--output", str(tmp_path / "out.md")])
+    text = (tmp_path / "out.md").read_text()
+    print(text)
+    assert status == 0
+    assert text.startswith("# Low-pass on the schematic\n")
+    assert text.endswith("## Attempts\n\nwritten by hand\n")
+
+
+def test_schematic_with_an_empty_or_missing_section_fails(tmp_path):
+    values, limits = write(tmp_path, [("noise", "tt", 8.0), ("reach", "tt", 3.0), ("q", "tt", 0.7)])
+    (tmp_path / "empty.md").write_text("\n")
+    for section in (tmp_path / "empty.md", tmp_path / "none.md"):
+        status = reports.main(["--values", str(values), "--limits", str(limits), "--run", "a test run",
+                               "--sections", str(section), "--output", str(tmp_path / "out.md")])
+        assert status == 1 and not (tmp_path / "out.md").exists()
+
+
+@pytest.mark.parametrize("printed", [["thd"], ["=lp_hd2_pct"], ["thd="]])
+def test_schematic_with_a_garbled_printed_list_fails(tmp_path, printed):
+    values, limits = write(tmp_path, [("noise", "tt", 8.0), ("reach", "tt", 3.0), ("q", "tt", 0.7)])
+    status = reports.main(["--values", str(values), "--limits", str(limits), "--run", "a test run",
+                           "--printed", *printed, "--output", str(tmp_path / "out.md")])
+    assert status == 1 and not (tmp_path / "out.md").exists()

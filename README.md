@@ -8,7 +8,7 @@ You run two commands on a fresh machine:
 
 ```
 make         # installs the Python dependencies and builds every netlist, layout and the biquad's LEF into build/
-make test    # builds, runs pytest, the ring check, the kit's KLayout LVS, `signoff run` on every configuration and the model check, then prints signoff/pending
+make test    # builds, runs pytest, the ring check, the kit's KLayout LVS, `signoff run` on every configuration, the model check and the sizing check, then prints signoff/pending
 ```
 
 `make check-rings` runs the ring-continuity check alone on what `make build` left in `build/`, and `make klayout-lvs` the kit's KLayout LVS deck. Three design steps are run by hand and are not part of `make test`: `make gmid` sweeps the kit's devices into `build/gmid/`, `make sizing` sizes the biquad from those tables and rewrites `ennet/blocks/khn_sizing.toml` and `doc/reports/sizing.md`, and `make vdta-read` puts the extracted VDTA into the biquad and writes `doc/reports/vdta.md`. One more design step, `python3 -m ennet.design.mismatch --build build --jobs N`, runs the `ac` bench on the schematic with the mismatch of one device group at a time and writes `doc/reports/mismatch.md`, each group's share of the f0 spread. Three more targets are run by hand on the extracted biquad after `make build`: `make picture` renders the layout picture below, `make yields` runs 300 mismatch samples of `ac` at tt and of `thd` at ss_hot and counts them against their rows (`python3 -m ennet.yields`), and `make crossings` runs the corner crossings of `signoff/crossings/khn.toml` and writes `doc/reports/crossings.md` (`python3 -m ennet.crossings`). Each takes `JOBS=N` for its cores.
@@ -48,6 +48,8 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 `signoff run signoff/NAME.toml` judges one design and prints its verdict on the last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not built or not met yet. `SIGNOFF FAIL` fails `make test` and CI.
 
+`signoff/lp4.toml` judges the fourth-order low-pass. Its layout is not drawn yet (`layout = ""`), so each row is judged on the schematic as the item ROW/schematic, which must pass, while the row itself stands in `signoff/pending` as `lp4:spec:ROW` until the extracted low-pass meets it. The run ends `SIGNOFF OPEN`. Its fault `lp4_c_swap` (`tests/faults/lp4_c_swap.patch`) swaps the high-Q section's C1 and C2 unit counts, which keeps its f0 and raises its Q by 1.25, and the peaking row must catch it on the schematic.
+
 ### Layout rules
 
 `signoff`'s drc runs the kit's KLayout DRC deck on every drawn cell. Its logs for the biquad (`build/signoff/khn/drc/front.log` and `back.log`, from `signoff run signoff/khn.toml --only drc,lvs,pex` at ea466d7) show it executing LU.b, the latch-up rule on the distance from N+ diffusion in the p-well to a substrate tie, the wide-metal spacing rules M1.e and M1.f to M5.e and M5.f, and TM1.b, TM2.b and TM2.bR. The project therefore writes no script of its own for those rules, since a second copy of a sign-off check can only disagree with it. Ring continuity (`make check-rings`) stays the one own layout check, because no DRC rule sees a missing segment of a guard ring.
@@ -80,6 +82,20 @@ The VDTA is described once in `ennet.blocks.khn` (`VDTA`: each instance by role 
 | LP, BP, HP | | outputs; HP is C1's bottom plate |
 
 Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail. Each side's PMOS diode load is a ratioed mirror whose copies feed the outputs and an NMOS flip, and each flip is a cascoded mirror (`ennet.primitives.cascode.cascode_mirror`) whose reference is a cascode diode stacked on the mirror diode. The cascode gates then sit one gate voltage above the mirror's, so every NMOS sink holds its diode's VDS at any output voltage above about 0.5 V. A plus copy adds a PMOS copy of one side to an NMOS sink of the other, and a minus copy does the reverse. The gm2 stage takes two units of every gm1 device, so gm2 = 2·gm1 at any inversion level. The bias mirror's IBIAS diode feeds the gm1 tail at 1 to 1 and the gm2 tail at 1 to 2, the latter with eight fingers.
+
+### Fourth-order low-pass
+
+`khn_lp4` is a fourth-order Butterworth low-pass from two biquad sections, the high-Q section (Q 1.3066) first, so that the low-Q section (Q 0.5412) filters its noise. The LP current of section 1 flows into IN of section 2, which sits at VCM. `ennet.blocks.khn.khn_lp4` renders each section from its own sizing, `ennet/blocks/khn_lp4_high_q.toml` and `ennet/blocks/khn_lp4_low_q.toml`, as a biquad whose cells carry the section's name (`khn_lp4_s1_vdta_pair1` and so on), since the two VDTAs differ. The high-Q section keeps the biquad's gm2/gm1 = 2 with 20 and 25 units of 22.89 um. The low-Q section's gm2 stage takes four units of every gm1 device (gm2/gm1 = 4, `[stages] gm2_units`) with 10 and 135 units of 21.18 um, because its gm2 pair's HD3 reaches LP with about twice the weight of the high-Q section's, and a gm2 of four times gm1 halves the swing at that pair's gates (v_z = I_in/gm2), which takes its HD3 to about a quarter. `make build` writes `build/spice/khn_lp4.spice` and `build/spice/khn_lp4_bias.spice`. The low-pass has no layout yet.
+
+| pin | low-pass |
+|---|---|
+| VDD, VSS | supply |
+| IBIAS | both sections' IBIAS pins, so their two bias diodes, alike in both sizings, share the current equally |
+| VCM | both sections' VCM |
+| IN | node p of section 1 |
+| LP | LP of section 2 |
+
+One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.034 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, whose source must then take a current of the signal's size, and both HP plates (C1's bottom plates) to VSS.
 
 ### VDTA layout
 
@@ -190,10 +206,15 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `thd` | `khn_biquad` | `lp_thd_pct` of a 5 µA peak sine at 100 kHz, from harmonics 2 to 5 over the two whole periods after 30 µs of settling, with `lp_hd2_pct`, `lp_hd3_pct` and `lp_peak_ua` |
 | `tune` | `khn_biquad`, swept point by point over each IBIAS of the sizing's list and 0.95 and 1.05 times the nominal, each point's AC sweep from 20 kHz to 20 MHz | `f0_low_mhz` (the higher of the LP and BP f0 at the lowest bias), `f0_high_mhz` (the lower of the two at the highest), `q_min`, `q_max`, `f0_split_top_pct` and `s_f0_ib` (d ln f0_bp / d ln IBIAS at the nominal bias), and for each point K of the list `f0_lp_K` and `f0_bp_K` (MHz) and `q_K`, which no row judges |
 | `supply` | `khn_biquad` | `idd_ua`, the current out of the VDD source, which feeds the IBIAS source too, `lp_dc_ua`, the LP current with no input, and `ibias_v`, the IBIAS pin's voltage; pin currents and voltages only, so it runs on the extracted netlist |
+| `lp4/response` | `khn_lp4` at its nominal IBIAS | `f3_mhz`, where LP falls 3 dB below its gain at 10 kHz (the first point of the sweep), `peak_db`, the highest gain from 10 kHz to f3 over that gain, `half_db`, the gain at f3/2, and `atten_db`, the gain at 10 kHz over the gain at 4·f3 on the same sweep |
+| `lp4/noise` | `khn_lp4` | `lp_noise_na` over 1 kHz to 2 MHz, as `noise` |
+| `lp4/thd` | `khn_lp4` | `lp_thd_pct` of a 5 µA peak sine at 100 kHz, as `thd`, with `lp_hd2_pct`, `lp_hd3_pct` and `lp_peak_ua` |
+| `lp4/tune` | `khn_lp4` over the nine points of its list | `f3_low_mhz`, `f3_high_mhz`, `peak_max_db`, `half_min_db`, and `f3_K`, `peak_K` and `half_K` for each point K |
+| `lp4/supply` | `khn_lp4` | `idd_ua`, `lp_dc_ua` and `ibias_v`, as `supply` |
 
 The `pair`, `mirror` and `caps` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`), and `caps` also with C2 above four times C1 and with C1 open, which fails. The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
 
-The biquad's benches read the nominal IBIAS, VCM and the nine values `tune_1` to `tune_9` of the tuning list from `build/spice/khn_bias.spice`, which `make build` writes from the sizing, so no bench retypes them. The noise, THD, tuning and supply methods are checked in `tests/test_bench_methods.py`.
+The biquad's benches read the nominal IBIAS, VCM and the nine values `tune_1` to `tune_9` of the tuning list from `build/spice/khn_bias.spice`, which `make build` writes from the sizing, so no bench retypes them. The noise, THD, tuning and supply methods are checked in `tests/test_bench_methods.py`. The low-pass's benches read `build/spice/khn_lp4_bias.spice` in the same way, and `tests/test_lp4_benches.py` checks them on `models/lp4_ideal.sp`, two G-source sections with the pins of `khn_lp4`: f3 within 0.5 % of the sections' f0, no peaking, −0.017 dB at f3/2 and 48.2 dB at 4·f3 for the Butterworth pair, and 0.20 dB of peaking with the high-Q section's Q 10 % up, each also against a hand calculation of the same cascade, with cases just inside and just past each row.
 
 ## Known misses
 

@@ -47,4 +47,4 @@ The least margin of each row over the corners that it judges is given below. A n
 | tune_peaking | highest | ff_cold | 0.05983 dB | +0.44 dB |
 | tune_droop | highest | ss_hot | -0.08899 dB | +0.411 dB |
 
-This report was written by `python3 -m ennet.design.lp4_sections --build build --jobs 2` at commit f545697 with uncommitted changes. You can run the same command again after `make build`. Its runs are kept under `lp4_sections` in the build folder.
+This report was written by `python3 -m ennet.design.lp4_sections --build build --jobs 2` at commit bd5c7c0. You can run the same command again after `make build`. Its runs are kept under `lp4_sections` in the build folder.
