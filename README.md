@@ -97,6 +97,8 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 
 One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.034 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, whose source must then take a current of the signal's size, and both HP plates (C1's bottom plates) to VSS.
 
+The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.84 uA peak at tt, 3.32 uA at ss_hot and 3.62 uA at ff_cold on the schematic (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the section sizings of bd5c7c0), against the 5 uA of the THD row at 100 kHz. `doc/reports/lp4_schematic.md` gives every row at every corner from `signoff run signoff/lp4.toml`, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
+
 ### VDTA layout
 
 The VDTA is drawn as one column, symmetric about a vertical axis, about as high as the capacitor array beside it. Each primitive is its own cell (`vdta_pair1`, `vdta_load1a` and so on, named as the netlist's subcircuits), so LVS compares the VDTA cell by cell.

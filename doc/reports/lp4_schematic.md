@@ -1,0 +1,103 @@
+# Fourth-order low-pass on the schematic
+
+This report is written by `python3 -m ennet.reports` from `build/signoff/lp4/spec/values.csv`, the figures of signoff run signoff/lp4.toml at bd5c7c0 on two cores. Every figure is from the schematic netlist, before any layout.
+
+| corner | f3 | peaking | droop | stopband | tune_f3_low | tune_f3_high | tune_peaking | tune_droop | lp_noise | lp_thd | idd |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.007 | 0 | -0.03134 | 48.6 | 0.1768 | 2.852 | 0.001695 | -0.03682 | 14.4 | 0.6181 | 162 |
+| tt_cold |  | 0 | -0.02035 | 48.7 | 0.2033 | 3.307 | 0.003941 | -0.02967 | 14.55 | 0.5795 | 160.2 |
+| tt_hot |  | 0 | -0.04332 | 48.52 | 0.1529 | 2.413 | 4.091e-05 | -0.04553 | 14.17 | 0.6767 | 163.9 |
+| ss_cold |  | 0 | -0.04716 | 48.41 | 0.1791 | 2.881 | 0.0008772 | -0.06103 | 14.27 | 0.7073 | 155.8 |
+| ss_hot |  | 0 | -0.06651 | 48.26 | 0.135 | 2.115 | 0 | -0.08899 | 13.93 | 0.7825 | 160.5 |
+| ff_cold |  | 0.01903 | 0.01477 | 49.07 | 0.2362 | 3.855 | 0.05983 | -0.007289 | 14.87 | 0.4972 | 164.5 |
+| ff_hot |  | 0.002013 | -0.01172 | 48.85 | 0.1754 | 2.798 | 0.006846 | -0.03239 | 14.48 | 0.5879 | 167.4 |
+| fs_cold |  | 0 | -0.0226 | 48.68 | 0.2051 | 3.328 | 0.007523 | -0.03315 | 14.7 | 0.5639 | 161.4 |
+| fs_hot |  | 0 | -0.04612 | 48.5 | 0.1533 | 2.424 | 0 | -0.04863 | 14.28 | 0.6743 | 164.9 |
+| sf_cold |  | 0.0005417 | -0.01624 | 48.73 | 0.2029 | 3.301 | 0.005804 | -0.02443 | 14.41 | 0.6039 | 158.9 |
+| sf_hot |  | 0 | -0.03868 | 48.55 | 0.1526 | 2.411 | 0.0003673 | -0.04752 | 14.08 | 0.6817 | 163 |
+
+| row | limit | unit | worst | where | margin | margin of the limit |
+|---|---|---|---|---|---|---|
+| f3 | 0.95 to 1.05 | MHz | 1.007 | tt | 0.0431 | 4.1 % |
+| peaking | at most 0.5 | dB | 0.01903 | ff_cold | 0.481 | 96.2 % |
+| droop | at least -0.5 | dB | -0.06651 | ss_hot | 0.433 | 86.7 % |
+| stopband | at least 45 | dB | 48.26 | ss_hot | 3.26 | 7.3 % |
+| peaking_mismatch | at most 0.5 | dB | 0.1685 | tt sample 24 | 0.332 | 66.3 % |
+| tune_f3_low | at most 0.25 | MHz | 0.2362 | ff_cold | 0.0138 | 5.5 % |
+| tune_f3_high | at least 2 | MHz | 2.115 | ss_hot | 0.115 | 5.7 % |
+| tune_peaking | at most 0.5 | dB | 0.05983 | ff_cold | 0.44 | 88.0 % |
+| tune_droop | at least -0.5 | dB | -0.08899 | ss_hot | 0.411 | 82.2 % |
+| lp_noise | at most 15 | nA rms | 14.87 | ff_cold | 0.131 | 0.9 % |
+| lp_thd | at most 1 | % | 0.7825 | ss_hot | 0.218 | 21.8 % |
+| idd | at most 300 | uA | 167.4 | ff_hot | 133 | 44.2 % |
+
+Stretch rows, printed only:
+
+- f3_spread: 0.01451  at tt, sigma/mean of 40 samples (at most 0.03)
+
+Figures the benches print beside the rows:
+
+| corner | thd.lp_hd2_pct | thd.lp_hd3_pct | supply.lp_dc_ua |
+|---|---|---|---|
+| tt | 0.3366 | 0.518 | -0.5273 |
+| tt_cold | 0.3526 | 0.4596 | -0.2019 |
+| tt_hot | 0.3321 | 0.5891 | -0.8465 |
+| ss_cold | 0.4278 | 0.5626 | 0.5487 |
+| ss_hot | 0.3434 | 0.7023 | -0.3383 |
+| ff_cold | 0.3315 | 0.3704 | -0.8581 |
+| ff_hot | 0.3295 | 0.4865 | -1.298 |
+| fs_cold | 0.3419 | 0.4481 | -0.5421 |
+| fs_hot | 0.3427 | 0.5802 | -1.083 |
+| sf_cold | 0.3796 | 0.4693 | 0.1695 |
+| sf_hot | 0.3305 | 0.5957 | -0.5902 |
+
+## Against the hand Butterworth figures and the probe
+
+The sections below are written by hand from the runs they name. The hand figures are those of an ideal fourth-order Butterworth response: f3 equal to the sections' f0, no peaking, −0.017 dB at f3/2 and 10·log10(1 + 4⁸) = 48.2 dB at 4·f3. The probe is the one in the plan (Ennet architecture, section Fourth-order low-pass), two sections of the biquad's sizing at 9cb6226 with 18:24 and 8:56 units, the high-Q section first. It read the attenuation at a fixed 4 MHz, not at 4·f3.
+
+| figure | hand | probe at tt | this sizing at tt | this sizing at its worst corner |
+|---|---|---|---|---|
+| f3 (MHz) | 1.000 | 0.941 | 1.007 | 0.758 at ss_hot, 1.357 at ff_cold (not judged there) |
+| peaking (dB) | 0 | 0 | 0 | 0.019 at ff_cold |
+| gain at f3/2 (dB) | −0.017 | | −0.031 | −0.067 at ss_hot |
+| attenuation at 4·f3 (dB) | 48.2 | 49.7 at 4 MHz | 48.6 | 48.3 at ss_hot |
+| LP noise (nA rms) | | 11.8 | 14.40 | 14.87 at ff_cold (probe 12.35) |
+| THD (%) | | 1.27 | 0.62 | 0.78 at ss_hot (probe 1.58) |
+| supply (uA) | | | 162.0 | 167.4 at ff_hot |
+
+The figures of this sizing come from `signoff run signoff/lp4.toml` at bd5c7c0, the table above. The gain at f3/2 reads −0.031 dB at tt. An ideal cascade with the two sections' measured Q at tt (1.2968 and 0.5460, both at one f0) gives +0.016 dB there, by a hand calculation of the transfer function, so the Q errors alone do not explain it. The sections' f0 of LP and BP differ by up to 2 %, which that calculation leaves out. `doc/reports/lp4_sections.md` gives both sections' Q at both ends of the tuning list.
+
+## Attempts for noise, distortion and supply
+
+The probe's THD missed the row because both sections' gm2 pairs add HD3 in phase, and the low-Q section's reaches LP with the larger weight (the shared design review, section Reading of the fourth-order low-pass, finding L1). Each attempt keeps the high-Q section of `ennet/blocks/khn_lp4_high_q.toml` (gm2/gm1 = 2, 20:25 units) and sizes the low-Q section for Q 0.5412 at another gm2/gm1 with `python3 -m ennet.design.sizing --q 0.5412 --ratio R`. The unit counts follow from the ratio and the Q that the calibration reads. Noise is read at ff_cold, THD at ss_hot and the supply at ff_hot, each on the same sizing.
+
+| attempt | low-Q section | noise ff_cold (nA) | noise tt (nA) | THD ss_hot (%) | HD3 ss_hot (%) | THD tt (%) | supply ff_hot (uA) | f3 tt (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | gm2/gm1 = 2, 10:70 units (`doc/reports/lp4_attempts/low_q_ratio2.toml`) | 12.57 | 12.04 | 1.467 | 1.381 | 1.178 | 130.0 | 1.004 |
+| 2, committed | gm2/gm1 = 4, 10:135 units (`ennet/blocks/khn_lp4_low_q.toml`) | 14.87 | 14.40 | 0.782 | 0.702 | 0.618 | 167.4 | 1.007 |
+| 3 | gm2/gm1 = 3, 10:105 units (`doc/reports/lp4_attempts/low_q_ratio3.toml`) | 13.74 | 13.24 | 0.946 | 0.862 | 0.754 | 148.7 | 1.000 |
+
+Attempts 1 and 3 were run at bd5c7c0 in a clean clone with
+
+    python3 -m ennet.build --no-layout --lp4 ennet/blocks/khn_lp4_high_q.toml doc/reports/lp4_attempts/ATTEMPT.toml khn_lp4
+    signoff sim -j 2 signoff/lp4.toml BENCH --corner CORNER --samples 0 --schematic
+
+for each bench and corner of the table, and `make build` afterwards puts the committed netlist back. Attempt 2 is the committed sizing, and its figures come from `signoff run signoff/lp4.toml` at bd5c7c0.
+
+Only attempt 2 meets the plan's THD budget of 0.8 % at ss_hot, and none meets both budgets. Attempt 2 holds the noise row with 0.13 nA to spare at ff_cold, against the budget of 13.5 nA. Attempt 3 holds the THD row with 0.054 % to spare and keeps 1.26 nA of noise margin. THD is the figure that mismatch spreads (the biquad's THD at ss_hot has a sigma over mean of 4.4 % over 300 samples), so a THD margin of 5 % would leave about one chip in ten above the row at ss_hot. The committed sizing is therefore attempt 2, and its noise margin is the figure to watch after extraction. The biquad's noise fell by 0.6 % from the schematic to the extracted netlist.
+
+## Each section's share of the distortion
+
+If the gm2 pair of each section adds HD3 in phase at LP, and the low-Q pair's share goes as the inverse square of its gm2/gm1 at a fixed input, then HD3 = h + x·(2/R)², where h is the high-Q section's share and x the low-Q section's at R = 2. Attempts 1 and 2 give x = 0.905 % and h = 0.476 % at ss_hot. The same two numbers predict 0.878 % at R = 3, and attempt 3 reads 0.862 %, 1.9 % lower. At R = 2 the low-Q section therefore carries 66 % of the HD3, against the plan's estimate of about 70 %, and at R = 4 it carries 32 %.
+
+## Largest input near the cut-off
+
+The first section peaks about 1.4 times near 0.8·f3, so its gm2 pair sees more swing there than at 100 kHz, where the THD row is read. `benches/lp4/thd_level.sp` drives a 0.8 MHz sine at 1, 2, 3, 4, 5, 6, 8, 10, 15 and 20 uA peak, reads LP THD from harmonics 2 to 5 on whole periods from 15 to 20 us, and prints `in_max_ua`, the amplitude at which THD reaches 1 %, by linear interpolation between the two points around the first crossing. The harmonics of 0.8 MHz lie above f3, so LP attenuates them and the figure is the distortion that a user sees at LP, not that inside the sections. It was run on a clone of f545697 into which the low-pass's files of the working tree were copied, with the same section sizings and block netlist as bd5c7c0, by `signoff sim -j 2 signoff/studies/lp4_level.toml thd_level --corner tt,ss_hot,ff_cold --schematic --samples 0`.
+
+| corner | THD at 2 uA (%) | THD at 3 uA (%) | THD at 5 uA (%) | largest input for 1 % THD |
+|---|---|---|---|---|
+| tt | 0.486 | 1.100 | 4.76 | 2.84 uA |
+| ss_hot | 0.382 | 0.808 | 2.08 | 3.32 uA |
+| ff_cold | 0.439 | 0.718 | 2.21 | 3.62 uA |
+
+Near f3 the low-pass takes at most 2.8 uA peak for 1 % THD, against the 5 uA of the THD row at 100 kHz. Below the crossing THD grows about as the square of the amplitude, so the straight-line interpolation reads about 1 % low. Above about 8 uA THD levels off near 8 % at tt and 9 % at ff_cold, where the gm2 pair runs out of tail current. The tone is fixed at 0.8 MHz, which is a different fraction of f3 at ss_hot (0.76 MHz) and ff_cold (1.36 MHz), so the three corners are not read at the same point of the response.
