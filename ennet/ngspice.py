@@ -112,8 +112,9 @@ def run(bench, run_dir, includes=(), figures=(), vdd=1.2, params=None, repeated=
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)
     if header:
         env["PDK_ROOT"] = kit.pdk_root()
+    # A garbled expression can make ngspice print bytes that are not UTF-8 in its error message.
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, errors="replace")
     log = result.stdout + result.stderr
     (run_dir / "ngspice.log").write_text(log)
 
