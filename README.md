@@ -56,16 +56,17 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 ### Run times
 
-`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives both sign-off runs of `.ci/run` on a clean clone of main at 0c21381, restricted to two cores with `taskset -c 5,6` and an empty HOME, as CI has. The primitives' row covers the eight primitive cells, and the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild.
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the three sign-off runs of `.ci/run` on a clean clone of c565e38, restricted to two cores with `taskset -c 0,1` and an empty HOME, as CI has. The primitives' row covers the eight primitive cells, the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild, and the low-pass's the five benches at 11 corners on its schematic with 40 samples of `response`, and its C-swap fault.
 
 | configuration | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|
-| `signoff/primitives.toml` | 11 s | 5 s | 6 s | 15 s | 13 s |
-| `signoff/khn.toml` | 11 s | 2 s | 9 s | 587 s | 43 s |
+| `signoff/primitives.toml` | 18 s | 9 s | 10 s | 22 s | 19 s |
+| `signoff/khn.toml` | 16 s | 2 s | 12 s | 1090 s | 62 s |
+| `signoff/lp4.toml` | no layout | no layout | no layout | 250 s | 28 s |
 
-The whole `.ci/run` of that clone, with pytest, the ring check, the kit's KLayout LVS, the headroom runs, the gm/ID sweeps and the sensitivity split, the model check and the datasheet's two runs at tt, took 841 s (14.0 minutes) and ended green. At ed0ffb0, with the biquad's ring of full-size dummy units, the same `.ci/run` took 19.7 minutes and the biquad's spec 837 s.
+The whole `.ci/run` of that clone, with pytest, the ring check, the kit's KLayout LVS, the headroom runs, the gm/ID sweeps and the sensitivity split, the model check, the datasheet's two runs at tt and the sizing check, took 1806 s (30.1 minutes) and ended green. The biquad's spec took 587 s in the `.ci/run` of 0c21381 and 1090 s here. The feed-forward capacitor and the wider spines came between the two, and the per-bench split of the runs was not read, so the cause of the longer run is not known.
 
-At 2249b35 the extracted biquad had about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. That whole `signoff run` took 21.6 minutes on two cores. The per-bench split of the runs at 0c21381 was not read.
+At 2249b35 the extracted biquad had about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. That whole `signoff run` took 21.6 minutes on two cores.
 
 ## Blocks
 
