@@ -10,15 +10,10 @@ from .blocks import khn, khn_layout, vdta_layout
 from .cells import CELLS
 
 
-
-def lp4_netlist(sizing, name, sections=None):
-    """The low-pass from its own section sizings, which the biquad's sizing does not set."""
-    return khn.khn_lp4(khn.lp4_sizings(sections), name)
-
-
-# Blocks built from the sizing: the netlist, and the layout where it is drawn
+# Blocks built from the sizing: the netlist, and the layout where it is drawn. The low-pass's netlist comes
+# from its own section sizings, which main() reads.
 BLOCKS = {"vdta": (khn.vdta, vdta_layout.draw), "khn_biquad": (khn.khn_biquad, khn_layout.draw),
-          "khn_lp4": (lp4_netlist, None)}
+          "khn_lp4": (None, None)}
 
 # blocks handed over with a LEF abstract
 LEF = {"khn_biquad"}
@@ -43,10 +38,10 @@ def main(argv=None):
     try:
         sizing = khn.load_sizing(args.sizing)
         bias = khn.bias(sizing, args.sizing)
-        lp4_bias = khn.lp4_bias(khn.lp4_sizings(args.lp4), args.lp4) if "khn_lp4" in names else None
-        netlists = {name: BLOCKS[name][0](sizing, name) for name in names if name in BLOCKS and name != "khn_lp4"}
-        if "khn_lp4" in names:
-            netlists["khn_lp4"] = lp4_netlist(sizing, "khn_lp4", args.lp4)
+        sections = khn.lp4_sizings(args.lp4) if "khn_lp4" in names else None
+        lp4_bias = khn.lp4_bias(sections, args.lp4) if sections else None
+        netlists = {name: khn.khn_lp4(sections, name) if name == "khn_lp4" else BLOCKS[name][0](sizing, name)
+                    for name in names if name in BLOCKS}
     except (OSError, ValueError, KeyError) as error:
         print(f"BUILD FAIL: cannot use the sizing {args.sizing}: {error}", flush=True)
         return 1

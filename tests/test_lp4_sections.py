@@ -8,7 +8,6 @@ from ennet.design import lp4_sections
 from ennet.design.lp4_sections import StudyError
 
 CASES = Path(__file__).resolve().parent / "cases"
-BIAS = CASES / "lp4_sections_bias.spice"
 ROWS = lp4_sections.read_rows(lp4_sections.LIMITS)
 
 
@@ -61,33 +60,32 @@ def test_error_line_fails(tmp_path):
         lp4_sections.read_log(log, lp4_sections.SECTION_FIGURES)
 
 
-# bias file
+# block bias from the section sizings
 
-def test_bias_ends_are_read():
-    biases, vcm = lp4_sections.read_bias(BIAS)
-    assert biases == {"lowest": 1.632, "nominal": 11.592, "highest": 44.033}
+def section(ibias, tune, vcm=0.7):
+    return {"bias": {"ibias_ua": ibias, "vcm_v": vcm, "tune_ua": tune}}
+
+
+HIGH = section(5.796, [0.816, 1.231, 1.857, 2.801, 4.226, 6.375, 9.616, 14.506, 21.882])
+LOW = section(5.796, [0.816, 1.232, 1.862, 2.813, 4.25, 6.422, 9.703, 14.661, 22.151])
+
+
+def test_bias_ends_are_the_sections_added():
+    biases, vcm = lp4_sections.block_biases([HIGH, LOW])
+    assert biases == pytest.approx({"lowest": 1.632, "nominal": 11.592, "highest": 44.033})
     assert vcm == 0.7
 
 
-def test_missing_bias_file_fails():
-    with pytest.raises(StudyError, match="make build"):
-        lp4_sections.read_bias(CASES / "lp4_sections_none.spice")
-
-
-@pytest.mark.parametrize("old, new, message", [
-    (".param tune_9 = 44.033u", ".param tune_9 = 44.0x33u", "not a parameter"),
-    (".param tune_9 = 44.033u\n", "", "no parameter tune_9"),
-    (".param ibias = 11.592u", ".param ibias = 11.592", "unit"),
-    (".param tune_1 = 1.632u", ".param tune_1 = 13u", "does not rise"),
-    (".param ibias = 11.592u", ".param ibias = 50u", "does not rise"),
+@pytest.mark.parametrize("sections, message", [
+    ([HIGH, section(5.796, [0.816] * 8)], "9 rising"),
+    ([HIGH, section(5.796, list(reversed(LOW["bias"]["tune_ua"])))], "9 rising"),
+    ([HIGH, section(5.796, LOW["bias"]["tune_ua"], vcm=0.65)], "different VCM"),
+    ([HIGH, {"bias": {"ibias_ua": 5.796, "vcm_v": 0.7}}], "tune_ua"),
+    ([HIGH, section(50.0, LOW["bias"]["tune_ua"])], "does not rise around"),
 ])
-def test_garbled_bias_file_fails(tmp_path, old, new, message):
-    text = BIAS.read_text()
-    assert old in text
-    path = tmp_path / "bias.spice"
-    path.write_text(text.replace(old, new))
+def test_bad_section_bias_fails(sections, message):
     with pytest.raises(StudyError, match=message):
-        lp4_sections.read_bias(path)
+        lp4_sections.block_biases(sections)
 
 
 # limits file

@@ -139,22 +139,39 @@ def lp4_sizings(paths=None):
     return [load_sizing(path) for path in (paths or LP4_SECTIONS)]
 
 
-def lp4_bias(sections, sources=None):
-    """Bias of the low-pass's benches: each section's IBIAS and tuning list added, since the sections' diodes share the pin."""
-    for values in sections:
-        bias(values)
-    sources = [Path(source).resolve() for source in (sources or LP4_SECTIONS)]
+def source_name(source):
+    """A sizing file's path from the top of the checkout, or whole when it lies elsewhere."""
+    source = Path(source).resolve()
     root = SIZING.parents[2]
-    names = " and ".join(source.relative_to(root).as_posix() if source.is_relative_to(root) else source.as_posix()
-                         for source in sources)
-    ibias = sum(values["bias"]["ibias_ua"] for values in sections)
+    return source.relative_to(root).as_posix() if source.is_relative_to(root) else source.as_posix()
+
+
+def tune_points(values):
+    """The tuning list of a sizing's [bias], which the tune bench takes as nine rising values."""
+    tune = values["tune_ua"]
+    if len(tune) != TUNE_POINTS or tune != sorted(tune):
+        raise ValueError(f"the tune bench takes {TUNE_POINTS} rising IBIAS values, not {tune}")
+    return tune
+
+
+def lp4_bias_values(sections):
+    """The low-pass's nominal IBIAS and tuning list in uA, and VCM: each section's currents added, since the
+    sections' bias diodes share the pin."""
+    tunes = [tune_points(values["bias"]) for values in sections]
     vcm = {values["bias"]["vcm_v"] for values in sections}
     if len(vcm) != 1:
         raise ValueError(f"the sections ask for different VCM: {sorted(vcm)}")
-    tune = [sum(points) for points in zip(*(values["bias"]["tune_ua"] for values in sections))]
+    ibias = sum(values["bias"]["ibias_ua"] for values in sections)
+    return ibias, vcm.pop(), [sum(points) for points in zip(*tunes)]
+
+
+def lp4_bias(sections, sources=None):
+    """Parameters of the low-pass's benches, from its sections' sizings."""
+    ibias, vcm, tune = lp4_bias_values(sections)
+    names = " and ".join(source_name(source) for source in (sources or LP4_SECTIONS))
     lines = [f"* bias of the fourth-order low-pass benches, written by ennet.build from {names}",
              f".param ibias = {ibias:.6g}u",
-             f".param vcm = {vcm.pop():g}"]
+             f".param vcm = {vcm:g}"]
     lines += [f".param tune_{index} = {value:.6g}u" for index, value in enumerate(tune, start=1)]
     return "\n".join(lines) + "\n"
 
@@ -162,12 +179,8 @@ def lp4_bias(sections, sources=None):
 def bias(sizing, source=SIZING):
     """Parameters of the biquad's benches: the nominal IBIAS, VCM and the tuning list, from the file source."""
     values = sizing["bias"]
-    tune = values["tune_ua"]
-    if len(tune) != TUNE_POINTS or tune != sorted(tune):
-        raise ValueError(f"the tune bench takes {TUNE_POINTS} rising IBIAS values, not {tune}")
-    source = Path(source).resolve()
-    root = SIZING.parents[2]
-    name = source.relative_to(root).as_posix() if source.is_relative_to(root) else source.as_posix()
+    tune = tune_points(values)
+    name = source_name(source)
     lines = [f"* bias of the KHN biquad benches, written by ennet.build from {name}",
              f".param ibias = {values['ibias_ua']:g}u",
              f".param vcm = {values['vcm_v']:g}"]

@@ -1,16 +1,14 @@
 # Sections of the fourth-order low-pass
 import argparse
 import math
-import re
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import ngspice
 from ..blocks import khn
-from ..reports import ReportError, commit, margin
+from ..reports import ReportError, commit, limit_text, margin, read_limits
 
 ROOT = Path(__file__).resolve().parents[2]
 AC_BENCH = ROOT / "benches" / "ac.sp"
@@ -34,46 +32,20 @@ ROWS = {
     "highest": {"f3_mhz": "tune_f3_high", "peak_db": "tune_peaking", "half_db": "tune_droop"},
 }
 
-PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)(u?)\s*$")
-
 
 class StudyError(RuntimeError):
     pass
 
 
-def read_bias(path):
-    """The block's nominal IBIAS and the ends of its tuning list in uA, and VCM in V, from its bias file."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"bias file {path} is missing: run make build")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith(".param"):
-            continue
-        match = PARAM.match(line.strip())
-        if not match:
-            raise StudyError(f"{path} line {number} is not a parameter: {line}")
-        name, text, micro = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise StudyError(f"{path} line {number}: {text} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise StudyError(f"{path} line {number}: {name} = {text} is not a positive number")
-        values[name] = (value, bool(micro))
-
-    # check units and the tuning list
-    currents = ["ibias"] + [f"tune_{index}" for index in range(1, khn.TUNE_POINTS + 1)]
-    for name in currents + ["vcm"]:
-        if name not in values:
-            raise StudyError(f"{path} has no parameter {name}")
-        if values[name][1] != (name != "vcm"):
-            raise StudyError(f"{path}: {name} is not in the unit the benches take")
-    tune = [values[name][0] for name in currents[1:]]
-    nominal = values["ibias"][0]
-    if tune != sorted(tune) or not tune[0] < nominal < tune[-1]:
-        raise StudyError(f"{path}: the tuning list {tune} does not rise around ibias = {nominal}")
-    return {"lowest": tune[0], "nominal": nominal, "highest": tune[-1]}, values["vcm"][0]
+def block_biases(sections):
+    """The block's lowest, nominal and highest IBIAS in uA, and VCM in V, from its sections' sizings."""
+    try:
+        ibias, vcm, tune = khn.lp4_bias_values(sections)
+    except (KeyError, ValueError) as error:
+        raise StudyError(f"the sections' sizings give no bias: {error}") from None
+    if not tune[0] < ibias < tune[-1]:
+        raise StudyError(f"the tuning list {tune} does not rise around ibias = {ibias}")
+    return {"lowest": tune[0], "nominal": ibias, "highest": tune[-1]}, vcm
 
 
 def read_log(path, names):
@@ -87,9 +59,9 @@ def read_log(path, names):
 def read_rows(path):
     """The rows that judge the cascade, by name, each with a limit."""
     try:
-        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise StudyError(f"{path} is not a limits file: {error}") from None
+        _, rows = read_limits(path)
+    except ReportError as error:
+        raise StudyError(str(error)) from None
     needed = {name for names in ROWS.values() for name in names.values()}
     for name in sorted(needed):
         if name not in rows or not ({"min", "max"} & set(rows[name])):
@@ -137,9 +109,8 @@ def revision(root=ROOT):
         raise StudyError(str(error)) from None
 
 
-def write_netlists(folder):
+def write_netlists(folder, sizings):
     """Each section alone as khn_biquad with its own bias file, and the cascade, from the sections' sizings."""
-    sizings = khn.lp4_sizings()
     paths = {}
     for (section, sizing), source in zip(zip(SECTIONS, sizings), khn.LP4_SECTIONS):
         if source.stem != f"khn_lp4_{section}":
@@ -167,7 +138,8 @@ def run_point(folder, bench, includes, corner, ibias_ua, vcm, names):
 def study(build, limits=LIMITS, jobs=2):
     """Both sections alone at half the block's IBIAS and the cascade at the block's, per corner and bias."""
     build = Path(build).resolve()
-    biases, vcm = read_bias(build / "spice" / "khn_lp4_bias.spice")
+    sizings = khn.lp4_sizings()
+    biases, vcm = block_biases(sizings)
     corners = {corner[0]: corner for corner in ngspice.corners(limits)}
     missing = [name for name in CORNERS if name not in corners]
     if missing:
@@ -176,7 +148,7 @@ def study(build, limits=LIMITS, jobs=2):
     # write netlists into a fresh folder
     work = build / "lp4_sections"
     shutil.rmtree(work, ignore_errors=True)
-    netlists = write_netlists(work / "netlists")
+    netlists = write_netlists(work / "netlists", sizings)
 
     # The IBIAS pin feeds both sections' diodes, which are drawn alike, so each section runs at half.
     jobs_list = []
@@ -201,12 +173,6 @@ def study(build, limits=LIMITS, jobs=2):
             shown = ", ".join(f"{name} {value:.4g}" for name, value in values.items())
             print(f"lp4_sections {count}/{len(jobs_list)} {corner} {bias} {what}: {shown}", flush=True)
     return list(points.values())
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    return f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
 
 
 def cascade_cell(point, rows, figure, digits):

@@ -123,9 +123,6 @@ class Section:
 
 # the KHN biquad of release 1
 BIQUAD = Section()
-UNIT_WORDS = dict(enumerate(("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten",
-                             "eleven", "twelve", "thirteen", "fourteen", "fifteen", "sixteen")))
-UNIT_WORDS.update({20: "twenty", 24: "twenty-four", 28: "twenty-eight", 32: "thirty-two"})
 
 # Unit counts that the sizing may choose: both multiples of the array's rows, with at most one odd
 # column count so both centroids fall on the middle column, and within this range in all. Of the
@@ -496,8 +493,8 @@ def report(design, trade, history, final, run, pair_trade=(), slopes=None):
                      f"{FINGERS[group]} | {nominal:.1f} | {top:.1f} |")
     lines += [
         "",
-        f"The gm2 stage takes {UNIT_WORDS[ratio]} units of every gm1 device. The tails have four fingers a unit, "
-        f"so the gm2 tail has {UNIT_WORDS[4 * ratio]}. The tails are as narrow as the bias mirror's four straps allow and 8 um long, so the "
+        f"The gm2 stage takes {ratio} units of every gm1 device. The tails have {FINGERS['tail']} fingers a unit, "
+        f"so the gm2 tail has {FINGERS['tail'] * ratio}. The tails are as narrow as the bias mirror's four straps allow and 8 um long, so the "
         "IBIAS diode runs at the highest current density that the row takes, which lifts its VGS at the "
         "bottom of the list, and the long gate lowers the tails' excess over IBIAS there.",
         "",

@@ -48,6 +48,16 @@ def on_grid(value):
     return abs(kit.snap(value) - value) < 1e-9
 
 
+def check_side(name, value, noun, edges):
+    """A MIM side in um: a number, at least the generator's minimum, with its edges on the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise kit.ParameterError(f"{name} = {value!r} is not a {noun} in um")
+    if value < MIN_FRAME - 1e-9:
+        raise kit.ParameterError(f"{name} = {value} um is below the kit minimum of {MIN_FRAME} um")
+    if not on_grid(value / 2):
+        raise kit.ParameterError(f"{name} = {value} um puts the {edges} off the {kit.GRID} um grid")
+
+
 class CapArray:
     """Units on a grid, capacitor columns inside a frame of narrow dummy units."""
 
@@ -56,12 +66,7 @@ class CapArray:
             raise kit.ParameterError(f"unit = {unit} um is outside {MIN_UNIT} to {MAX_UNIT} um")
         if not on_grid(unit / 2):
             raise kit.ParameterError(f"unit = {unit} um puts the plate edges off the {kit.GRID} um grid")
-        if isinstance(frame, bool) or not isinstance(frame, (int, float)):
-            raise kit.ParameterError(f"frame = {frame!r} is not a width in um")
-        if frame < MIN_FRAME - 1e-9:
-            raise kit.ParameterError(f"frame = {frame} um is below the kit minimum of {MIN_FRAME} um")
-        if not on_grid(frame / 2):
-            raise kit.ParameterError(f"frame = {frame} um puts the frame edges off the {kit.GRID} um grid")
+        check_side("frame", frame, "width", "frame edges")
         if rows < 1:
             raise kit.ParameterError(f"rows = {rows} must be at least 1")
         self.unit = unit
@@ -246,12 +251,7 @@ def mim(name, width, length, kit_name=kit.KIT):
     """Netlist and Magic Tcl of one MIM capacitor with ports T (top plate) and B (bottom plate)."""
     kit.check_kit(kit_name)
     for side, value in (("width", width), ("length", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise kit.ParameterError(f"{side} = {value!r} is not a size in um")
-        if value < MIN_FRAME - 1e-9:
-            raise kit.ParameterError(f"{side} = {value} um is below the kit minimum of {MIN_FRAME} um")
-        if not on_grid(value / 2):
-            raise kit.ParameterError(f"{side} = {value} um puts the plate edges off the {kit.GRID} um grid")
+        check_side(side, value, "size", "plate edges")
     spice = render("mim.spice.j2", name=name, width=width, length=length)
 
     # Draw the capacitor about the origin, and label each plate where only that plate lies.

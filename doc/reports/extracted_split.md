@@ -18,7 +18,7 @@ Along the tuning list (the `tune` bench's f0_lp_K and f0_bp_K, BP minus LP over 
 | ff_cold | 0.10 % | 0.59 % | −1.01 % | 0.693 to 0.718 |
 | ff_hot | 0.08 % | 0.66 % | −0.14 % | 0.700 to 0.717 |
 
-The nominal region is point 5 of the list (4.24 uA). The split still moves towards LP above BP at the top of the list, because the wiring's resistance in series with C2 gives z a lead of ω·R·C2, which grows with f0 (see the next section). At f87e3e0 the split at the top was 0.25 to 1.75 % in size and at the nominal bias 1.4 to 2.6 %. The Q rows gained a little, since the lead lowers Q less than the wire resistance did: the least Q over the list is 0.685 (0.669 at f87e3e0).
+The nominal region is point 5 of the list (4.24 uA). The split still moves towards LP above BP at the top of the list, because the wiring's resistance in series with C2 gives z a lead of ω·R·C2, which grows with f0 (see the next section). At f87e3e0 the split at the top was 0.25 to 1.75 % in size and at the nominal bias 1.4 to 2.6 %. The Q rows gained a little: the least Q over the list is 0.685 (0.669 at f87e3e0). Why the capacitor's lead lowers Q less than the wire resistance did was not studied.
 
 ## How the value was chosen
 
