@@ -80,11 +80,13 @@ model-check: build
 	@echo "== Verilog-A model against the extracted biquad"
 	$(PYTHON) -m ennet.checks.model_check --build build
 
-# the datasheet from the last signoff run and the curves of one run at tt, against the committed one
+# the datasheet from the last signoff runs, the curves of one run at tt and the low-pass's level study,
+# against the committed one
 datasheet:
 	@echo "== datasheet"
 	signoff sim signoff/khn.toml ac --corner tt --samples 0
 	signoff sim signoff/khn.toml noise --corner tt
+	signoff sim signoff/studies/lp4_level.toml thd_level --schematic
 	$(PYTHON) -m ennet.datasheet --build build --check
 
 signoff: build

@@ -61,3 +61,74 @@ def test_tune_log_without_a_point_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     assert datasheet.main(["--build", str(tmp_path), "--check"]) == 1
+
+
+# the low-pass's level study
+
+def write_levels(folder, texts):
+    for corner, text in texts.items():
+        log = folder / "thd_level" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+
+
+def test_levels_read_each_corner(tmp_path):
+    write_levels(tmp_path, {"tt": "lp_thd_3000na_pct = 1.1\nin_max_ua = 2.84\n",
+                            "ss_hot": "in_max_ua = 3.32\n", "ff_cold": "in_max_ua = 3.62\n"})
+    assert datasheet.level_points(tmp_path) == {"tt": 2.84, "ss_hot": 3.32, "ff_cold": 3.62}
+
+
+@pytest.mark.parametrize("levels, least", [
+    ({"tt": 2.84, "ss_hot": 3.32, "ff_cold": 3.62}, ("tt", 2.84)),
+    ({"tt": 3.62, "ss_hot": 3.32, "ff_cold": 2.84}, ("ff_cold", 2.84)),
+    ({"tt": 3.32, "ss_hot": 2.84, "ff_cold": 3.62}, ("ss_hot", 2.84)),
+])
+def test_least_level_in_any_order(levels, least):
+    assert datasheet.least_level(levels) == least
+
+
+@pytest.mark.parametrize("text, words", [
+    ("lp_thd_2000na_pct = 1.2\n", "prints in_max_ua 0 times"),
+    ("in_max_ua = 2.8\nin_max_ua = 2.9\n", "prints in_max_ua 2 times"),
+    ("in_max_ua = 2,84\n", "is not a number"),
+    ("in_max_ua = nan\n", "is not a positive current"),
+    ("in_max_ua = -2.84\n", "is not a positive current"),
+    ("Error: LP THD is over 1 % at 2 uA already, so in_max_ua lies below the list\n", "already"),
+    ("in_max_ua = 2.84\nError: no such vector\n", "no such vector"),
+])
+def test_garbled_level_log_fails(tmp_path, text, words):
+    write_levels(tmp_path, {"tt": text})
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.level_points(tmp_path, ["tt"])
+
+
+def test_missing_level_log_fails(tmp_path):
+    write_levels(tmp_path, {"tt": "in_max_ua = 2.84\n", "ss_hot": "in_max_ua = 3.32\n"})
+    with pytest.raises(datasheet.DatasheetError, match="no level log .*ff_cold"):
+        datasheet.level_points(tmp_path)
+
+
+def test_lp4_row_without_a_value_fails(tmp_path):
+    values = {"f3": [("tt", 1.0, "schematic")]}
+    report = {"verdict": "OPEN"}
+    with pytest.raises(datasheet.DatasheetError, match="no value for the row peaking"):
+        datasheet.lp4_text(report, values, datasheet.LP4_LIMITS, {"tt": 2.84}, "a run")
+
+
+def lp4_values(netlist):
+    """A value for every row of the low-pass but its area."""
+    _, rows = datasheet.read_limits(datasheet.LP4_LIMITS)
+    return {name: [("tt", 1.0, netlist)] for name in rows if name != "area"}
+
+
+def test_lp4_area_waits_for_the_layout_on_the_schematic():
+    markdown = datasheet.lp4_text({"verdict": "OPEN"}, lp4_values("schematic"), datasheet.LP4_LIMITS,
+                                  {"tt": 2.86, "ss_hot": 3.34}, "a run")
+    print(markdown)
+    assert "| area (stretch) | at most 120000 | um2 | no layout yet | | |" in markdown
+    assert "The least is 2.86 uA at tt" in markdown
+
+
+def test_lp4_area_missing_after_extraction_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no value for the row area"):
+        datasheet.lp4_text({"verdict": "OPEN"}, lp4_values("layout"), datasheet.LP4_LIMITS, {"tt": 2.86}, "a run")

@@ -17,9 +17,8 @@ FOLLOW = CASES / "lp4_follow.sp"
 POLY = CASES / "lp4_poly.sp"
 
 # amplitude list of the bench, in microamperes
-LEVELS = [1, 2, 3, 4, 5, 6, 8, 10, 15, 20]
-THD_FIGURES = [f"lp_thd_{level}ua_pct" for level in LEVELS]
-FIGURES = THD_FIGURES + ["in_max_ua"]
+LEVELS = [2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 15, 20]
+THD_FIGURES = [f"lp_thd_{round(1000 * level)}na_pct" for level in LEVELS]
 
 # design point of the follow stand-in at its nominal IBIAS
 FC = 1e6
@@ -31,10 +30,17 @@ NOMINAL = 5e-6
 
 # tone and measured window of the bench
 TONE = 800e3
-WINDOW = 15e-6 + 1.25e-9 * np.arange(4000)
+WINDOW = 5e-6 + 1.25e-9 * np.arange(4000)
 
 
-def run(run_dir, model, params, figures=FIGURES, includes=None):
+def figures_to(thd):
+    """The figures that the bench prints for a THD list: each level up to the first over 1 %, and the
+    crossing."""
+    over = next(index for index, value in enumerate(thd) if value > 1)
+    return THD_FIGURES[:over + 1] + ["in_max_ua"]
+
+
+def run(run_dir, model, params, figures, includes=None):
     print(f"running benches/lp4/thd_level.sp on {model.name} with {params}")
     return ngspice.run(BENCH, run_dir, includes=includes or [BIAS, model], figures=figures, params=params)
 
@@ -75,7 +81,7 @@ def tanh_thd(amplitude, tail):
             current = law(voltage_z)
         return slopes
 
-    solution = solve_ivp(currents, (0, 20e-6), [0.0] * 4, method="DOP853", t_eval=WINDOW,
+    solution = solve_ivp(currents, (0, 10e-6), [0.0] * 4, method="DOP853", t_eval=WINDOW,
                          rtol=1e-9, atol=1e-13)
     assert solution.success, solution.message
 
@@ -86,16 +92,19 @@ def tanh_thd(amplitude, tail):
 
 
 def check_list(values, expected, rel):
-    for name, value in zip(THD_FIGURES, expected):
+    """Check the printed THD figures against the expected list; the list stops at the first over 1 %."""
+    printed = [(name, value) for name, value in zip(THD_FIGURES, expected) if name in values]
+    for name, value in printed:
         print(f"{name:18s} bench {values[name]:10.5g}   expected {value:10.5g}")
-    for name, value in zip(THD_FIGURES, expected):
+    assert [name for name, _ in printed] == figures_to(expected)[:-1]
+    for name, value in printed:
         assert values[name] == pytest.approx(value, rel=rel), name
 
 
 def check_pair(values, expected, low, high):
     """Check in_max_ua against the expected figure and the pair of levels around it."""
     bench = values["in_max_ua"]
-    thd = [values[name] for name in THD_FIGURES]
+    thd = [values[name] for name in THD_FIGURES if name in values]
     print(f"in_max_ua bench {bench:.5g}   expected {expected:.5g}   between {low} and {high} uA")
     assert bench == pytest.approx(expected, rel=1e-3)
     assert low < bench <= high
@@ -115,40 +124,42 @@ def cubic_for(level, target):
 # The crossing lies between the first pair and between the last pair, and each
 # end is moved to just under 1 % or just over it.
 @pytest.mark.parametrize("level, target, low, high", [
-    (1, 0.98, 1, 2),
-    (2, 1.5, 1, 2),
+    (2, 0.98, 2, 2.5),
+    (2.5, 1.5, 2, 2.5),
     (15, 0.8, 15, 20),
     (20, 1.02, 15, 20),
 ])
 def test_poly_crossing_pair(tmp_path, level, target, low, high):
     cubic = cubic_for(level, target)
-    values = run(tmp_path / "run", POLY, {"poly_cubic": cubic})
     expected = [poly_thd(amplitude, cubic) for amplitude in LEVELS]
+    values = run(tmp_path / "run", POLY, {"poly_cubic": cubic}, figures_to(expected))
     check_list(values, expected, rel=1e-3)
     check_pair(values, crossing(expected), low, high)
 
 
-# The THD goes over 1 % between 3 and 4 uA, back under at 6 uA and over again at
-# 8 uA, so only the first crossing is the level up to which THD stays under 1 %.
+# The THD goes over 1 % between 3 and 3.5 uA, back under at 6 uA and over again
+# at 8 uA, so only the first crossing is the level up to which THD stays under
+# 1 %, and the bench runs no level past it.
 def test_poly_first_of_two_crossings(tmp_path):
     cubic, quintic = -0.005, 1.1e-4
     expected = [poly_thd(amplitude, cubic, quintic) for amplitude in LEVELS]
     print("THD by hand: " + ", ".join(f"{value:.3g}" for value in expected))
-    assert [value > 1 for value in expected[:7]] == [False, False, False, True, True, False, True]
+    assert [value > 1 for value in expected[:8]] == [False, False, False, True, True, True, False, True]
 
-    values = run(tmp_path / "run", POLY, {"poly_cubic": cubic, "poly_quintic": quintic})
+    values = run(tmp_path / "run", POLY, {"poly_cubic": cubic, "poly_quintic": quintic}, figures_to(expected))
     check_list(values, expected, rel=1e-3)
-    check_pair(values, crossing(expected), 3, 4)
+    check_pair(values, crossing(expected), 3, 3.5)
+    assert "lp_thd_4000na_pct" not in (tmp_path / "run" / "ngspice.log").read_text()
 
 
 @pytest.mark.parametrize("level, target, reason", [
-    (1, 1.02, "already"),
+    (2, 1.02, "already"),
     (20, 0.98, "stays at or under"),
 ])
 def test_poly_no_crossing_fails(tmp_path, level, target, reason):
     cubic = cubic_for(level, target)
     with pytest.raises(ngspice.SimulationError, match=reason):
-        values = run(tmp_path / "run", POLY, {"poly_cubic": cubic}, figures=THD_FIGURES)
+        values = run(tmp_path / "run", POLY, {"poly_cubic": cubic}, figures=THD_FIGURES[:1])
         print(f"in_max_ua {values.get('in_max_ua')} with THD {target} % at {level} uA")
     assert "in_max_ua =" not in (tmp_path / "run" / "ngspice.log").read_text()
 
@@ -158,8 +169,8 @@ def test_poly_no_crossing_fails(tmp_path, level, target, reason):
 # A 20 uA tail puts the crossing between 6 and 8 uA.
 def test_tanh_cascade(tmp_path):
     tail = 20e-6
-    values = run(tmp_path / "run", FOLLOW, {"follow_nominal": NOMINAL, "follow_tail": tail})
     expected = [tanh_thd(amplitude, tail) for amplitude in LEVELS]
+    values = run(tmp_path / "run", FOLLOW, {"follow_nominal": NOMINAL, "follow_tail": tail}, figures_to(expected))
     check_list(values, expected, rel=0.01)
     check_pair(values, crossing(expected), 6, 8)
 
@@ -174,30 +185,31 @@ def test_tanh_cascade(tmp_path):
 @pytest.mark.parametrize("tail, reason", [(1.0, "stays at or under"), (2e-6, "already")])
 def test_tanh_no_crossing_fails(tmp_path, tail, reason):
     with pytest.raises(ngspice.SimulationError, match=reason):
-        run(tmp_path / "run", FOLLOW, {"follow_nominal": NOMINAL, "follow_tail": tail}, figures=THD_FIGURES)
+        run(tmp_path / "run", FOLLOW, {"follow_nominal": NOMINAL, "follow_tail": tail}, figures=THD_FIGURES[:1])
 
 
 # missing and garbled inputs
-# The cubic puts the crossing between 1 and 2 uA, so that only the broken input can fail the run.
-CROSSING = {"poly_cubic": -0.0178}
+# The cubic puts the crossing between 2 and 2.5 uA, so that only the broken input can fail the run.
+CROSSING = {"poly_cubic": -0.0083}
+CROSSING_FIGURES = THD_FIGURES[:2] + ["in_max_ua"]
 
 
 def test_missing_bias_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError) as error:
-        run(tmp_path / "run", POLY, CROSSING, includes=[POLY])
+        run(tmp_path / "run", POLY, CROSSING, CROSSING_FIGURES, includes=[POLY])
     print(f"without the bias file: {error.value}")
     assert "in_max_ua lies" not in str(error.value)
 
 
 def test_missing_model_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
-        run(tmp_path / "run", POLY, CROSSING, includes=[BIAS, tmp_path / "missing.sp"])
+        run(tmp_path / "run", POLY, CROSSING, CROSSING_FIGURES, includes=[BIAS, tmp_path / "missing.sp"])
 
 
 def test_netlist_without_lp4_raises(tmp_path):
     # the biquad's ideal model defines khn_biquad only
     with pytest.raises(ngspice.SimulationError) as error:
-        run(tmp_path / "run", POLY, CROSSING, includes=[BIAS, ROOT / "models" / "khn_ideal.sp"])
+        run(tmp_path / "run", POLY, CROSSING, CROSSING_FIGURES, includes=[BIAS, ROOT / "models" / "khn_ideal.sp"])
     print(f"without khn_lp4: {error.value}")
     assert "in_max_ua lies" not in str(error.value)
 
@@ -208,6 +220,6 @@ def test_garbled_model_raises(tmp_path):
     model = tmp_path / POLY.name
     model.write_text(text.replace("bx x vss v = 1e6*i(vsense)", "bx x vss v = 1e6*i(vsense"))
     with pytest.raises(ngspice.SimulationError) as error:
-        run(tmp_path / "run", POLY, CROSSING, includes=[BIAS, model])
+        run(tmp_path / "run", POLY, CROSSING, CROSSING_FIGURES, includes=[BIAS, model])
     print(f"with a garbled model line: {error.value}")
     assert "in_max_ua lies" not in str(error.value)

@@ -98,7 +98,7 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 
 One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.034 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, whose source must then take a current of the signal's size, and both HP plates (C1's bottom plates) to VSS.
 
-The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.84 uA peak at tt, 3.32 uA at ss_hot and 3.62 uA at ff_cold on the schematic (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the section sizings of bd5c7c0), against the 5 uA of the THD row at 100 kHz. `doc/reports/lp4_schematic.md` gives every row at every corner from `signoff run signoff/lp4.toml`, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
+The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.86 uA peak at tt, 3.34 uA at ss_hot and 3.67 uA at ff_cold on the schematic (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the build of 7401e86 with the bench of the commit that brought the datasheet's low-pass section), against the 5 uA of the THD row at 100 kHz. The datasheet gives the same three figures, from the same study, which `make datasheet` runs again. `doc/reports/lp4_schematic.md` gives every row at every corner from `signoff run signoff/lp4.toml`, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
 
 ### VDTA layout
 
@@ -169,7 +169,7 @@ and its file names its inputs in its first two lines. A section whose gm2/gm1 is
 
 ## Datasheet
 
-`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. `make datasheet` (part of `make test`) runs those two and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared. `--run WORDS` names the sign-off run in place of the line read from `report.json`, for a run made on other cores than the command's or on a tree that is not yet a commit.
+`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. Its section on the fourth-order low-pass comes from the last `signoff run signoff/lp4.toml`, on the schematic until the low-pass's layout is drawn, and from `signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, whose `in_max_ua` at tt, ss_hot and ff_cold is the largest input near f3 for 1 % THD. `make datasheet` (part of `make test`) runs those three and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared. `--run WORDS` names the biquad's sign-off run in place of the line read from `report.json`, for a run made on other cores than the command's or on a tree that is not yet a commit, and `--lp4-run WORDS` names the low-pass's run and level study in the same way.
 
 ## Models
 

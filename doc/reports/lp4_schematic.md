@@ -1,6 +1,6 @@
 # Fourth-order low-pass on the schematic
 
-This report is written by `python3 -m ennet.reports` from `build/signoff/lp4/spec/values.csv`, the figures of signoff run signoff/lp4.toml at bd5c7c0 on two cores. Every figure is from the schematic netlist, before any layout.
+This report is written by `python3 -m ennet.reports` from `build/signoff/lp4/spec/values.csv`, the figures of signoff run signoff/lp4.toml in the .ci/run of a clean clone of 7401e86 on two cores. Every figure is from the schematic netlist, before any layout.
 
 | corner | f3 | peaking | droop | stopband | tune_f3_low | tune_f3_high | tune_peaking | tune_droop | lp_noise | lp_thd | idd |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The sections below are written by hand from the runs they name. The hand figures
 | THD (%) | | 1.27 | 0.62 | 0.78 at ss_hot (probe 1.58) |
 | supply (uA) | | | 162.0 | 167.4 at ff_hot |
 
-The figures of this sizing come from `signoff run signoff/lp4.toml` at bd5c7c0, the table above. The gain at f3/2 reads −0.031 dB at tt. An ideal cascade with the two sections' measured Q at tt (1.2968 and 0.5460, both at one f0) gives +0.016 dB there, by a hand calculation of the transfer function, so the Q errors alone do not explain it. The sections' f0 of LP and BP differ by up to 2 %, which that calculation leaves out. `doc/reports/lp4_sections.md` gives both sections' Q at both ends of the tuning list.
+The figures of this sizing come from `signoff run signoff/lp4.toml` at bd5c7c0; the table above, from the run in `.ci/run` at 7401e86, repeats them to every printed digit. The gain at f3/2 reads −0.031 dB at tt. An ideal cascade with the two sections' measured Q at tt (1.2968 and 0.5460, both at one f0) gives +0.016 dB there, by a hand calculation of the transfer function, so the Q errors alone do not explain it. The sections' f0 of LP and BP differ by up to 2 %, which that calculation leaves out. `doc/reports/lp4_sections.md` gives both sections' Q at both ends of the tuning list.
 
 ## Attempts for noise, distortion and supply
 
@@ -92,12 +92,12 @@ If the gm2 pair of each section adds HD3 in phase at LP, and the low-Q pair's sh
 
 ## Largest input near the cut-off
 
-The first section peaks about 1.4 times near 0.8·f3, so its gm2 pair sees more swing there than at 100 kHz, where the THD row is read. `benches/lp4/thd_level.sp` drives a 0.8 MHz sine at 1, 2, 3, 4, 5, 6, 8, 10, 15 and 20 uA peak, reads LP THD from harmonics 2 to 5 on whole periods from 15 to 20 us, and prints `in_max_ua`, the amplitude at which THD reaches 1 %, by linear interpolation between the two points around the first crossing. The harmonics of 0.8 MHz lie above f3, so LP attenuates them and the figure is the distortion that a user sees at LP, not that inside the sections. It was run on a clone of f545697 into which the low-pass's files of the working tree were copied, with the same section sizings and block netlist as bd5c7c0, by `signoff sim -j 2 signoff/studies/lp4_level.toml thd_level --corner tt,ss_hot,ff_cold --schematic --samples 0`.
+The first section peaks about 1.4 times near 0.8·f3, so its gm2 pair sees more swing there than at 100 kHz, where the THD row is read. `benches/lp4/thd_level.sp` drives a 0.8 MHz sine at 2, 2.5, 3, 3.5, 4, 5, 6, 8, 10, 15 and 20 uA peak, from the smallest up, and stops after the first amplitude whose THD is above 1 %. It reads LP THD from harmonics 2 to 5 on four whole periods from 5 to 10 us, and prints `in_max_ua`, the amplitude at which THD reaches 1 %, by linear interpolation between the two points around the first crossing. The harmonics of 0.8 MHz lie above f3, so LP attenuates them and the figure is the distortion that a user sees at LP, not that inside the sections. It was run on the build that `.ci/run` left in a clean clone of 7401e86, with the bench of the commit that brought the datasheet's low-pass section, by `signoff sim -j 3 signoff/studies/lp4_level.toml thd_level --schematic`.
 
-| corner | THD at 2 uA (%) | THD at 3 uA (%) | THD at 5 uA (%) | largest input for 1 % THD |
+| corner | THD at 2 uA (%) | THD at 3 uA (%) | last point run | largest input for 1 % THD |
 |---|---|---|---|---|
-| tt | 0.486 | 1.100 | 4.76 | 2.84 uA |
-| ss_hot | 0.382 | 0.808 | 2.08 | 3.32 uA |
-| ff_cold | 0.439 | 0.718 | 2.21 | 3.62 uA |
+| tt | 0.486 | 1.100 | 3 uA, 1.100 % | 2.86 uA |
+| ss_hot | 0.382 | 0.809 | 3.5 uA, 1.088 % | 3.34 uA |
+| ff_cold | 0.439 | 0.718 | 4 uA, 1.172 % | 3.67 uA |
 
-Near f3 the low-pass takes at most 2.8 uA peak for 1 % THD, against the 5 uA of the THD row at 100 kHz. Below the crossing THD grows about as the square of the amplitude, so the straight-line interpolation reads about 1 % low. Above about 8 uA THD levels off near 8 % at tt and 9 % at ff_cold, where the gm2 pair runs out of tail current. The tone is fixed at 0.8 MHz, which is a different fraction of f3 at ss_hot (0.76 MHz) and ff_cold (1.36 MHz), so the three corners are not read at the same point of the response.
+Near f3 the low-pass takes at most 2.86 uA peak for 1 % THD, at tt, against the 5 uA of the THD row at 100 kHz. Below the crossing THD grows about as the square of the amplitude, so the straight-line interpolation reads a little low: at tt a power law through the points at 2.5 and 3 uA (exponent 2.19) puts the crossing at 2.87 uA, against the bench's 2.86. An earlier form of the bench ran the whole list from 1 to 20 uA in steps of 1 uA or more and settled for 15 us before reading four periods; on the same section sizings (bd5c7c0) it read 2.84, 3.32 and 3.62 uA, the shift coming from its coarser steps, and its THD at 3 uA at tt, 1.09984 %, is the new bench's to six figures, so the shorter settling changes nothing. That run also showed THD levelling off above about 8 uA, near 8 % at tt and 9 % at ff_cold, where the gm2 pair runs out of tail current; the new bench stops before it. The tone is fixed at 0.8 MHz, which is a different fraction of f3 at ss_hot (0.76 MHz) and ff_cold (1.36 MHz), so the three corners are not read at the same point of the response.
