@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing sizing-check headroom sensitivity vdta-read model-fit model-check datasheet clean
+.PHONY: all deps build test pytest check-rings klayout-lvs signoff gmid sizing sizing-check headroom sensitivity vdta-read model-fit model-check lp4-model-check datasheet clean
 
 all: deps build
 
@@ -18,9 +18,10 @@ deps:
 build:
 	@echo "== building netlists and layouts into build/"
 	$(PYTHON) -m ennet.build
-	@echo "== compiling the Verilog-A model"
+	@echo "== compiling the Verilog-A models"
 	mkdir -p build/va
 	openvaf models/khn_biquad.va -o build/va/khn_biquad.osdi
+	openvaf models/khn_section.va -o build/va/khn_section.osdi
 
 pytest: build
 	@echo "== pytest"
@@ -80,12 +81,20 @@ model-check: build
 	@echo "== Verilog-A model against the extracted biquad"
 	$(PYTHON) -m ennet.checks.model_check --build build
 
+# the low-pass's two-section model against its netlist at tt, the schematic unless LP4_NETLIST names another
+LP4_NETLIST ?= build/spice/khn_lp4.spice
+
+lp4-model-check: build
+	@echo "== Verilog-A model of the low-pass against its netlist"
+	$(PYTHON) -m ennet.checks.lp4_model_check --build build --netlist $(LP4_NETLIST)
+
 # the datasheet from the last signoff runs, the curves of one run at tt and the low-pass's level study,
 # against the committed one
 datasheet:
 	@echo "== datasheet"
 	signoff sim signoff/khn.toml ac --corner tt --samples 0
 	signoff sim signoff/khn.toml noise --corner tt
+	signoff sim signoff/lp4.toml response --corner tt --samples 0
 	signoff sim signoff/studies/lp4_level.toml thd_level --schematic
 	$(PYTHON) -m ennet.datasheet --build build --check
 
@@ -95,23 +104,24 @@ signoff: build
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity model-check datasheet sizing-check
+test: deps build pytest check-rings klayout-lvs headroom signoff sensitivity model-check lp4-model-check datasheet sizing-check
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 clean:
 	rm -rf build
 
-# by hand, outside CI: pictures, mismatch counts and corner crossings of the biquad
+# by hand, outside CI: pictures of the biquad and the low-pass, mismatch counts and corner crossings of the biquad
 .PHONY: picture yields crossings
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 2
 SAMPLES ?= 300
 
-# the biquad's layout as a PNG in the kit's colours, from the current build
+# the layouts of the biquad and the low-pass as PNGs in the kit's colours, from the current build
 picture:
-	@echo "== picture of the biquad"
+	@echo "== pictures of the biquad and the low-pass"
 	$(PYTHON_EXE) -m ennet.picture --gds build/gds/khn_biquad.gds --output doc/khn_biquad.png
+	$(PYTHON_EXE) -m ennet.picture --gds build/gds/khn_lp4.gds --output doc/khn_lp4.png --width 2000
 
 # signoff sim exits 1 when a row is missed, which still leaves every sample to count
 yields: build

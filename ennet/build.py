@@ -1,22 +1,21 @@
 # Build every netlist and layout
 import argparse
 import functools
-import json
 import sys
 from pathlib import Path
 
-from . import magic
-from .blocks import khn, khn_layout, vdta_layout
+from . import layout, magic
+from .blocks import khn, khn_layout, lp4_layout, vdta_layout
 from .cells import CELLS
 
 
-# Blocks built from the sizing: the netlist, and the layout where it is drawn. The low-pass's netlist comes
-# from its own section sizings, which main() reads.
+# Blocks built from the sizing: the netlist, and the layout where it is drawn. The low-pass's netlist and
+# layout come from its own section sizings, which main() reads.
 BLOCKS = {"vdta": (khn.vdta, vdta_layout.draw), "khn_biquad": (khn.khn_biquad, khn_layout.draw),
           "khn_lp4": (None, None)}
 
 # blocks handed over with a LEF abstract
-LEF = {"khn_biquad"}
+LEF = {"khn_biquad", "khn_lp4"}
 
 
 def main(argv=None):
@@ -56,12 +55,20 @@ def main(argv=None):
         (build / "spice" / "khn_lp4_bias.spice").write_text(lp4_bias)
         print(f"bias    khn_lp4_bias from {' and '.join(str(path) for path in args.lp4 or khn.LP4_SECTIONS)}", flush=True)
 
+        # each section alone, for the section study's extraction of the drawn sections
+        for index, section in enumerate(sections, start=1):
+            cell = f"khn_lp4_s{index}"
+            (build / "spice" / f"{cell}.spice").write_text(khn.khn_biquad(section, cell))
+            print(f"netlist {cell}", flush=True)
+
     for name in names:
         if name in BLOCKS:
             spice, tcl, rings = netlists[name], None, []
             drawing = BLOCKS[name][1]
             if drawing:
                 tcl = functools.partial(drawing, sizing, name=name)
+            if name == "khn_lp4":
+                tcl = functools.partial(lp4_layout.draw, sections, name=name)
         else:
             spice, tcl, *rings = CELLS[name](name, build)
         (build / "spice" / f"{name}.spice").write_text(spice)
@@ -78,10 +85,8 @@ def main(argv=None):
             magic.lef(name, build)
             print(f"lef     {name}", flush=True)
 
-        # The ring list is written with the layout, so a ring lost from the drawing is still listed.
         if rings:
-            listing = {"cell": name, "gds": f"gds/{name}.gds", "rings": rings[0]}
-            (build / "rings" / f"{name}.json").write_text(json.dumps(listing, indent=1) + "\n")
+            layout.write_rings(build, name, rings[0])
             print(f"rings   {name}: {len(rings[0])}", flush=True)
     return 0
 

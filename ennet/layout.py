@@ -1,4 +1,5 @@
 # GDS reading
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -43,3 +44,10 @@ def bbox(gds, layer=None):
     if box.empty():
         raise ValueError(f"{gds} has nothing on {layer or 'any layer'}")
     return (box.left, box.bottom, box.right, box.top)
+
+
+def write_rings(build, cell, records):
+    """The ring list of a drawn cell, written with its layout so that a ring lost from the drawing is still listed."""
+    listing = {"cell": cell, "gds": f"gds/{cell}.gds", "rings": records}
+    (Path(build) / "rings").mkdir(parents=True, exist_ok=True)
+    (Path(build) / "rings" / f"{cell}.json").write_text(json.dumps(listing, indent=1) + "\n")

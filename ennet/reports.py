@@ -220,8 +220,11 @@ def worst_of(rows, values, name, source):
     return worst(rows[name], values[name])
 
 
-def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, caps_pf, steps=None, goals=False):
-    """Markdown of the extracted biquad's rows at every corner beside the schematic's."""
+def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, nodes, steps=None, goals=False,
+              title="Biquad after extraction", extra=EXTRA):
+    """Markdown of an extracted block's rows at every corner beside the schematic's. nodes lists the
+    high-impedance nets as (net, label, capacitor in pF) whose parasitic capacitance the report sets
+    against their capacitors."""
     corners, rows = read_limits(limits_path)
     values = read_extracted(values_path)
     reference = {}
@@ -235,7 +238,7 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
         worst_of(rows, reference, name, "the schematic values")
 
     lines = [
-        "# Biquad after extraction",
+        f"# {title}",
         "",
         f"This report is written by `python3 -m ennet.reports` from `{Path(values_path).as_posix()}`, "
         f"the figures of {run}. Every figure is from the netlist that Magic extracts from the layout with "
@@ -268,7 +271,7 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
             lines.append(f"- {name}: {value:.4g} {rows[name].get('unit', '')} at {where} "
                          f"({limit_text(rows[name])}, {state})")
 
-    lines += printed_table(values_path, corners, "Figures the benches print beside the rows, extracted:")
+    lines += printed_table(values_path, corners, "Figures the benches print beside the rows, extracted:", extra)
     if goals:
         lines += goal_lines(values_path, values, rows)
     if steps:
@@ -276,11 +279,11 @@ def extracted(values_path, schematic_paths, limits_path, run, figures, netlist, 
 
     # parasitics of the high-impedance nodes against the budget
     from .design.vdta_read import node_capacitance
-    nodes = node_capacitance(Path(netlist).read_text(), ["IN", "Z"])
+    found = node_capacitance(Path(netlist).read_text(), [net for net, _, _ in nodes])
     lines += ["", "| node | extracted capacitance (fF) | capacitor (pF) | share | budget |", "|---|---|---|---|---|"]
-    for net, label, cap in (("IN", "p (pin IN)", caps_pf[0]), ("Z", "z", caps_pf[1])):
-        share = nodes[net] / (cap * 1000)
-        lines.append(f"| {label} | {nodes[net]:.1f} | {cap:.2f} | {100 * share:.2f} % | 2 % |")
+    for net, label, cap in nodes:
+        share = found[net] / (cap * 1000)
+        lines.append(f"| {label} | {found[net]:.1f} | {cap:.2f} | {100 * share:.2f} % | 2 % |")
     if figures:
         lines += ["", "Figures of the run: " + ", ".join(f"{name} = {value:g}" for name, value in figures.items()) + "."]
     return "\n".join(lines) + "\n"
@@ -344,6 +347,30 @@ def feedforward_pf(sizing):
     return (MIM_AREA_F_UM2 * width * length + 2 * MIM_EDGE_F_UM * (width + length)) / 1000
 
 
+def biquad_nodes():
+    from .blocks import khn
+    c1, c2 = caps_pf(khn.load_sizing())
+    return [("IN", "p (pin IN)", c1), ("Z", "z", c2)]
+
+
+def lp4_nodes():
+    """p and z of both sections. Node p of section 2 is the wire MID from LP of section 1."""
+    from .blocks import khn
+    (c1, c2), (c3, c4) = (caps_pf(sizing) for sizing in khn.lp4_sizings())
+    return [("IN", "p of section 1 (pin IN)", c1), ("XS1_Z", "z of section 1", c2),
+            ("MID", "p of section 2, with the wire from LP of section 1", c3), ("XS2_Z", "z of section 2", c4)]
+
+
+# the blocks that have an extracted report: its title, the run's figures, its nodes and goals
+EXTRACTED = {
+    "khn_biquad": {"title": "Biquad after extraction", "nodes": biquad_nodes, "goals": True, "extra": EXTRA,
+                   "figures": ["khn_biquad.area_um2", "khn_biquad.wiring_fF", "vdta.area_um2", "vdta.wiring_fF"]},
+    "khn_lp4": {"title": "Fourth-order low-pass after extraction", "nodes": lp4_nodes, "goals": False,
+                "extra": [("thd", ["lp_hd2_pct", "lp_hd3_pct"]), ("supply", ["lp_dc_ua"])],
+                "figures": ["khn_lp4.area_um2", "khn_lp4.wiring_fF"]},
+}
+
+
 def run_figures(path, names):
     """Named figures of a sign-off run's report.json."""
     try:
@@ -378,6 +405,8 @@ def main(argv=None):
                         help="figures printed beside the rows, in place of the biquad's")
     parser.add_argument("--schematic", nargs="*", help="values.csv files of schematic runs: write the extracted report")
     parser.add_argument("--netlist", default="build/signoff/khn/netlists/khn_biquad.spice")
+    parser.add_argument("--block", choices=sorted(EXTRACTED), default="khn_biquad",
+                        help="the block of the extracted report")
     parser.add_argument("--report-json", default="build/signoff/khn/report.json")
     parser.add_argument("--steps", nargs=2, metavar=("VALUES", "RUN"),
                         help="values.csv of a signoff sim at other supplies or crossings, and words that name it")
@@ -386,11 +415,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.schematic:
-            from .blocks import khn
-            figures = run_figures(args.report_json, ["khn_biquad.area_um2", "khn_biquad.wiring_fF",
-                                                     "vdta.area_um2", "vdta.wiring_fF"])
+            block = EXTRACTED[args.block]
+            figures = run_figures(args.report_json, block["figures"])
             text = extracted(args.values, args.schematic, args.limits, args.run, figures, args.netlist,
-                             caps_pf(khn.load_sizing()), args.steps, goals=True)
+                             block["nodes"](), args.steps, goals=block["goals"], title=block["title"],
+                             extra=block["extra"])
             text = append_sections(text, args.sections)
         else:
             extra = EXTRA

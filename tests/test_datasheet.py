@@ -112,7 +112,37 @@ def test_lp4_row_without_a_value_fails(tmp_path):
     values = {"f3": [("tt", 1.0, "schematic")]}
     report = {"verdict": "OPEN"}
     with pytest.raises(datasheet.DatasheetError, match="no value for the row peaking"):
-        datasheet.lp4_text(report, values, datasheet.LP4_LIMITS, {"tt": 2.84}, "a run")
+        datasheet.lp4_text(report, values, datasheet.LP4_LIMITS, {"tt": 2.84}, TUNE, "a run")
+
+
+# f3 along the tuning list at every corner of the low-pass's limits
+TUNE = {corner: [0.2 * k for k in range(1, 10)] for corner in datasheet.read_limits(datasheet.LP4_LIMITS)[0]}
+
+
+def test_lp4_tune_log_without_a_point_fails(tmp_path):
+    log = tmp_path / "tune" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("".join(f"f3_{k} = {0.2 * k}\npeak_{k} = 0\n" for k in range(1, 9)))
+    with pytest.raises(datasheet.DatasheetError, match="does not print 'f3_9'"):
+        datasheet.lp4_tune_points(tmp_path, ["tt"])
+    with pytest.raises(datasheet.DatasheetError, match="no tune log"):
+        datasheet.lp4_tune_points(tmp_path, ["ss_hot"])
+
+
+def test_lp4_tune_log_read_in_order(tmp_path):
+    log = tmp_path / "tune" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("".join(f"f3_{k} = {0.3 * k}\n" for k in reversed(range(1, 10))) + "f3_low_mhz = 0.3\n")
+    assert datasheet.lp4_tune_points(tmp_path, ["tt"])["tt"] == pytest.approx([0.3 * k for k in range(1, 10)])
+
+
+def test_lp4_extracted_section_says_so():
+    values = {name: [("tt", 1.0, "layout")] for name in datasheet.read_limits(datasheet.LP4_LIMITS)[1]}
+    markdown = datasheet.lp4_text({"verdict": "PASS"}, values, datasheet.LP4_LIMITS, {"tt": 2.86}, TUNE, "a run")
+    print(markdown)
+    assert "from the netlist extracted from its layout" in markdown
+    assert "The low-pass's sign-off run gave PASS." in markdown
+    assert "| 1.632 | 0.2 |" in markdown
 
 
 def lp4_values(netlist):
@@ -121,14 +151,15 @@ def lp4_values(netlist):
     return {name: [("tt", 1.0, netlist)] for name in rows if name != "area"}
 
 
-def test_lp4_area_waits_for_the_layout_on_the_schematic():
+def test_lp4_area_not_in_a_run_of_the_schematic():
     markdown = datasheet.lp4_text({"verdict": "OPEN"}, lp4_values("schematic"), datasheet.LP4_LIMITS,
-                                  {"tt": 2.86, "ss_hot": 3.34}, "a run")
+                                  {"tt": 2.86, "ss_hot": 3.34}, TUNE, "a run")
     print(markdown)
-    assert "| area (stretch) | at most 120000 | um2 | no layout yet | | |" in markdown
+    assert "| area (stretch) | at most 120000 | um2 | not in this run | | |" in markdown
     assert "The least is 2.86 uA at tt" in markdown
 
 
 def test_lp4_area_missing_after_extraction_fails():
     with pytest.raises(datasheet.DatasheetError, match="no value for the row area"):
-        datasheet.lp4_text({"verdict": "OPEN"}, lp4_values("layout"), datasheet.LP4_LIMITS, {"tt": 2.86}, "a run")
+        datasheet.lp4_text({"verdict": "OPEN"}, lp4_values("layout"), datasheet.LP4_LIMITS, {"tt": 2.86}, TUNE,
+                           "a run")

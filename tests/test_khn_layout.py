@@ -95,7 +95,7 @@ def test_feedforward_capacitor_just_inside_and_past_the_gap(build, side, step, f
 
 def test_biquad_before_its_vdta_fails(tmp_path):
     print("drawing the biquad into an empty build folder")
-    with pytest.raises(FileNotFoundError, match="build vdta before the biquad"):
+    with pytest.raises(FileNotFoundError, match="build vdta before its biquad"):
         khn_layout.Block(khn.load_sizing(), tmp_path)
 
 

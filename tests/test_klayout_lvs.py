@@ -181,3 +181,21 @@ def test_bad_netlist_fails(case, top, words):
     print(f"{case} with top {top}")
     with pytest.raises(klayout_lvs.LvsError, match=re.escape(words)):
         klayout_lvs.write_cdl((CASES / case).read_text(), top)
+
+
+@pytest.mark.parametrize("default, drawn", [("", False), ("build/gds/{cell}.gds", True)])
+def test_layout_from_the_configuration_vars(tmp_path, default, drawn):
+    (tmp_path / "lp.toml").write_text(
+        f'[vars]\nlayout = "{default}"\n\n[library]\ncells = ["lp"]\nlayout = "$layout"\n'
+        'schematic = "build/spice/{cell}.spice"\n')
+    cells, undrawn = klayout_lvs.layout_cells("out", tmp_path)
+    print(cells, undrawn)
+    assert ("lp" in cells) == drawn and (undrawn == [("lp", "lp.toml")]) == (not drawn)
+    if drawn:
+        assert cells["lp"][0] == Path("out/gds/lp.gds")
+
+
+def test_layout_with_an_unknown_var_fails(tmp_path):
+    (tmp_path / "lp.toml").write_text('[library]\ncells = ["lp"]\nlayout = "$nowhere"\nschematic = "x.spice"\n')
+    with pytest.raises(klayout_lvs.LvsError, match="nowhere is not in its"):
+        klayout_lvs.layout_cells("out", tmp_path)

@@ -139,7 +139,7 @@ def test_response_butterworth(tmp_path):
     # the LP curve in the run folder, 0 dB at 10 kHz
     rows = [line.split() for line in (tmp_path / "run" / "lp4_response.txt").read_text().splitlines()]
     print(f"lp4_response.txt: {len(rows)} rows, first {rows[0]}")
-    assert len(rows) == 801 and all(len(row) == 2 for row in rows)
+    assert len(rows) == 331 and all(len(row) == 2 for row in rows)
     assert float(rows[0][0]) == pytest.approx(1e4)
     assert float(rows[0][1]) == pytest.approx(0.0, abs=1e-4)
 
@@ -303,15 +303,15 @@ def tanh_cascade(tail):
             current = law(voltage_z)
         return slopes
 
-    # same two periods and grid as the bench
-    times = 30e-6 + 5e-9 * np.arange(4000)
-    solution = solve_ivp(currents, (0, 50e-6), [0.0] * 4, method="DOP853", t_eval=times,
+    # same period and grid as the bench
+    times = 10e-6 + 5e-9 * np.arange(2000)
+    solution = solve_ivp(currents, (0, 20e-6), [0.0] * 4, method="DOP853", t_eval=times,
                          rtol=1e-9, atol=1e-13)
     assert solution.success, solution.message
 
-    # Two periods put harmonic n in bin 2n.
+    # One period puts harmonic n in bin n.
     lp = np.abs(np.fft.rfft(law(solution.y[3]))) * 2 / len(times)
-    return lp[[2, 4, 6, 8, 10]]
+    return lp[[1, 2, 3, 4, 5]]
 
 
 @pytest.mark.parametrize("tail, past", [(13.0e-6, True), (13.4e-6, False)])

@@ -127,7 +127,7 @@ def write_extracted(tmp_path, values, reference, limits=LIMITS, netlist=NETLIST)
     (tmp_path / "khn_biquad.spice").write_text(netlist)
     return dict(values_path=tmp_path / "values.csv", schematic_paths=[tmp_path / "schematic.csv"],
                 limits_path=tmp_path / "limits.toml", run="a test run", figures={"khn_biquad.area_um2": 62824},
-                netlist=tmp_path / "khn_biquad.spice", caps_pf=(2.5, 10.0))
+                netlist=tmp_path / "khn_biquad.spice", nodes=[("IN", "p (pin IN)", 2.5), ("Z", "z", 10.0)])
 
 
 SCHEMATIC = [("noise", "tt", 9.0), ("noise", "ss_hot", 9.2), ("reach", "tt", 2.5), ("reach", "ss_hot", 2.2),
@@ -319,3 +319,21 @@ def test_schematic_with_a_garbled_printed_list_fails(tmp_path, printed):
     status = reports.main(["--values", str(values), "--limits", str(limits), "--run", "a test run",
                            "--printed", *printed, "--output", str(tmp_path / "out.md")])
     assert status == 1 and not (tmp_path / "out.md").exists()
+
+
+def test_lp4_nodes_are_both_sections_p_and_z():
+    nodes = reports.lp4_nodes()
+    print(nodes)
+    assert [net for net, _, _ in nodes] == ["IN", "XS1_Z", "MID", "XS2_Z"]
+
+    # the low-Q section's C2 is 135 units against its C1's 10; the high-Q section's 25 against 20
+    (_, _, c1), (_, _, c2), (_, _, c3), (_, _, c4) = nodes
+    assert c2 / c1 == pytest.approx(25 / 20, rel=0.01)
+    assert c4 / c3 == pytest.approx(135 / 10, rel=0.01)
+
+
+def test_lp4_report_without_its_figures_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"khn_lp4.area_um2": 167290}}')
+    with pytest.raises(reports.ReportError, match="no figure khn_lp4.wiring_fF"):
+        reports.run_figures(report, reports.EXTRACTED["khn_lp4"]["figures"])

@@ -217,3 +217,28 @@ def test_section_capacitors_by_hand(table):
 
     # the gm2 tail carries four times IBIAS: 3.5 It1 + 3 It2 + IBIAS
     assert design.supply() == pytest.approx((3.5 + 3 * 4 + 1) * 5e-6)
+
+
+# a section centred higher on the schematic for the Q it loses after extraction
+
+@pytest.mark.parametrize("trim, valid", [(0.8, True), (0.7999, False), (1.25, True), (1.2501, False),
+                                         (float("nan"), False)])
+def test_q_trim_range(trim, valid):
+    section = sizing.Section(1e6, 0.5412, 4, trim)
+    if valid:
+        assert section.check().q_schematic == pytest.approx(0.5412 * trim)
+    else:
+        with pytest.raises(ValueError, match="Q trim"):
+            section.check()
+
+
+def test_q_trim_names_itself_and_moves_the_counts():
+    plain, trimmed = sizing.Section(1e6, 0.5412, 4), sizing.Section(1e6, 0.5412, 4, 1.04)
+    print(trimmed.title(), trimmed.arguments())
+    assert "--q-trim" not in plain.arguments() and "on the schematic" not in plain.title()
+    assert trimmed.arguments().endswith("--ratio 4 --q-trim 1.04")
+    assert "Q 0.5628 on the schematic" in trimmed.title()
+
+    # hand Q = sqrt(4 C1/C2): 10:135 gives 0.544, 4 % more wants C1/C2 8 % up, which 10:125 gives (0.566)
+    assert sizing.counts_for(plain.q_schematic**2 / 4, aim=plain.aim()) == (10, 135)
+    assert sizing.counts_for(trimmed.q_schematic**2 / 4, aim=trimmed.aim()) == (10, 125)

@@ -20,7 +20,13 @@ xdut VDD VSS IBIAS VCM IN LP khn_lp4
 
 .control
 set num_threads=1
-ac dec 200 10k 100meg
+* A hundred points a decade put f3 within 1e-4 and the peaking within 0.002 dB
+* of a fine sweep's, by a hand calculation of the Butterworth pair with Q2 10 %
+* up, and the attenuation at 4*f3, read between two points, within 0.01 dB;
+* fifty put that 0.03 dB off. 20 MHz lies above 4*f3 at the top of every
+* corner. On the extracted netlist each point costs about 80 ms, so the sweep is
+* kept short.
+ac dec 100 10k 20meg
 
 * LP current of section 2
 let lp_mag = mag(i(vlp))

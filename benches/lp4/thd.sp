@@ -21,15 +21,18 @@ xdut VDD VSS IBIAS VCM IN LP khn_lp4
 .control
 set num_threads=1
 
-* Three periods settle the cascade, whose slowest envelope (the high-Q section)
-* decays with 2Q/w0, about 0.4 us at 1 MHz. The last two periods are measured
-* on a 5 ns grid.
-tran 5n 50u 30u 25n
+* One period, 10 us, settles the cascade, whose slowest envelope (the high-Q
+* section) decays with 2Q/w0, about 0.4 us at 1 MHz, to e^-25 of its start. The
+* next period is measured on a 5 ns grid, with steps of at most 50 ns. On the
+* extracted low-pass at tt this reads THD 0.5697 %, as three periods of settling,
+* two measured and steps of at most 25 ns did to four figures, in a third of the
+* time.
+tran 5n 20u 10u 50n
 linearize i(vlp)
 
-* Fourier coefficients over exactly two periods: 4000 points, the last one dropped
-let x = i(vlp)[0,3999]
-let t = time[0,3999]
+* Fourier coefficients over exactly one period: 2000 points, the last one dropped
+let x = i(vlp)[0,1999]
+let t = time[0,1999]
 let w = 2 * pi * 100e3
 let h1 = 2 * sqrt(mean(x * cos(w * t))^2 + mean(x * sin(w * t))^2)
 let h2 = 2 * sqrt(mean(x * cos(2 * w * t))^2 + mean(x * sin(2 * w * t))^2)

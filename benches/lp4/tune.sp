@@ -34,14 +34,16 @@ set num_threads=1
 * Cut-off, peaking and gain at half the cut-off of every point, read as in the
 * response bench against the gain at 10 kHz, the first point of the sweep. The
 * sweep stops at 20 MHz, above the cut-off at the top of the list, because no
-* figure here needs 4*f3.
+* figure here needs 4*f3. Fifty points a decade put f3 within 1e-4 and the
+* peaking within 0.002 dB of a fine sweep's, by the hand calculation that the
+* response bench quotes.
 * Every sweep makes its own plot (ac1 for point 1 and so on), and every measure a
 * name of its point's own, so one that fails leaves no value behind from the point
 * before.
 foreach point 1 2 3 4 5 6 7 8 9
   let value = ib_$point
   alter ibias dc = $&value
-  ac dec 200 10k 20meg
+  ac dec 50 10k 20meg
   let lp_mag = mag(i(vlp))
   let lp_rel = lp_mag/lp_mag[0]
   let lp_rel_db = db(lp_rel)

@@ -3,11 +3,8 @@ from pathlib import Path
 
 from .. import kit, layout, magic
 from ..primitives.caps import PLATE_SURROUND, TOP_INSET, TOP_WIDTH, CapArray, cap_array, mim
-from . import vdta_layout
+from . import khn, vdta_layout
 from .vdta_layout import SPACE, Wiring, near
-
-CAPS = "khn_caps"
-FEEDFORWARD = "khn_cff"
 
 # spines on Metal4 in the gap between the VDTA and the array, x from the VDTA's right edge
 SPINES = {"IN": 1.0, "Z": 2.5, "VSS": 4.5}
@@ -59,6 +56,10 @@ TAPS = [("pmos", "left", "VDD"), ("nmos", "left", "VSS"),
 # the Metal4 bar that joins the two VCM lines, clear of the pins' ends
 JOIN_X = 0.6
 
+# least height between a tap line to the VSS spine and a stack's centre: half the stack's Metal5 pad,
+# half a line and the Metal5 spacing, with a little to spare
+STACK_CLEAR = 1.0
+
 LINE = 0.3
 STEP = 0.05
 
@@ -66,17 +67,17 @@ STEP = 0.05
 class Block:
     """Places of the VDTA and the array, and the biquad's own wiring, in the block's coordinates."""
 
-    def __init__(self, sizing, build):
+    def __init__(self, sizing, build, names=khn.BIQUAD_CELLS):
         build = Path(build)
         caps = sizing["caps"]
         self.array = CapArray(caps["unit_um"], tuple(caps["counts"]), caps["rows"])
-        vdta = build / "gds" / "vdta.gds"
+        vdta = build / "gds" / f"{names['vdta']}.gds"
         if not vdta.is_file():
-            raise FileNotFoundError(f"{vdta} does not exist: build vdta before the biquad")
+            raise FileNotFoundError(f"{vdta} does not exist: build {names['vdta']} before its biquad")
         self.vdta_box = layout.bbox(vdta)
         if self.vdta_box[:2] != (0, 0):
-            raise kit.ParameterError(f"vdta's lower-left corner is at {self.vdta_box[:2]}, not at 0 0")
-        self.caps_box = layout.bbox(build / "gds" / f"{CAPS}.gds")
+            raise kit.ParameterError(f"{names['vdta']}'s lower-left corner is at {self.vdta_box[:2]}, not at 0 0")
+        self.caps_box = layout.bbox(build / "gds" / f"{names['caps']}.gds")
         feedforward = sizing["feedforward"]
         self.feedforward = (feedforward["w_um"], feedforward["l_um"])
         self.feedforward_at = None
@@ -88,7 +89,7 @@ class Block:
         self.vdta_at = (0.0, kit.snap((caps_height - height) / 2))
         self.spines = {net: kit.snap(width + offset) for net, offset in SPINES.items()}
 
-        rings, shapes = vdta_layout.drawn(build)
+        rings, shapes = vdta_layout.drawn(build, names["vdta"])
         dy = self.vdta_at[1]
         self.rings = {kind: ring_box(ring, dy) for kind, ring in rings.items()}
         self.vdta_shapes = [(layer, net, (x1, y1 + dy, x2, y2 + dy)) for layer, net, (x1, y1, x2, y2) in shapes]
@@ -173,6 +174,10 @@ class Block:
     def supplies(self):
         """Taps on the VDTA's rings to the VDD and VSS pins and to the VSS spine."""
         taps = []
+
+        # The stacks at the feet of the IN and Z spines come later, at the heights of C1's and C2's top
+        # plate buses, so no tap line to the spine may come near those.
+        stacks = [(box[1] + box[3]) / 2 for box in (self.bus("T1")[1], self.bus("T2")[1])]
         for kind, side, target in TAPS:
             ring = self.rings[kind]
             segment = ring["segments"][side]
@@ -188,7 +193,8 @@ class Block:
                 candidate = kit.snap(low + index * STEP)
                 box = (x1 - 0.1, candidate - 0.3, x2 + 0.1, candidate + 0.3)
                 if (self.fits("metal5", net, box)
-                        and all(abs(candidate - other) > 6.0 for other, other_x in taps if other_x == x)):
+                        and all(abs(candidate - other) > 6.0 for other, other_x in taps if other_x == x)
+                        and (target != "spine" or all(abs(candidate - stack) > STACK_CLEAR for stack in stacks))):
                     y = candidate
                     break
             if y is None:
@@ -307,19 +313,27 @@ def ring_box(ring, dy):
 
 
 def draw(sizing, build, name="khn_biquad"):
-    """Draw the capacitor array, and return the Tcl of the biquad with the VDTA beside it."""
+    """Draw the capacitor array, and return the Tcl of the biquad or section called name with its VDTA beside
+    it. The VDTA is drawn first, under the name that khn.section_cells gives it."""
+    return section(sizing, build, name)[0]
+
+
+def section(sizing, build, name):
+    """The Tcl of the biquad or section called name, and its routed Block, whose labels give its pins."""
     build = Path(build)
+    names = khn.section_cells(name)
     caps = sizing["caps"]
-    _, tcl = cap_array(CAPS, caps["unit_um"], tuple(caps["counts"]), caps["rows"])
-    magic.draw(CAPS, tcl, build)
+    _, tcl = cap_array(names["caps"], caps["unit_um"], tuple(caps["counts"]), caps["rows"])
+    magic.draw(names["caps"], tcl, build)
     feedforward = sizing["feedforward"]
-    _, tcl = mim(FEEDFORWARD, feedforward["w_um"], feedforward["l_um"])
-    magic.draw(FEEDFORWARD, tcl, build)
-    block = Block(sizing, build)
+    _, tcl = mim(names["feedforward"], feedforward["w_um"], feedforward["l_um"])
+    magic.draw(names["feedforward"], tcl, build)
+    block = Block(sizing, build, names)
     shapes = block.route()
 
     lines = ["# cells"]
-    for cell, (x, y) in (("vdta", block.vdta_at), (CAPS, block.caps_at), (FEEDFORWARD, block.feedforward_at)):
+    for cell, (x, y) in ((names["vdta"], block.vdta_at), (names["caps"], block.caps_at),
+                         (names["feedforward"], block.feedforward_at)):
         lines.append("box values 0 0 0 0")
         lines.append(f"getcell {cell} child 0 0 parent {kit.snap(x)}um {kit.snap(y)}um")
     lines.append("# wiring")
@@ -331,4 +345,4 @@ def draw(sizing, build, name="khn_biquad"):
         lines.append(f"box values {kit.snap(x)}um {kit.snap(y)}um {kit.snap(x)}um {kit.snap(y)}um")
         lines.append(f"label {net} c {layer}")
         lines.append("port make")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", block

@@ -79,7 +79,7 @@ class Placed:
     """One primitive cell at its place, with its ports in block coordinates."""
 
     def __init__(self, role, gds, x, y):
-        self.role, self.cell, self.x, self.y = role, f"vdta_{role}", x, y
+        self.role, self.cell, self.x, self.y = role, Path(gds).stem, x, y
         left, bottom, right, top = layout.bbox(gds)
         self.box = (x + left, y + bottom, x + right, y + top)
         ring = layout.bbox(gds, "activ")
@@ -164,7 +164,7 @@ def tap(placed, role, port):
     """The metal of a port where a trunk lands: its Metal3 strap if it has one."""
     shapes = placed[role].ports.get(port)
     if not shapes:
-        raise kit.ParameterError(f"vdta_{role} has no label {port}")
+        raise kit.ParameterError(f"{placed[role].cell} has no label {port}")
     shapes = sorted(shapes, key=lambda shape: ["metal3", "metal2", "metal1"].index(shape[0]))
     return shapes[0]
 
@@ -239,7 +239,7 @@ def supplies(placed, wiring, rings):
             net = ring.net
             sources = [port for port, port_net in instances[role].items() if port_net == net and port != "S"]
             if sources != ["B"]:
-                raise kit.ParameterError(f"vdta_{role} has its bulk on {sources}, not on {net}")
+                raise kit.ParameterError(f"{cell.cell} has its bulk on {sources}, not on {net}")
             source = instances[role]["S"] == net
             y = (cell.ring[1] + cell.ring[3]) / 2
             if source:
@@ -279,8 +279,9 @@ def plan(cells):
     return placed, rings, wiring, labels, pmos
 
 
-def cell_files(build):
-    return {role: Path(build) / "gds" / f"vdta_{role}.gds" for role in khn.vdta_instances()}
+def cell_files(build, name="vdta"):
+    """The primitive cells of the VDTA called name, by role."""
+    return {role: Path(build) / "gds" / f"{name}_{role}.gds" for role in khn.vdta_instances()}
 
 
 def moved(plan_rings):
@@ -292,9 +293,9 @@ def moved(plan_rings):
     return rings, dx, dy
 
 
-def drawn(build):
-    """Rings and own wiring of the drawn VDTA, in its cell's coordinates."""
-    _, plan_rings, wiring, _, _ = plan(cell_files(build))
+def drawn(build, name="vdta"):
+    """Rings and own wiring of the drawn VDTA called name, in its cell's coordinates."""
+    _, plan_rings, wiring, _, _ = plan(cell_files(build, name))
     rings, dx, dy = moved(plan_rings)
     shapes = [(layer, net, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)) for layer, net, (x1, y1, x2, y2) in wiring.shapes]
     return rings, shapes
@@ -303,11 +304,11 @@ def drawn(build):
 def draw(sizing, build, name="vdta"):
     """Draw the VDTA's primitive cells, and return the Tcl of the block and its ring records."""
     build = Path(build)
-    for role, (_, tcl) in khn.vdta_cells(sizing).items():
+    for role, (_, tcl) in khn.vdta_cells(sizing, name).items():
         if callable(tcl):
             tcl = tcl(build)
-        magic.draw(f"vdta_{role}", tcl, build)
-    placed, rings, wiring, labels, pmos = plan(cell_files(build))
+        magic.draw(f"{name}_{role}", tcl, build)
+    placed, rings, wiring, labels, pmos = plan(cell_files(build, name))
 
     # lower-left corner at the origin
     moved_rings, dx, dy = moved(rings)

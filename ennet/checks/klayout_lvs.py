@@ -1,6 +1,7 @@
 # KLayout LVS of the drawn cells
 import argparse
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -56,6 +57,16 @@ def resolve(pattern, cell, build):
     return ROOT / path
 
 
+def substitute(text, variables, path):
+    """A configured path with each $NAME of the configuration's [vars] put in, as signoff does with their
+    defaults."""
+    def value(match):
+        if match.group(1) not in variables:
+            raise LvsError(f"{path}: ${match.group(1)} is not in its [vars]")
+        return str(variables[match.group(1)])
+    return re.sub(r"\$(\w+)", value, text)
+
+
 def layout_cells(build, signoff=SIGNOFF):
     """Cells of the signoff configurations as {name: (gds, spice)}, and those with no layout yet."""
     cells, undrawn = {}, []
@@ -70,9 +81,10 @@ def layout_cells(build, signoff=SIGNOFF):
             overrides = {entry["name"]: entry for entry in config.get("cell", [])}
         except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
             raise LvsError(f"{path} is not a signoff configuration: {error}") from None
+        variables = config.get("vars", {})
         for name in listed:
             entry = {**library, **overrides.get(name, {})}
-            layout, schematic = entry.get("layout", ""), entry.get("schematic", "")
+            layout, schematic = (substitute(entry.get(key, ""), variables, path) for key in ("layout", "schematic"))
             if not layout:
                 undrawn.append((name, path.name))
                 continue

@@ -15,6 +15,7 @@ AC_BENCH = ROOT / "benches" / "ac.sp"
 RESPONSE_BENCH = ROOT / "benches" / "lp4" / "response.sp"
 LIMITS = ROOT / "signoff" / "lp4.limits.toml"
 REPORT = ROOT / "doc" / "reports" / "lp4_sections.md"
+EXTRACTED_REPORT = ROOT / "doc" / "reports" / "lp4_sections_extracted.md"
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 BIASES = ("lowest", "nominal", "highest")
@@ -24,6 +25,9 @@ CASCADE_FIGURES = ("f3_mhz", "peak_db", "half_db")
 # Butterworth pole Qs of the two sections, rounded as the sizing took them, high-Q first as in the cascade
 SECTIONS = {"high_q": 1.3066, "low_q": 0.5412}
 LABELS = {"high_q": "high-Q", "low_q": "low-Q"}
+
+# cells of the sections in the layout and in the netlists
+CELLS = {"high_q": "khn_lp4_s1", "low_q": "khn_lp4_s2"}
 
 # rows of the specification that judge the cascade's figures at each bias
 ROWS = {
@@ -76,6 +80,17 @@ def q_error(q, target):
     return 100 * (q / target - 1)
 
 
+def split(point):
+    """Section 1's f0 of LP over section 2's, less one, in %."""
+    try:
+        first, second = point["high_q"]["f0_lp_mhz"], point["low_q"]["f0_lp_mhz"]
+    except KeyError as error:
+        raise StudyError(f"the point has no section figure {error.args[0]}") from None
+    if not all(math.isfinite(value) and value > 0 for value in (first, second)):
+        raise StudyError(f"f0 of {first} and {second} MHz give no split")
+    return 100 * (first / second - 1)
+
+
 def judges(row, corner):
     return corner in row.get("corners", [corner])
 
@@ -91,6 +106,11 @@ def worst(points, badness):
 def worst_q(points, section):
     """The point of a section's largest Q error, either sign."""
     return worst(points, lambda point: abs(q_error(point[section]["q_bp"], SECTIONS[section])))
+
+
+def widest_split(points):
+    """The point of the largest split between the sections' f0, either sign."""
+    return worst(points, lambda point: abs(split(point)))
 
 
 def worst_cascade(points, rows, bias, figure):
@@ -126,6 +146,48 @@ def write_netlists(folder, sizings):
     return paths
 
 
+def section_wrapper(path, subckt, command):
+    """A khn_biquad subcircuit that holds one section of the low-pass, so the biquad's ac bench can run it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {subckt} of the low-pass as khn_biquad, written by {command}\n"
+                    ".subckt khn_biquad VDD VSS IBIAS VCM IN LP BP HP\n"
+                    f"Xsection VDD VSS IBIAS VCM IN LP BP HP {subckt}\n"
+                    ".ends khn_biquad\n")
+    return path
+
+
+def extracted_netlists(build):
+    """Paths of each section extracted alone and of the extracted low-pass, under a build folder."""
+    build = Path(build)
+    paths = {section: build / "extracted" / f"{cell}.spice" for section, cell in CELLS.items()}
+    paths["cascade"] = build / "signoff" / "lp4" / "netlists" / "khn_lp4.spice"
+    return paths
+
+
+def check_netlist(path, subckt):
+    """Fail unless the file exists and defines the subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        writer = ("signoff run signoff/lp4.toml --only drc,lvs,pex" if subckt == "khn_lp4" else
+                  "signoff extract signoff/studies/lp4_sections.toml khn_lp4_s1 khn_lp4_s2")
+        raise StudyError(f"no extracted netlist {path}: {writer} writes it")
+    with path.open() as lines:
+        if not any(line.split()[:2] == [".subckt", subckt] for line in lines):
+            raise StudyError(f"{path} defines no subcircuit {subckt}")
+
+
+def wrap_extracted(folder, netlists, command):
+    """Includes of each extracted section wrapped as khn_biquad, and of the extracted cascade."""
+    cells = {**CELLS, "cascade": "khn_lp4"}
+    for what, cell in cells.items():
+        check_netlist(netlists[what], cell)
+    paths = {section: [Path(netlists[section]).resolve(),
+                       section_wrapper(folder / section / "khn_biquad.spice", cell, command)]
+             for section, cell in CELLS.items()}
+    paths["cascade"] = [Path(netlists["cascade"]).resolve()]
+    return paths
+
+
 def run_point(folder, bench, includes, corner, ibias_ua, vcm, names):
     """One bench at one corner and IBIAS in its own folder, its figures read back from the run log."""
     name, process, temp, cap, vdd = corner
@@ -135,8 +197,9 @@ def run_point(folder, bench, includes, corner, ibias_ua, vcm, names):
     return read_log(folder / "ngspice.log", names)
 
 
-def study(build, limits=LIMITS, jobs=2):
-    """Both sections alone at half the block's IBIAS and the cascade at the block's, per corner and bias."""
+def study(build, limits=LIMITS, jobs=2, extracted=None, command="ennet.design.lp4_sections"):
+    """Both sections alone at half the block's IBIAS and the cascade at the block's, per corner and bias, on
+    netlists written from the sizings or, given extracted_netlists(), on the extracted ones."""
     build = Path(build).resolve()
     sizings = khn.lp4_sizings()
     biases, vcm = block_biases(sizings)
@@ -145,10 +208,13 @@ def study(build, limits=LIMITS, jobs=2):
     if missing:
         raise StudyError(f"{limits} has no corner {', '.join(missing)}")
 
-    # write netlists into a fresh folder
-    work = build / "lp4_sections"
+    # write netlists or wrappers into a fresh folder
+    work = build / ("lp4_sections_extracted" if extracted else "lp4_sections")
     shutil.rmtree(work, ignore_errors=True)
-    netlists = write_netlists(work / "netlists", sizings)
+    if extracted:
+        netlists = wrap_extracted(work / "netlists", extracted, command)
+    else:
+        netlists = write_netlists(work / "netlists", sizings)
 
     # The IBIAS pin feeds both sections' diodes, which are drawn alike, so each section runs at half.
     jobs_list = []
@@ -184,23 +250,51 @@ def cascade_cell(point, rows, figure, digits):
     return text
 
 
-def report(points, rows, command, commit):
-    target_f3 = rows["f3"]
-    lines = [
-        "# Sections of the fourth-order low-pass over the tuning list",
+SCHEMATIC_METHOD = (
+    "Each section was rendered alone as `khn_biquad` from its sizing and run on the biquad's `ac` bench at half "
+    "the block's IBIAS, because the block's IBIAS pin feeds both sections' bias diodes, which are drawn alike. "
+    "The whole `khn_lp4` was run on its `response` bench at the block's IBIAS. The biases are the lowest and "
+    "highest points of the block's tuning list and its nominal IBIAS. Each corner takes its process, "
+    "temperature and MIM corner from the low-pass's limits, and every run used the kit's models on the "
+    "schematic with no mismatch. The design review asks for these figures (Reading of the fourth-order "
+    "low-pass, finding L4).")
+
+
+def extracted_method(netlists):
+    return (
+        "Each section was drawn as a cell of its own and extracted alone with R and C by `signoff extract "
+        "signoff/studies/lp4_sections.toml khn_lp4_s1 khn_lp4_s2`. Each extracted section was wrapped as "
+        "`khn_biquad` and run on the biquad's `ac` bench at half the block's IBIAS, because the block's IBIAS pin "
+        "feeds both sections' bias diodes, which are drawn alike. The whole low-pass, extracted with R and C by "
+        "the `pex` step of `signoff run signoff/lp4.toml`, was run on its `response` bench at the block's IBIAS. "
+        "The biases are the lowest and highest points of the block's tuning list and its nominal IBIAS. Each "
+        "corner takes its process, temperature and MIM corner from the low-pass's limits, and every run used "
+        "the kit's models with no mismatch. The design review asks for these figures (Reading of the "
+        "fourth-order low-pass, finding L4).",
         "",
+        "| netlist | cell | extracted by |",
+        "|---|---|---|",
+        f"| `{netlists['high_q']}` | `khn_lp4_s1`, high-Q section | `signoff extract` |",
+        f"| `{netlists['low_q']}` | `khn_lp4_s2`, low-Q section | `signoff extract` |",
+        f"| `{netlists['cascade']}` | `khn_lp4`, the whole low-pass | `signoff run`, step `pex` |",
+    )
+
+
+def report(points, rows, command, commit, netlists=None):
+    """The study's report, on the schematic or, given the extracted netlists by section, on those."""
+    target_f3 = rows["f3"]
+    title = "# Sections of the fourth-order low-pass over the tuning list"
+    method = (SCHEMATIC_METHOD,) if netlists is None else extracted_method(netlists)
+    lines = [title, ""] if netlists is None else [
+        f"{title}, extracted", "",
+        f"This report was written by `{command}` at commit {commit}, from the extracted netlists named below.", ""]
+    lines += [
         "The low-pass `khn_lp4` cascades a high-Q KHN section (Q 1.3066, gm2/gm1 = 2) and a low-Q section "
         "(Q 0.5412, gm2/gm1 = 4). Both sections of a fourth-order Butterworth response share the pole radius, so "
         "the f0 of each section should equal the cascade's f3. The cascade's f3 moves by about 0.6 times each "
         "section's Q error, and the peaking and the droop depend on both Qs.",
         "",
-        "Each section was rendered alone as `khn_biquad` from its sizing and run on the biquad's `ac` bench at half "
-        "the block's IBIAS, because the block's IBIAS pin feeds both sections' bias diodes, which are drawn alike. "
-        "The whole `khn_lp4` was run on its `response` bench at the block's IBIAS. The biases are the lowest and "
-        "highest points of the block's tuning list and its nominal IBIAS. Each corner takes its process, "
-        "temperature and MIM corner from the low-pass's limits, and every run used the kit's models on the "
-        "schematic with no mismatch. The design review asks for these figures (Reading of the fourth-order "
-        "low-pass, finding L4).",
+        *method,
         "",
         "## Targets",
         "",
@@ -232,6 +326,20 @@ def report(points, rows, command, commit):
                   cascade_cell(point, rows, "half_db", 3)]
         lines.append(f"| {' | '.join(cells)} |")
 
+    # split of the sections' f0 on the extracted netlists
+    if netlists is not None:
+        lines += ["", "## Split of the sections' f0", "",
+                  "The split is the f0 of LP of section 1 (high-Q) over that of section 2 (low-Q), less one. Both "
+                  "sections of the Butterworth response should share one f0, so a split takes the cascade's two "
+                  "pole pairs off one radius.", "",
+                  "| corner | bias | high-Q f0 LP (MHz) | low-Q f0 LP (MHz) | split |", "|---|---|---|---|---|"]
+        for point in points:
+            lines.append(f"| {point['corner']} | {point['bias']} | {point['high_q']['f0_lp_mhz']:.4f} | "
+                         f"{point['low_q']['f0_lp_mhz']:.4f} | {split(point):+.2f} % |")
+        point = widest_split(points)
+        lines += ["", f"The largest split is {split(point):+.2f} %, at {point['corner']} and the {point['bias']} "
+                  "bias."]
+
     # name the worst points
     lines += ["", "## Worst points", ""]
     for section, target in SECTIONS.items():
@@ -247,8 +355,12 @@ def report(points, rows, command, commit):
             unit = rows[name].get("unit", "")
             lines.append(f"| {name} | {bias} | {point['corner']} | {point['cascade'][figure]:.4g} {unit} | "
                          f"{least:+.3g} {unit} |")
-    lines += ["", f"This report was written by `{command}` at commit {commit}. You can run the same command "
-              "again after `make build`. Its runs are kept under `lp4_sections` in the build folder.", ""]
+    if netlists is None:
+        lines += ["", f"This report was written by `{command}` at commit {commit}. You can run the same command "
+                  "again after `make build`. Its runs are kept under `lp4_sections` in the build folder.", ""]
+    else:
+        lines += ["", "You can run the same command again after `make build` and both extractions. Its runs are "
+                  "kept under `lp4_sections_extracted` in the build folder.", ""]
     return "\n".join(lines)
 
 
@@ -258,17 +370,24 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--limits", default=str(LIMITS))
-    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--report")
+    parser.add_argument("--extracted", action="store_true",
+                        help="run the sections extracted alone and the extracted low-pass under the build folder")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
     command = f"python3 -m ennet.design.lp4_sections --build {args.build} --jobs {args.jobs}"
+    if args.extracted:
+        command += " --extracted"
+    if args.report is None:
+        args.report = str(EXTRACTED_REPORT if args.extracted else REPORT)
+    netlists = extracted_netlists(args.build) if args.extracted else None
 
     try:
         commit = revision()
         rows = read_rows(args.limits)
-        points = study(args.build, args.limits, args.jobs)
-        text = report(points, rows, command, commit)
+        points = study(args.build, args.limits, args.jobs, netlists, command)
+        text = report(points, rows, command, commit, netlists)
     except (StudyError, ngspice.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"LP4 SECTIONS FAIL: {error}", flush=True)
         return 1

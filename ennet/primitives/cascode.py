@@ -17,6 +17,11 @@ TRACK_PITCH = 0.6
 # least centre distance of two Metal2 exits of different nets
 EXIT_CLEAR = 0.45
 
+# How far the cascode row may shift, in its own gate pitches. A long mirror and a short cascode
+# have exits at different pitches, and with many finger pairs, such as the low-Q section's gm2
+# flips of eight fingers, the first clear shift can lie beyond one pitch (1.71 um against 0.98).
+OFFSET_PITCHES = 3
+
 TAP = {"nmos": "psd", "pmos": "nsd"}
 
 
@@ -94,10 +99,11 @@ class CascodeMirror:
                 if net in self.middle.values()]
 
     def cascode_offset(self):
-        """Smallest shift of the cascode row that keeps its exits clear of the mirror row's."""
+        """Smallest shift of the cascode row, up to a few of its gate pitches, that keeps its exits clear of
+        the mirror row's."""
         below = self.exits(self.mirror)
         pitch = self.cascode.pitch
-        for step in range(int(pitch / kit.GRID) + 1):
+        for step in range(int(OFFSET_PITCHES * pitch / kit.GRID) + 1):
             for offset in (step * kit.GRID, -step * kit.GRID):
                 above = self.exits(self.cascode, offset)
                 if all(net_a == net_b or abs(x_a - x_b) >= EXIT_CLEAR for x_a, net_a in below for x_b, net_b in above):

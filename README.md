@@ -48,7 +48,7 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 `signoff run signoff/NAME.toml` judges one design and prints its verdict on the last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not built or not met yet. `SIGNOFF FAIL` fails `make test` and CI.
 
-`signoff/lp4.toml` judges the fourth-order low-pass. Its layout is not drawn yet (`layout = ""`), so each row is judged on the schematic as the item ROW/schematic, which must pass, while the row itself stands in `signoff/pending` as `lp4:spec:ROW` until the extracted low-pass meets it. The run ends `SIGNOFF OPEN`. Its fault `lp4_c_swap` (`tests/faults/lp4_c_swap.patch`) swaps the high-Q section's C1 and C2 unit counts, which keeps its f0 and raises its Q by 1.25, and the peaking row must catch it on the schematic.
+`signoff/lp4.toml` judges the fourth-order low-pass. Its layout is drawn (see Low-pass layout), but the configuration's default layout is empty (`[vars] layout = ""`), so CI judges each row on the schematic as the item ROW/schematic, which must pass, while the row itself stands in `signoff/pending` as `lp4:spec:ROW`: the sign-off after R-C extraction takes about two hours of one core, more than CI holds. That sign-off is run by hand, `signoff run signoff/lp4.toml -D 'layout=build/gds/{cell}.gds' -j N`, which adds DRC, LVS, R-C extraction and the LEF check to the same benches, and `doc/reports/lp4_extracted.md` gives its figures. Either way the run checks that `lef/khn_lp4.lef` equals the one `make build` writes. Its fault `lp4_c_swap` (`tests/faults/lp4_c_swap.patch`) swaps the high-Q section's C1 and C2 unit counts, which keeps its f0 and raises its Q by 1.25, and the peaking row must catch it; its build (`python3 -m ennet.build khn_lp4`) redraws the layout too, so the run by hand catches it after extraction.
 
 ### Layout rules
 
@@ -86,7 +86,7 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 
 ### Fourth-order low-pass
 
-`khn_lp4` is a fourth-order Butterworth low-pass from two biquad sections, the high-Q section (Q 1.3066) first, so that the low-Q section (Q 0.5412) filters its noise. The LP current of section 1 flows into IN of section 2, which sits at VCM. `ennet.blocks.khn.khn_lp4` renders each section from its own sizing, `ennet/blocks/khn_lp4_high_q.toml` and `ennet/blocks/khn_lp4_low_q.toml`, as a biquad whose cells carry the section's name (`khn_lp4_s1_vdta_pair1` and so on), since the two VDTAs differ. The high-Q section keeps the biquad's gm2/gm1 = 2 with 20 and 25 units of 22.89 um. The low-Q section's gm2 stage takes four units of every gm1 device (gm2/gm1 = 4, `[stages] gm2_units`) with 10 and 135 units of 21.18 um, because its gm2 pair's HD3 reaches LP with about twice the weight of the high-Q section's, and a gm2 of four times gm1 halves the swing at that pair's gates (v_z = I_in/gm2), which takes its HD3 to about a quarter. `make build` writes `build/spice/khn_lp4.spice` and `build/spice/khn_lp4_bias.spice`. The low-pass has no layout yet.
+`khn_lp4` is a fourth-order Butterworth low-pass from two biquad sections, the high-Q section (Q 1.3066) first, so that the low-Q section (Q 0.5412) filters its noise. The LP current of section 1 flows into IN of section 2, which sits at VCM. `ennet.blocks.khn.khn_lp4` renders each section from its own sizing, `ennet/blocks/khn_lp4_high_q.toml` and `ennet/blocks/khn_lp4_low_q.toml`, as a biquad whose cells carry the section's name (`khn_lp4_s1_vdta_pair1` and so on), since the two VDTAs differ. The high-Q section keeps the biquad's gm2/gm1 = 2 with 20 and 25 units of 22.89 um. The low-Q section's gm2 stage takes four units of every gm1 device (gm2/gm1 = 4, `[stages] gm2_units`) with 10 and 135 units of 21.18 um, because its gm2 pair's HD3 reaches LP with about twice the weight of the high-Q section's, and a gm2 of four times gm1 halves the swing at that pair's gates (v_z = I_in/gm2), which takes its HD3 to about a quarter. `make build` writes `build/spice/khn_lp4.spice`, `build/spice/khn_lp4_bias.spice`, each section alone as `build/spice/khn_lp4_s1.spice` and `khn_lp4_s2.spice`, and the layout (see Low-pass layout).
 
 | pin | low-pass |
 |---|---|
@@ -139,9 +139,25 @@ The biquad measures 319.8 by 145.8 um (46627 um², `khn_biquad.area_um2`, from `
 
 The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. The folded bias mirror then has five rows instead of eight. `signoff` must see `q_bp` fail on it. In the run at f87e3e0 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
 
+### Low-pass layout
+
+`ennet.blocks.lp4_layout` draws `khn_lp4` from two sections, each a biquad drawn by the biquad's own layout code under the section's cell names (`khn_lp4_s1`, its VDTA `khn_lp4_s1_vdta` with its primitive cells `khn_lp4_s1_vdta_pair1` and so on, its array `khn_lp4_s1_caps` and its feed-forward capacitor `khn_lp4_s1_feedforward`). The sections stand side by side with their pins facing each other across an 11 um channel: section 2 (low-Q) on the left, mirrored left to right, and section 1 (high-Q) on the right as drawn, so LP of section 1 reaches IN of section 2 across the channel. Metal4 bars in the channel join each net of both sections: MID (LP of section 1 to IN of section 2, node p of section 2), VCM with both BP lines, IBIAS, VDD and VSS. IN of section 1 and LP of section 2 end on Metal5 stubs in the channel, which carry the pins IN and LP; VDD, IBIAS and VCM are labelled on their bars, MID carries a label that is no pin, so the extracted netlist names it. Section 2 sits 0.25 um steps up or down from section 1 until no two Metal5 lines in the channel come within 0.21 um. Each VDTA keeps its own substrate and n-well rings, and `make build` lists both VDTAs' rings for the ring check (`build/rings/khn_lp4_s1_vdta.json` and `khn_lp4_s2_vdta.json`), which finds all four closed.
+
+C1's and C2's currents return to the VSS pin on wires of their own. A Metal4 drop takes each section's C1 bottom plate bus (HP, which the cascade ties to VSS) down to a 2 um Metal5 line under the block, and each section's VSS spine, which takes C2's bottom plate bus, runs down to the same line; the two lines meet the VSS bar at its foot, where the VSS pin is. Drawn first with HP tied to the section's VSS spine, the extracted low-pass read 40.6 dB of attenuation at 4·f3 at tt against the row's 45 dB, since C1 takes the whole input current above f3 and its return shared wire with the VDTA's VSS; with HP returned apart it read 48.1 dB. The VSS spine's own return took the resistance from C2's bottom plates to the VSS pin from 65 ohm, round the VDTA's substrate ring, to 24 ohm (section 2) and 19 ohm (section 1), by a solve of the extracted VSS network (the biquad's is 66 ohm). In series with section 2's C2 of about 90 pF the 65 ohm put a lead on node z that grew with f0: the section alone read its f0 16 % high and its Q 8 % low at the top of the tuning list at tt.
+
+Two primitives changed for the sections. The low-Q section's gm2 flips are cascoded mirrors of eight fingers a branch, whose cascode row finds its first clear shift at 1.71 um, past the one gate pitch (0.98 um) that the search covered, so the search now covers three pitches; every cell that found a shift within one pitch keeps it. And a section's VSS taps from the ring to the spine stay clear of the stacks at the feet of the IN and Z spines, which in the high-Q section, whose array is lower than its VDTA, stood at the same height; the biquad's layout is unchanged by both: the Magic scripts of the biquad, its array, its feed-forward capacitor, its VDTA and every primitive cell of it, and of `cascode_n`, 29 in all, differ from those of bc2cad0 in their folder paths only.
+
+The low-pass measures 1042.8 by 163.6 um (170625 um², `khn_lp4.area_um2`), against the stretch row's 120000 um² and the plan's aim of 90000: section 2's array of 145 units of 21.18 um in five rows takes 88500 um² alone, since its C2 of 135 units sets the low-Q section's noise and distortion (Fourth-order low-pass above). The stretch row stays open with that figure. Magic writes `lef/khn_lp4.lef` as it does the biquad's. The kit's KLayout LVS deck reads MATCH on the drawn low-pass (see KLayout LVS).
+
+The sign-off after R-C extraction, run by hand on six cores (23.6 minutes, 135 core-minutes), passes drc, lvs, pex, lef and the rebuilt LEF, catches the fault `lp4_c_swap`, and meets every row but one: the top of the tuning list reads f3 = 1.975 MHz at ss_hot against the row's 2 MHz (2.114 on the schematic), since both sections' Q falls after extraction, most at the top of the list. f3 at tt reads 0.9769 MHz (1.0069 on the schematic, 2.98 % lower), inside its row; the nominal IBIAS was not recentred, because the 2.8 % more current that would put f3 at 1 MHz takes the schematic's noise at ff_cold to 15.11 nA, past the row that CI judges. `doc/reports/lp4_extracted.md` gives every row at every corner beside the schematic, the capacitance of the high-impedance nodes, the three attempts at the top of the list, and why CI does not run this sign-off: each operating point of the extracted netlist takes ngspice about 30 s.
+
+![Layout of khn_lp4](doc/khn_lp4.png)
+
+The picture is rendered by `make picture` from `build/gds/khn_lp4.gds` of the tree of this section before its commit (its label reads bc2cad0 with uncommitted changes). Section 2 is on the left with its VDTA at its right edge, section 1 on the right with its VDTA at its left edge, and the channel between the two VDTAs.
+
 ### KLayout LVS
 
-`python3 -m ennet.checks.klayout_lvs build` (`make klayout-lvs`, part of `make test`) runs the kit's `run_lvs.py --run_mode=deep` on every cell that a configuration in `signoff/` gives a layout (the biquad too), each in `build/klayout_lvs/CELL/`, two at a time. It writes the CDL from the cell's own netlist, with the kit's devices as M and C elements, since the deck matches nothing to a subcircuit call of a kit device. It leaves out devices with every terminal on one net (the capacitor array's shorted dummies), because the deck purges them from the layout alone, so these dummies are not compared. The deck exits 0 on a mismatch, so the verdict is read from its log and from its `.lvsdb` report, and the two must agree. It prints one line a cell and `KLAYOUT LVS PASS` or `KLAYOUT LVS FAIL`, and fails on a mismatch, a missing layout, netlist, log or report, a report with no verdict, or a run past 600 s. The deck compares W and L. Its tests plant a drain swapped to the other net and a gate 20 % long on `pair_n`, and both are reported as mismatches.
+`python3 -m ennet.checks.klayout_lvs build` (`make klayout-lvs`, part of `make test`) runs the kit's `run_lvs.py --run_mode=deep` on every cell that a configuration in `signoff/` gives a layout (the biquad too), with each `$NAME` of the configuration's `[vars]` at its default, so the low-pass, whose default layout is empty, is left out of CI's run; on its drawn layout the deck reads MATCH (7.2 s, run by hand with `--signoff` pointed at a copy of the configuration whose default layout is the drawn one), each in `build/klayout_lvs/CELL/`, two at a time. It writes the CDL from the cell's own netlist, with the kit's devices as M and C elements, since the deck matches nothing to a subcircuit call of a kit device. It leaves out devices with every terminal on one net (the capacitor array's shorted dummies), because the deck purges them from the layout alone, so these dummies are not compared. The deck exits 0 on a mismatch, so the verdict is read from its log and from its `.lvsdb` report, and the two must agree. It prints one line a cell and `KLAYOUT LVS PASS` or `KLAYOUT LVS FAIL`, and fails on a mismatch, a missing layout, netlist, log or report, a report with no verdict, or a run past 600 s. The deck compares W and L. Its tests plant a drain swapped to the other net and a gate 20 % long on `pair_n`, and both are reported as mismatches.
 
 ### Sizing
 
@@ -157,7 +173,7 @@ which prints each calibration run and ends
     sizing: trade tables done
     sizing: wrote ennet/blocks/khn_lp4_high_q.toml and doc/reports/sizing_lp4_high_q.md
 
-and its file names its inputs in its first two lines. A section whose gm2/gm1 is not 2 adds `[stages] gm2_units`.
+and its file names its inputs in its first two lines. A section whose gm2/gm1 is not 2 adds `[stages] gm2_units`. `--q-trim T` centres the section's Q at T·Q on the schematic, for a section whose Q falls after extraction, and the file's first lines name it. The committed sections take none; `doc/reports/lp4_extracted.md` records the low-Q section sized with `--q-trim 1.04` (10 and 125 units of 21.6 um) and what it did after extraction.
 
 `python3 -m ennet.design.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.6, 0.8, 1, 2, 4 and 8 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.design.gmid.lookup` and `ennet.design.gmid.at_density` interpolate them at a gm/ID or a current density.
 
@@ -169,7 +185,7 @@ and its file names its inputs in its first two lines. A section whose gm2/gm1 is
 
 ## Datasheet
 
-`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. Its section on the fourth-order low-pass comes from the last `signoff run signoff/lp4.toml`, on the schematic until the low-pass's layout is drawn, and from `signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, whose `in_max_ua` at tt, ss_hot and ff_cold is the largest input near f3 for 1 % THD. `make datasheet` (part of `make test`) runs those three and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared. `--run WORDS` names the biquad's sign-off run in place of the line read from `report.json`, for a run made on other cores than the command's or on a tree that is not yet a commit, and `--lp4-run WORDS` names the low-pass's run and level study in the same way.
+`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. Its section on the fourth-order low-pass comes from the last `signoff run signoff/lp4.toml` (its rows, and f3 at every point of the tuning list from the `tune` bench's logs), from the curve that `signoff sim signoff/lp4.toml response --corner tt --samples 0` writes, and from `signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, whose `in_max_ua` at tt, ss_hot and ff_cold is the largest input near f3 for 1 % THD. In CI that run is of the schematic (see Low-pass layout), and the section says so. `make datasheet` (part of `make test`) runs those four and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared. `--run WORDS` names the biquad's sign-off run in place of the line read from `report.json`, for a run made on other cores than the command's or on a tree that is not yet a commit, and `--lp4-run WORDS` names the low-pass's run and level study in the same way.
 
 ## Models
 
@@ -195,6 +211,10 @@ and its file names its inputs in its first two lines. A section whose gm2/gm1 is
 
 The fit in `models/khn_biquad_fit.vams` is of the extracted biquad with the feed-forward capacitor (`python3 -m ennet.design.model_fit` on the tree of 069b830, whose layout is that of a5320fc), and `make model-check` reads it within 0.01 % of the extracted biquad at the nominal bias and both ends of the list (after `signoff run signoff/khn.toml` at a5320fc). The figures that follow are of the earlier fit to the layout of 2249b35 and were not run again on this fit: beside the fitted points it gave 8.83 nA of LP noise against 8.83, a supply of 8.32, 65.4 and 307.1 uA against 8.33, 65.1 and 307.8 uA at the three biases, and an IBIAS pin voltage of 0.312 V against 0.281 V at the nominal bias. Its THD at tt was 0.80 % (all HD3) against 0.51 % (HD3 0.46 %, HD2 0.22 %), because a tanh at the tail current compresses more than the pairs in moderate inversion do and nothing in the model is asymmetric. The model holds only at tt and 27 °C.
 
+### Low-pass model
+
+`models/khn_section.va` (module `khn_section`, pins VDD VSS IBIAS VCM IN LP) is one low-pass section: an IBIAS diode to VSS, C1 and C2 fixed at the nominal section bias `i_nom`, gm1 and gm2 = `ratio`·gm1 each a tail current times tanh(gm·V / tail current), and f0 following the section's bias current as a power, `alpha_low` below `i_nom` and `alpha_high` above it. `models/khn_lp4_model.sp` builds `khn_lp4` from two instances, high-Q first, with each section's f0, Q and powers; `python3 -m ennet.design.lp4_model_fit --sections DIR --netlist NETLIST --build build` writes it, reading each section alone on the `ac` bench at tt (wrapped as `khn_biquad`) at the nominal bias and both ends of the tuning list, and the IBIAS pin voltage on the low-pass's `supply` bench at both ends. `make build` compiles it with OpenVAF into `build/va/khn_section.osdi`. `make lp4-model-check` (part of `make test`) runs the `response` bench on the model and on `LP4_NETLIST` (the schematic by default) at tt and passes when f3 and the attenuation at 4·f3 lie within 5 % of the netlist's and the peaking within 0.2 dB; it shows f3 at both ends of the list beside them without judging it. The model leaves out how Q moves with the bias, the supply current, the mirror poles and noise.
+
 ## Testbenches
 
 Every bench is a plain ngspice deck that instantiates its cell by name, is fed from `{vdd}` and prints its figures as `name = number`. Output currents are sensed by 0 V sources, positive when they flow out of the pin.
@@ -211,7 +231,7 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 | `supply` | `khn_biquad` | `idd_ua`, the current out of the VDD source, which feeds the IBIAS source too, `lp_dc_ua`, the LP current with no input, and `ibias_v`, the IBIAS pin's voltage; pin currents and voltages only, so it runs on the extracted netlist |
 | `lp4/response` | `khn_lp4` at its nominal IBIAS | `f3_mhz`, where LP falls 3 dB below its gain at 10 kHz (the first point of the sweep), `peak_db`, the highest gain from 10 kHz to f3 over that gain, `half_db`, the gain at f3/2, and `atten_db`, the gain at 10 kHz over the gain at 4·f3 on the same sweep |
 | `lp4/noise` | `khn_lp4` | `lp_noise_na` over 1 kHz to 2 MHz, as `noise` |
-| `lp4/thd` | `khn_lp4` | `lp_thd_pct` of a 5 µA peak sine at 100 kHz, as `thd`, with `lp_hd2_pct`, `lp_hd3_pct` and `lp_peak_ua` |
+| `lp4/thd` | `khn_lp4` | `lp_thd_pct` of a 5 µA peak sine at 100 kHz from harmonics 2 to 5 over the one period after 10 µs of settling, with steps of at most 50 ns, and `lp_hd2_pct`, `lp_hd3_pct` and `lp_peak_ua` |
 | `lp4/tune` | `khn_lp4` over the nine points of its list | `f3_low_mhz`, `f3_high_mhz`, `peak_max_db`, `half_min_db`, and `f3_K`, `peak_K` and `half_K` for each point K |
 | `lp4/supply` | `khn_lp4` | `idd_ua`, `lp_dc_ua` and `ibias_v`, as `supply` |
 
@@ -225,4 +245,5 @@ A test case that fails stays in as an expected failure and is listed here, so th
 
 | case | what it shows |
 |---|---|
+| `tests/test_lp4_model.py::test_fit_of_a_missing_or_garbled_netlist_fails[garbled number]` | ngspice reads a subcircuit parameter written `q=1.30#66` without an error, so the low-pass model's fit finds Q 1.0 on such a netlist and writes a model instead of failing; the fit does not parse the netlist itself. |
 | `tests/test_lp4_benches.py::test_garbled_bias_suffix_raises` | ngspice reads an unknown scale suffix as none, so a bias file with `.param ibias = 5q` runs at 5 A and the `supply` bench prints figures instead of failing. The same holds for the biquad's benches, since the runner does not read the bias values. |
