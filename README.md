@@ -137,7 +137,7 @@ The spines lie in a gap of 8 um between the two cells. The p spine is 0.5 um wid
 
 The biquad measures 319.8 by 145.8 um (46627 um², `khn_biquad.area_um2`, from `signoff run signoff/khn.toml` at a5320fc on four cores), which meets the stretch row's 60000 um² and is 4 % above the plan's aim of 45000 um². The array over the VDTA (the layer plan of the shared design review's finding R3) would take the box to about the array's 39500 um², and it was not drawn. Magic writes the LEF with `lef write -hide -toplayer`, so each pin is its top layer's metal and every layer is an obstruction elsewhere, and `[[rebuilt]]` holds `lef/khn_biquad.lef` equal to the built one. `doc/reports/extracted.md` gives every row on the extracted biquad beside the schematic. It ends with the counts of 300 mismatch samples on the layout of a5320fc (`make yields`): both f0 inside 0.95 to 1.05 MHz in 300 of 300 samples of `ac` at tt, and THD at or under 1 % in 297 of 300 samples of `thd` at ss_hot (294 of 300 on the layout of f87e3e0). `doc/reports/crossings.md` gives the corner crossings of the same layout (`make crossings`), every row met; the tightest is the top of the tuning list at ss_hot and 1.14 V, 2.049 MHz against the row's 2 MHz. The split between f0_lp and f0_bp at tt is 0.12 % after extraction (1.92 % at f87e3e0, against the plan's goal of 1 %): the feed-forward capacitor puts a zero at gm1/Cff, whose lead cancels the lag of the mirror poles that the wire resistance in series with C2 leaves, and it follows the bias as the mirror poles do, so the split along the tuning list stays between −2.4 % (ss_cold, top of the list) and +0.7 %. `doc/reports/extracted_split.md` gives the probes that chose the capacitor and the spines' width, and `doc/reports/mismatch.md` the share of each device group in the f0 spread: no group dominates, so no device was enlarged.
 
-The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. The folded bias mirror then has five rows instead of eight. `signoff` must see `q_bp` fail on it. In the run at f87e3e0 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
+The fault `gm2_mirror_quarter` (`tests/faults/gm2_mirror_quarter.patch`, rebuilt with `python3 -m ennet.build vdta khn_biquad`, since the low-pass's sections share the VDTA's description and their layout does not hold the faulty one) leaves the gm2 tail's output of the bias mirror with 2 of its 8 fingers in the block description, so netlist and layout agree and LVS passes. The folded bias mirror then has five rows instead of eight. `signoff` must see `q_bp` fail on it. In the run at f87e3e0 it read Q = 0.374 to 0.377 over the 11 corners, against the hand figure 0.707·√(1/4) = 0.35. The gm2 pair's gm/ID rises as its tail falls, so gm2 falls to a third rather than a quarter.
 
 ### Low-pass layout
 
