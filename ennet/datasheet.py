@@ -320,14 +320,20 @@ def lp4_text(report, values, limits, levels, tune, run):
     return "\n".join(lines) + "\n"
 
 
-def lp4_plots(folder, curve, tune, run):
-    """The low-pass's response at tt and its f3 against IBIAS, each with a comment that names its run."""
+def plotting(folder):
+    """matplotlib's pyplot, set to write SVG with a fixed hash salt so the plots repeat, and the plots' folder."""
     import matplotlib
     matplotlib.use("svg")
     import matplotlib.pyplot as plt
     plt.rcParams["svg.hashsalt"] = "ennet"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    return plt, folder
+
+
+def lp4_plots(folder, curve, tune, run):
+    """The low-pass's response at tt and its f3 against IBIAS, each with a comment that names its run."""
+    plt, folder = plotting(folder)
 
     frequency, (lp,) = curve
     figure, axes = plt.subplots(figsize=(6, 3.5))
@@ -349,12 +355,7 @@ def lp4_plots(folder, curve, tune, run):
 
 def plots(folder, curves, tune, run):
     """The three SVG plots, each with a comment that names its generator and run."""
-    import matplotlib
-    matplotlib.use("svg")
-    import matplotlib.pyplot as plt
-    plt.rcParams["svg.hashsalt"] = "ennet"
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    plt, folder = plotting(folder)
 
     frequency, (lp, bp, hp) = curves["ac"]
     figure, axes = plt.subplots(figsize=(6, 3.5))
