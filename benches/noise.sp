@@ -2,6 +2,9 @@ KHN biquad LP output noise
 
 * IBIAS and VCM come from the sizing, in build/spice/khn_bias.spice.
 
+* tight Newton convergence, so that the figures do not depend on the start
+.options reltol=1e-5
+
 * supply, bias and reference
 vdd VDD 0 {vdd}
 vss VSS 0 0

@@ -4,6 +4,9 @@ KHN biquad supply current
 * Only source currents are read, because devices are renumbered in the
 * extracted netlist.
 
+* tight Newton convergence, so that the figures do not depend on the start
+.options reltol=1e-5
+
 * supply, bias and reference
 vdd VDD 0 {vdd}
 vss VSS 0 0

@@ -2,25 +2,23 @@ KHN biquad tuning range
 
 * The IBIAS list (tune_1 to tune_9, lowest first) and the nominal IBIAS come from
 * the sizing, in build/spice/khn_bias.spice. One biquad is swept point by point:
-* each point sets IBIAS, finds its operating point from the one before and runs
-* its own AC sweep. Points 10 and 11 sit 5 % below and above the nominal bias for
-* the sensitivity of f0.
-.csparam ib_1 = {tune_1}
-.csparam ib_2 = {tune_2}
-.csparam ib_3 = {tune_3}
-.csparam ib_4 = {tune_4}
-.csparam ib_5 = {tune_5}
-.csparam ib_6 = {tune_6}
-.csparam ib_7 = {tune_7}
-.csparam ib_8 = {tune_8}
-.csparam ib_9 = {tune_9}
-.csparam ib_10 = {0.95*ibias}
-.csparam ib_11 = {1.05*ibias}
+* each point sets the parameter point, which sets IBIAS, and is loaded again with
+* reset, so that a .nodeset written for that point (ennet.opstart) starts its
+* operating point, before it runs its own AC sweep. Points 10 and 11 sit 5 %
+* below and above the nominal bias for the sensitivity of f0.
+.param point = 1
+.param ib_point = {point == 1 ? tune_1 : point == 2 ? tune_2 : point == 3 ? tune_3 :
++ point == 4 ? tune_4 : point == 5 ? tune_5 : point == 6 ? tune_6 :
++ point == 7 ? tune_7 : point == 8 ? tune_8 : point == 9 ? tune_9 :
++ point == 10 ? 0.95*ibias : 1.05*ibias}
+
+* tight Newton convergence, so that the figures do not depend on the start
+.options reltol=1e-5
 
 * supply, bias and reference
 vdd VDD 0 {vdd}
 vss VSS 0 0
-ibias VDD IBIAS dc {tune_1}
+ibias VDD IBIAS dc {ib_point}
 vref VCM VSS dc {vcm}
 
 * AC input current into IN
@@ -42,8 +40,8 @@ set num_threads=1
 * name of its point's own, so one that fails leaves no value behind from the point
 * before.
 foreach point 1 2 3 4 5 6 7 8 9 10 11
-  let value = ib_$point
-  alter ibias dc = $&value
+  alterparam point = $point
+  reset
   ac dec 100 20k 20meg
   let lp_phase = 180/pi*cph(i(vlp))
   let bp_mag = mag(i(vbp))

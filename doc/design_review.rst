@@ -553,3 +553,50 @@ figure is from the schematic.
      - ``signoff run signoff/lp4.toml`` at bd5c7c0: peaking at most
        0.060 dB and the gain at f3/2 at least −0.089 dB over the tuning
        list at all 11 corners.
+
+Reading of the extracted low-pass in CI
+---------------------------------------
+
+The low-pass is signed off after R-C extraction in CI, and rows T1 and T2 of
+the shared design review's reading of the extracted low-pass in CI are below,
+each with the run that covers it. Rows T3 to T5 belong to the sensor and to
+the pending list, and are taken up with the sensor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - No.
+     - Failing case
+     - Fix
+     - Run and what it shows
+   * - T1
+     - KLU, like the default solver, converges from its zero start only
+       through gmin stepping, so a point converges by the circuit's grace,
+       and the two solvers differ in the last printed digits.
+     - Every bench runs through ``python3 -m ennet.opstart``. It solves the
+       schematic at the run's corner, sample and nominal bias and starts the
+       extracted netlist from a ``.nodeset`` of every net. A bench that sweeps
+       the bias sweeps the extracted netlist itself from the nominal bias to
+       both ends of its list (a DC sweep, each step from the one before) and
+       starts every point from the sweep's voltages there. KLU takes a pivot
+       threshold of 0.1 and every bench ``reltol=1e-5``. A fallback to gmin
+       stepping is counted and printed as ``op_fallbacks``.
+     - ``signoff run signoff/lp4.toml`` and ``signoff run signoff/khn.toml``
+       by hand on the tree of the commit that brought this row, before it
+       was committed, with ``-j 5`` and ``-j 3``: every operating point
+       converged from its start (``op_fallbacks = 0``) in the 106 runs of
+       each block (95 of the sign-off and 11 of its fault), the 99 points of
+       the low-pass's ``tune`` list and the 121 of the biquad's among them,
+       and no KLU run was run again (``klu_retries = 0`` in 84 of each).
+       Both runs ended SIGNOFF PASS. The comparison with the default solver from zero at
+       tt, sf_cold and ss_hot is in the extracted low-pass report, section
+       The operating point on the extracted netlist.
+   * - T2
+     - The low-pass's R-C sign-off costs about 67 core-minutes with KLU on
+       three benches only, and brings CI near its 60-minute limit.
+     - The start above takes the operating point out of nearly every run,
+       and KLU with its pivot threshold runs the THD transients too, so both
+       blocks' ``ac``, ``response``, ``tune`` and ``thd`` take KLU and
+       ``noise`` and ``supply`` the default solver.
+     - CI_LINE

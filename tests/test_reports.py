@@ -326,10 +326,10 @@ def test_lp4_nodes_are_both_sections_p_and_z():
     print(nodes)
     assert [net for net, _, _ in nodes] == ["IN", "XS1_Z", "MID", "XS2_Z"]
 
-    # the low-Q section's C2 is 135 units against its C1's 10; the high-Q section's 25 against 20
+    # the low-Q section's C2 is 125 units against its C1's 10; the high-Q section's 25 against 20
     (_, _, c1), (_, _, c2), (_, _, c3), (_, _, c4) = nodes
     assert c2 / c1 == pytest.approx(25 / 20, rel=0.01)
-    assert c4 / c3 == pytest.approx(135 / 10, rel=0.01)
+    assert c4 / c3 == pytest.approx(125 / 10, rel=0.01)
 
 
 def test_lp4_report_without_its_figures_fails(tmp_path):

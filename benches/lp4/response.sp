@@ -2,6 +2,9 @@ Fourth-order low-pass response
 
 * IBIAS and VCM come from the sizing, in build/spice/khn_lp4_bias.spice.
 
+* tight Newton convergence, so that the figures do not depend on the start
+.options reltol=1e-5
+
 * supply, bias and reference
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -25,7 +28,8 @@ set num_threads=1
 * up, and the attenuation at 4*f3, read between two points, within 0.01 dB;
 * fifty put that 0.03 dB off. 20 MHz lies above 4*f3 at the top of every
 * corner. On the extracted netlist each point costs about 80 ms, so the sweep is
-* kept short.
+* kept short. These accuracy figures were worked out near the Butterworth shape
+* only, not for sections far from 1 MHz or of a much higher Q.
 ac dec 100 10k 20meg
 
 * LP current of section 2

@@ -26,7 +26,10 @@ set num_threads=1
 * next period is measured on a 5 ns grid, with steps of at most 50 ns. On the
 * extracted low-pass at tt this reads THD 0.5697 %, as three periods of settling,
 * two measured and steps of at most 25 ns did to four figures, in a third of the
-* time.
+* time. This holds at the nominal bias only: the envelope grows as 1/f0, to about
+* 2.3 us at the bottom of the tuning list, where one period leaves e^-4 of the
+* start, so a run away from the nominal bias must settle for ten envelopes of its
+* slowest section or more.
 tran 5n 20u 10u 50n
 linearize i(vlp)
 

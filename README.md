@@ -17,7 +17,7 @@ make test    # builds, runs pytest, the ring check, the kit's KLayout LVS, `sign
 
 | folder | holds |
 |---|---|
-| `ennet/` | the runners (Magic, ngspice, GDS reading, templates), the kit's facts, the build and the sign-off cells |
+| `ennet/` | the runners (Magic, ngspice, GDS reading, templates, and `opstart`, which runs a bench for `signoff` from the schematic's operating point), the kit's facts, the build and the sign-off cells |
 | `ennet/primitives/` | pair, mirror, cascoded mirror, capacitor array, guard ring, and the finger row that the transistor primitives share |
 | `ennet/blocks/` | the VDTA and the biquad (description, netlist and layout) and the committed sizing |
 | `ennet/design/` | the gm/ID sweeps, the sizing, the headroom and sensitivity studies, and the read of the extracted VDTA |
@@ -48,7 +48,7 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 `signoff run signoff/NAME.toml` judges one design and prints its verdict on the last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not built or not met yet. `SIGNOFF FAIL` fails `make test` and CI.
 
-`signoff/lp4.toml` judges the fourth-order low-pass. Its layout is drawn (see Low-pass layout), but the configuration's default layout is empty (`[vars] layout = ""`), so CI judges each row on the schematic as the item ROW/schematic, which must pass, while the row itself stands in `signoff/pending` as `lp4:spec:ROW`: the sign-off after R-C extraction takes about two hours of one core, more than CI holds. That sign-off is run by hand, `signoff run signoff/lp4.toml -D 'layout=build/gds/{cell}.gds' -j N`, which adds DRC, LVS, R-C extraction and the LEF check to the same benches, and `doc/reports/lp4_extracted.md` gives its figures. Either way the run checks that `lef/khn_lp4.lef` equals the one `make build` writes. Its fault `lp4_c_swap` (`tests/faults/lp4_c_swap.patch`) swaps the high-Q section's C1 and C2 unit counts, which keeps its f0 and raises its Q by 1.25, and the peaking row must catch it; its build (`python3 -m ennet.build khn_lp4`) redraws the layout too, so the run by hand catches it after extraction.
+`signoff/lp4.toml` judges the fourth-order low-pass after R-C extraction, as `signoff/khn.toml` does the biquad: DRC, LVS, R-C extraction, the LEF and every row at the 11 corners and 40 mismatch samples of `signoff/lp4.limits.toml`, and it checks that `lef/khn_lp4.lef` equals the one `make build` writes. Its fault `lp4_c_swap` (`tests/faults/lp4_c_swap.patch`) swaps the high-Q section's C1 and C2 unit counts, which keeps its f0 and raises its Q by 1.25, and the peaking row must catch it; its build (`python3 -m ennet.build khn_lp4`) redraws the layout too, so the fault is caught after extraction. Both blocks' benches run through `python3 -m ennet.opstart` (see Operating points on extracted netlists).
 
 ### Layout rules
 
@@ -86,7 +86,7 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 
 ### Fourth-order low-pass
 
-`khn_lp4` is a fourth-order Butterworth low-pass from two biquad sections, the high-Q section (Q 1.3066) first, so that the low-Q section (Q 0.5412) filters its noise. The LP current of section 1 flows into IN of section 2, which sits at VCM. `ennet.blocks.khn.khn_lp4` renders each section from its own sizing, `ennet/blocks/khn_lp4_high_q.toml` and `ennet/blocks/khn_lp4_low_q.toml`, as a biquad whose cells carry the section's name (`khn_lp4_s1_vdta_pair1` and so on), since the two VDTAs differ. The high-Q section keeps the biquad's gm2/gm1 = 2 with 20 and 25 units of 22.89 um. The low-Q section's gm2 stage takes four units of every gm1 device (gm2/gm1 = 4, `[stages] gm2_units`) with 10 and 135 units of 21.18 um, because its gm2 pair's HD3 reaches LP with about twice the weight of the high-Q section's, and a gm2 of four times gm1 halves the swing at that pair's gates (v_z = I_in/gm2), which takes its HD3 to about a quarter. `make build` writes `build/spice/khn_lp4.spice`, `build/spice/khn_lp4_bias.spice`, each section alone as `build/spice/khn_lp4_s1.spice` and `khn_lp4_s2.spice`, and the layout (see Low-pass layout).
+`khn_lp4` is a fourth-order Butterworth low-pass from two biquad sections, the high-Q section (Q 1.3066) first, so that the low-Q section (Q 0.5412) filters its noise. The LP current of section 1 flows into IN of section 2, which sits at VCM. `ennet.blocks.khn.khn_lp4` renders each section from its own sizing, `ennet/blocks/khn_lp4_high_q.toml` and `ennet/blocks/khn_lp4_low_q.toml`, as a biquad whose cells carry the section's name (`khn_lp4_s1_vdta_pair1` and so on), since the two VDTAs differ. The high-Q section keeps the biquad's gm2/gm1 = 2 with 20 and 25 units of 22.89 um. The low-Q section's gm2 stage takes four units of every gm1 device (gm2/gm1 = 4, `[stages] gm2_units`) with 10 and 125 units of 21.6 um, because its gm2 pair's HD3 reaches LP with about twice the weight of the high-Q section's, and a gm2 of four times gm1 halves the swing at that pair's gates (v_z = I_in/gm2), which takes its HD3 to about a quarter. Its Q is centred 4 % high on the schematic (0.5628, `--q-trim 1.04`), because both sections' Q falls after extraction, most at the top of the tuning list. `make build` writes `build/spice/khn_lp4.spice`, `build/spice/khn_lp4_bias.spice`, each section alone as `build/spice/khn_lp4_s1.spice` and `khn_lp4_s2.spice`, and the layout (see Low-pass layout).
 
 | pin | low-pass |
 |---|---|
@@ -96,9 +96,9 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 | IN | node p of section 1 |
 | LP | LP of section 2 |
 
-One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.034 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, whose source must then take a current of the signal's size, and both HP plates (C1's bottom plates) to VSS.
+One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.011 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, whose source must then take a current of the signal's size, and both HP plates (C1's bottom plates) to VSS.
 
-The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.86 uA peak at tt, 3.34 uA at ss_hot and 3.67 uA at ff_cold on the schematic (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the build of 7401e86 with the bench of the commit that brought the datasheet's low-pass section), against the 5 uA of the THD row at 100 kHz. The datasheet gives the same three figures, from the same study, which `make datasheet` runs again. `doc/reports/lp4_schematic.md` gives every row at every corner from `signoff run signoff/lp4.toml`, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
+The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.86 uA peak at tt, 3.34 uA at ss_hot and 3.67 uA at ff_cold on the schematic (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the build of 7401e86 with the bench of the commit that brought the datasheet's low-pass section), against the 5 uA of the THD row at 100 kHz. The datasheet gives the same three figures, from the same study, which `make datasheet` runs again. `doc/reports/lp4_schematic.md` gives every row at every corner on the schematic of the sizing before the Q trim (10 and 135 units of 21.18 um in the low-Q section), from `signoff run signoff/lp4.toml` at bd5c7c0, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
 
 ### VDTA layout
 
@@ -147,17 +147,17 @@ C1's and C2's currents return to the VSS pin on wires of their own. A Metal4 dro
 
 Two primitives changed for the sections. The low-Q section's gm2 flips are cascoded mirrors of eight fingers a branch, whose cascode row finds its first clear shift at 1.71 um, past the one gate pitch (0.98 um) that the search covered, so the search now covers three pitches; every cell that found a shift within one pitch keeps it. And a section's VSS taps from the ring to the spine stay clear of the stacks at the feet of the IN and Z spines, which in the high-Q section, whose array is lower than its VDTA, stood at the same height; the biquad's layout is unchanged by both: the Magic scripts of the biquad, its array, its feed-forward capacitor, its VDTA and every primitive cell of it, and of `cascode_n`, 29 in all, differ from those of bc2cad0 in their folder paths only.
 
-The low-pass measures 1042.8 by 163.6 um (170625 um², `khn_lp4.area_um2`), against the stretch row's 120000 um² and the plan's aim of 90000: section 2's array of 145 units of 21.18 um in five rows takes 88500 um² alone, since its C2 of 135 units sets the low-Q section's noise and distortion (Fourth-order low-pass above). The stretch row stays open with that figure. Magic writes `lef/khn_lp4.lef` as it does the biquad's. The kit's KLayout LVS deck reads MATCH on the drawn low-pass (see KLayout LVS).
+The low-pass measures 1008.1 by 163.6 um (164960 um², `khn_lp4.area_um2`), against the stretch row's 120000 um² and the plan's aim of 90000: section 2's array of 135 units of 21.6 um in five rows takes 85337 um² alone, since its C2 of 125 units sets the low-Q section's noise and distortion (Fourth-order low-pass above). The stretch row stays open with that figure, and `doc/reports/lp4_extracted.md` gives where the area goes. Magic writes `lef/khn_lp4.lef` as it does the biquad's. The kit's KLayout LVS deck reads MATCH on the drawn low-pass (see KLayout LVS).
 
-The sign-off after R-C extraction, run by hand on six cores (23.6 minutes, 135 core-minutes), passes drc, lvs, pex, lef and the rebuilt LEF, catches the fault `lp4_c_swap`, and meets every row but one: the top of the tuning list reads f3 = 1.975 MHz at ss_hot against the row's 2 MHz (2.114 on the schematic), since both sections' Q falls after extraction, most at the top of the list. f3 at tt reads 0.9769 MHz (1.0069 on the schematic, 2.98 % lower), inside its row; the nominal IBIAS was not recentred, because the 2.8 % more current that would put f3 at 1 MHz takes the schematic's noise at ff_cold to 15.11 nA, past the row that CI judges. `doc/reports/lp4_extracted.md` gives every row at every corner beside the schematic, the capacitance of the high-impedance nodes, the three attempts at the top of the list, and why CI does not run this sign-off: each operating point of the extracted netlist takes ngspice about 30 s.
+`signoff run signoff/lp4.toml` signs the low-pass off after R-C extraction: drc, lvs, pex, lef and the rebuilt LEF pass, the fault `lp4_c_swap` is caught, and every row is met at the 11 corners and 40 mismatch samples. The tightest rows are the top of the tuning list, f3 = 2.020 MHz at ss_hot against the row's 2 MHz, and the noise, 14.84 nA at ff_cold against 15 nA. f3 at tt reads 0.9965 MHz, 0.35 % under 1 MHz, so the nominal IBIAS was not moved. Both sections' Q falls after extraction, most at the top of the list, and the low-Q section's Q is centred 4 % high on the schematic to meet the top of the list: on the schematic that section reads 15.003 nA of noise at ff_cold, past the row, which is judged after extraction only. Of 300 mismatch samples of `response` at tt after extraction (`signoff sim -j 4 signoff/lp4.toml response --corner tt --samples 300`), the peaking is at or under 0.5 dB in 300 and f3 lies inside 0.95 to 1.05 MHz in 299 (sample 23 reads 0.9318 MHz), with σ/µ of f3 1.65 %. `doc/reports/lp4_extracted.md` gives every row at every corner beside the schematic, the capacitance of the high-impedance nodes, the operating point's set-up with its comparison against the default solver from zero, the mismatch counts, where the area goes and the attempts at the top of the list.
 
 ![Layout of khn_lp4](doc/khn_lp4.png)
 
-The picture is rendered by `make picture` from `build/gds/khn_lp4.gds` of the tree of this section before its commit (its label reads bc2cad0 with uncommitted changes). Section 2 is on the left with its VDTA at its right edge, section 1 on the right with its VDTA at its left edge, and the channel between the two VDTAs.
+The picture is rendered by `make picture` from `build/gds/khn_lp4.gds` of the tree of the commit that brought the low-pass's sign-off into CI, before that commit (its label reads 70910cd with uncommitted changes). Section 2 is on the left with its VDTA at its right edge, section 1 on the right with its VDTA at its left edge, and the channel between the two VDTAs.
 
 ### KLayout LVS
 
-`python3 -m ennet.checks.klayout_lvs build` (`make klayout-lvs`, part of `make test`) runs the kit's `run_lvs.py --run_mode=deep` on every cell that a configuration in `signoff/` gives a layout (the biquad too), with each `$NAME` of the configuration's `[vars]` at its default, so the low-pass, whose default layout is empty, is left out of CI's run; on its drawn layout the deck reads MATCH (7.2 s, run by hand with `--signoff` pointed at a copy of the configuration whose default layout is the drawn one), each in `build/klayout_lvs/CELL/`, two at a time. It writes the CDL from the cell's own netlist, with the kit's devices as M and C elements, since the deck matches nothing to a subcircuit call of a kit device. It leaves out devices with every terminal on one net (the capacitor array's shorted dummies), because the deck purges them from the layout alone, so these dummies are not compared. The deck exits 0 on a mismatch, so the verdict is read from its log and from its `.lvsdb` report, and the two must agree. It prints one line a cell and `KLAYOUT LVS PASS` or `KLAYOUT LVS FAIL`, and fails on a mismatch, a missing layout, netlist, log or report, a report with no verdict, or a run past 600 s. The deck compares W and L. Its tests plant a drain swapped to the other net and a gate 20 % long on `pair_n`, and both are reported as mismatches.
+`python3 -m ennet.checks.klayout_lvs build` (`make klayout-lvs`, part of `make test`) runs the kit's `run_lvs.py --run_mode=deep` on every cell that a configuration in `signoff/` gives a layout (the biquad and the low-pass too), with each `$NAME` of the configuration's `[vars]` at its default, each in `build/klayout_lvs/CELL/`, two at a time. It writes the CDL from the cell's own netlist, with the kit's devices as M and C elements, since the deck matches nothing to a subcircuit call of a kit device. It leaves out devices with every terminal on one net (the capacitor array's shorted dummies), because the deck purges them from the layout alone, so these dummies are not compared. The deck exits 0 on a mismatch, so the verdict is read from its log and from its `.lvsdb` report, and the two must agree. It prints one line a cell and `KLAYOUT LVS PASS` or `KLAYOUT LVS FAIL`, and fails on a mismatch, a missing layout, netlist, log or report, a report with no verdict, or a run past 600 s. The deck compares W and L. Its tests plant a drain swapped to the other net and a gate 20 % long on `pair_n`, and both are reported as mismatches.
 
 ### Sizing
 
@@ -173,7 +173,11 @@ which prints each calibration run and ends
     sizing: trade tables done
     sizing: wrote ennet/blocks/khn_lp4_high_q.toml and doc/reports/sizing_lp4_high_q.md
 
-and its file names its inputs in its first two lines. A section whose gm2/gm1 is not 2 adds `[stages] gm2_units`. `--q-trim T` centres the section's Q at T·Q on the schematic, for a section whose Q falls after extraction, and the file's first lines name it. The committed sections take none; `doc/reports/lp4_extracted.md` records the low-Q section sized with `--q-trim 1.04` (10 and 125 units of 21.6 um) and what it did after extraction.
+and its file names its inputs in its first two lines. A section whose gm2/gm1 is not 2 adds `[stages] gm2_units`. `--q-trim T` centres the section's Q at T·Q on the schematic, for a section whose Q falls after extraction, and the file's first lines name it. The low-Q section takes `--q-trim 1.04`:
+
+    python3 -m ennet.design.sizing --build build --q 0.5412 --ratio 4 --q-trim 1.04 --output ennet/blocks/khn_lp4_low_q.toml --report doc/reports/sizing_lp4_low_q.md
+
+`doc/reports/lp4_extracted.md` records why, with the attempts at the top of the tuning list.
 
 `python3 -m ennet.design.gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at VDS = 0.6 V over L of 0.5, 0.6, 0.8, 1, 2, 4 and 8 um, the five MOS corners and −20, 27 and 85 C, one ngspice run each, spread over the cores. It writes `build/gmid/nmos.csv` and `build/gmid/pmos.csv` with ID, gm, gds, gm/ID, ID/W, gm/gds, fT, VDSAT, Cgg and the flicker current density at 1 kHz, and `ennet.design.gmid.lookup` and `ennet.design.gmid.at_density` interpolate them at a gm/ID or a current density.
 
@@ -185,7 +189,7 @@ and its file names its inputs in its first two lines. A section whose gm2/gm1 is
 
 ## Datasheet
 
-`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. Its section on the fourth-order low-pass comes from the last `signoff run signoff/lp4.toml` (its rows, and f3 at every point of the tuning list from the `tune` bench's logs), from the curve that `signoff sim signoff/lp4.toml response --corner tt --samples 0` writes, and from `signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, whose `in_max_ua` at tt, ss_hot and ff_cold is the largest input near f3 for 1 % THD. In CI that run is of the schematic (see Low-pass layout), and the section says so. `make datasheet` (part of `make test`) runs those four and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared. `--run WORDS` names the biquad's sign-off run in place of the line read from `report.json`, for a run made on other cores than the command's or on a tree that is not yet a commit, and `--lp4-run WORDS` names the low-pass's run and level study in the same way.
+`python3 -m ennet.datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `signoff run signoff/khn.toml` (`report.json`, `spec/values.csv` and the `tune` bench's logs at every corner) and from the curves that the `ac` and `noise` benches write with `wrdata` in `signoff sim signoff/khn.toml ac --corner tt --samples 0` and `signoff sim signoff/khn.toml noise --corner tt`. Its section on the fourth-order low-pass comes from the last `signoff run signoff/lp4.toml` (its rows, and f3 at every point of the tuning list from the `tune` bench's logs), from the curve that `signoff sim signoff/lp4.toml response --corner tt --samples 0` writes, and from `signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, whose `in_max_ua` at tt, ss_hot and ff_cold is the largest input near f3 for 1 % THD. That run is after R-C extraction, and the level study is of the schematic, as the section says. `make datasheet` (part of `make test`) runs those four and `python3 -m ennet.datasheet --check`, which writes the new datasheet into `build/datasheet/` and prints `DATASHEET FAIL` if any figure differs from the committed one by more than 1 % or the two hold different numbers of figures. The run line (commit, date and cores) is not compared. `--run WORDS` names the biquad's sign-off run in place of the line read from `report.json`, for a run made on other cores than the command's or on a tree that is not yet a commit, and `--lp4-run WORDS` names the low-pass's run and level study in the same way.
 
 ## Models
 
@@ -238,6 +242,19 @@ Every bench is a plain ngspice deck that instantiates its cell by name, is fed f
 The `pair`, `mirror` and `caps` methods are checked on ideal stand-ins with known errors (`tests/cases/ideal_primitives.sp`), and `caps` also with C2 above four times C1 and with C1 open, which fails. The `ac` method is checked on the ideal model against a hand calculation of the same loop, at 1 MHz with Q = 0.707, at 0.5 MHz with Q = 2, and with one and with two 10 MHz poles in each stage. The hand calculation also holds design-review finding 3 within 1 %: 0.940 and 1.058 MHz with Q = 0.787 for one pole, and 0.900 and 1.104 MHz with Q = 0.921 for two.
 
 The biquad's benches read the nominal IBIAS, VCM and the nine values `tune_1` to `tune_9` of the tuning list from `build/spice/khn_bias.spice`, which `make build` writes from the sizing, so no bench retypes them. The noise, THD, tuning and supply methods are checked in `tests/test_bench_methods.py`. The low-pass's benches read `build/spice/khn_lp4_bias.spice` in the same way, and `tests/test_lp4_benches.py` checks them on `models/lp4_ideal.sp`, two G-source sections with the pins of `khn_lp4`: f3 within 0.5 % of the sections' f0, no peaking, −0.017 dB at f3/2 and 48.2 dB at 4·f3 for the Butterworth pair, and 0.20 dB of peaking with the high-Q section's Q 10 % up, each also against a hand calculation of the same cascade, with cases just inside and just past each row.
+
+### Operating points on extracted netlists
+
+The extracted low-pass holds about 8900 resistors, from 1 mOhm to 1e15 Ohm, and ngspice finds no operating point of it by Newton steps from zero: it falls back to gmin stepping, about 45 s for each operating point on one core. ngspice does not carry a solution from one analysis to the next, so a second operating point after an `alter` steps from zero again. Every bench of `signoff/khn.toml` and `signoff/lp4.toml` therefore runs as a command, `python3 -m ennet.opstart DECK --cell CELL`, which:
+
+1. solves the cell's schematic (`build/spice/CELL.spice`) in the bench's own circuit with signoff's header, so at the run's corner, mismatch sample and nominal bias;
+2. writes every net's voltage as a `.nodeset`, in the schematic's name and in the extracted netlist's (`x1.n` becomes `x1_n`), since ngspice ignores a `.nodeset` on a net that the circuit does not have;
+3. for a bench that sweeps the bias (`--points N`), sweeps the extracted netlist itself with a DC sweep from the nominal bias to both ends of the list, each step starting from the one before, and starts each point from the sweep's voltages at its bias;
+4. runs the deck on `$SIGNOFF_NETLIST` from that start, in the run folder as `run.sp` and `run.log`, and prints `op_fallbacks`, the count of operating points that still fell back to gmin stepping.
+
+A swept bench defines the parameter `point`, takes its IBIAS from it and sets it with `alterparam` and `reset`, so that ngspice reads each point's `.nodeset` again. ngspice refuses a parameter in the `.nodeset` of a name with more than one dot, so the points of a sweep start the extracted netlist only, and on the schematic they fall back to gmin stepping, which is quick there. The command states the header's `.param` lines again after it, because signoff writes the parameters of `--at` before the bias file in the header, where the bias file's IBIAS would win.
+
+`--klu` solves the netlist with KLU at a pivot threshold of 0.1 (`.options klu pivrel=0.1`). At KLU's default threshold the extracted low-pass's supply current came out up to 0.4 % from the default solver's and the THD transient stopped on a time step too small; at 0.1 both solvers agree. The `ac`, `response`, `tune` and `thd` benches take KLU, and `noise` (ngspice-45 has no noise analysis under KLU) and `supply` (one operating point) the default solver. On the schematic of the low-Q section at ss_hot KLU failed Newton and gmin stepping from an exact start and then found a wrong operating point by source stepping (Q 1.48 where the default solver reads 0.565), and on the low-pass's schematic at tt it found none at one point of the `tune` list. A KLU run that fails or leaves Newton's steps is therefore run again on the default solver, and a KLU bench prints `klu_retries`, 1 when that happened. The decks carry no solver option, so that the tests run them on their G-source stand-ins: on the biquad's (`tests/cases/khn_follow.sp`) KLU stopped every AC analysis of the `tune` bench with `doAnalyses: out of memory`. Every deck sets `reltol=1e-5`: at the default 1e-3 the extracted low-pass's f3 moved by 2.9e-4 with the start of its operating point (0.9771378 against 0.9768589 MHz), and at 1e-5 it read 0.9768588 to 0.9768589 MHz from a zero start and from the schematic's, on either solver. `--reference` runs the deck from zero on the default solver, and `signoff/studies/lp4_reference.toml` runs every bench of the low-pass so, at tt, sf_cold and ss_hot, for the comparison in `doc/reports/lp4_extracted.md`.
 
 ## Known misses
 

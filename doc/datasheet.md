@@ -97,11 +97,11 @@ f0 of BP in MHz at each point of the tuning list, and Q, at every corner.
 
 The biquad's sign-off run gave PASS.
 
-Run: signoff run signoff/khn.toml in the .ci/run of a clean clone of bc2cad0, 2026-12-25, on 2 cores (taskset -c 0,1)
+Run: signoff run signoff/khn.toml at 70910cd, 2026-12-25, on 8 cores
 
 ## Fourth-order low-pass
 
-`khn_lp4` is a fourth-order Butterworth low-pass from two biquad sections, the high-Q section first, the LP current of the first flowing into IN of the second. Its sign-off in CI is of its schematic, so every figure of this section is from its schematic netlist; `doc/reports/lp4_extracted.md` gives its figures after R-C extraction, run by hand.
+`khn_lp4` is a fourth-order Butterworth low-pass from two biquad sections, the high-Q section first, the LP current of the first flowing into IN of the second. Every figure of this section but the largest input near f3 is from the netlist extracted from its layout.
 
 | pin | direction | description |
 |---|---|---|
@@ -115,27 +115,27 @@ Run: signoff run signoff/khn.toml in the .ci/run of a clean clone of bc2cad0, 20
 | quantity | value |
 |---|---|
 | IBIAS at f3 = 1 MHz (tt, 27 C) | 11.592 uA |
-| IBIAS over the tuning range | 1.632 to 44.033 uA |
+| IBIAS over the tuning range | 1.632 to 44.011 uA |
 | VCM | 0.7 V |
 
 Minimum and maximum are over the 11 corners (mismatch rows over 40 samples at tt), and typical is tt at 27 C.
 
 | row | limit | unit | minimum | typical | maximum |
 |---|---|---|---|---|---|
-| f3 | 0.95 to 1.05 | MHz | 1.007 | 1.007 | 1.007 |
-| peaking | at most 0.5 | dB | 0 | 0 | 0.01903 |
-| droop | at least -0.5 | dB | -0.06654 | -0.03136 | 0.01476 |
-| stopband | at least 45 | dB | 48.26 | 48.6 | 49.07 |
-| peaking_mismatch | at most 0.5 | dB | 0 |  | 0.1685 |
-| tune_f3_low | at most 0.25 | MHz | 0.135 | 0.1768 | 0.2361 |
-| tune_f3_high | at least 2 | MHz | 2.114 | 2.851 | 3.854 |
-| tune_peaking | at most 0.5 | dB | 0 | 0.001692 | 0.05976 |
-| tune_droop | at least -0.5 | dB | -0.08908 | -0.03704 | -0.007403 |
-| lp_noise | at most 15 | nA rms | 13.93 | 14.4 | 14.87 |
-| lp_thd | at most 1 | % | 0.4972 | 0.6181 | 0.7825 |
-| idd | at most 300 | uA | 155.8 | 162 | 167.4 |
-| area (stretch) | at most 120000 | um2 | not in this run | | |
-| f3_spread (stretch) | at most 0.03 |  | 0.01452 |  | 0.01452 |
+| f3 | 0.95 to 1.05 | MHz | 0.9965 | 0.9965 | 0.9965 |
+| peaking | at most 0.5 | dB | 0.02108 | 0.04891 | 0.08626 |
+| droop | at least -0.5 | dB | 0.00524 | 0.04334 | 0.08574 |
+| stopband | at least 45 | dB | 48.06 | 48.37 | 48.73 |
+| peaking_mismatch | at most 0.5 | dB | 0 |  | 0.3133 |
+| tune_f3_low | at most 0.25 | MHz | 0.1363 | 0.1782 | 0.2377 |
+| tune_f3_high | at least 2 | MHz | 2.02 | 2.703 | 3.62 |
+| tune_peaking | at most 0.5 | dB | 0.1369 | 0.1629 | 0.1913 |
+| tune_droop | at least -0.5 | dB | -0.2873 | -0.2029 | -0.1332 |
+| lp_noise | at most 15 | nA rms | 13.92 | 14.39 | 14.84 |
+| lp_thd | at most 1 | % | 0.5012 | 0.624 | 0.7936 |
+| idd | at most 300 | uA | 155.6 | 161.8 | 167.2 |
+| area (stretch) | at most 120000 | um2 | 1.65e+05 |  | 1.65e+05 |
+| f3_spread (stretch) | at most 0.03 |  | 0.01933 |  | 0.01933 |
 
 ### f3 against IBIAS
 
@@ -143,15 +143,15 @@ f3 in MHz at each point of the tuning list, at every corner.
 
 | IBIAS (uA) | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | fs_cold | fs_hot | sf_cold | sf_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1.632 | 0.1768 | 0.2033 | 0.1529 | 0.179 | 0.135 | 0.2361 | 0.1754 | 0.205 | 0.1533 | 0.2028 | 0.1526 |
-| 2.463 | 0.2576 | 0.2971 | 0.2215 | 0.2617 | 0.1959 | 0.3452 | 0.2551 | 0.2993 | 0.2223 | 0.2969 | 0.2217 |
-| 3.719 | 0.3738 | 0.4322 | 0.3203 | 0.3809 | 0.2834 | 0.5023 | 0.3693 | 0.4347 | 0.3211 | 0.4326 | 0.321 |
-| 5.614 | 0.5392 | 0.6245 | 0.4607 | 0.5507 | 0.4076 | 0.7257 | 0.5313 | 0.6273 | 0.4613 | 0.6261 | 0.4623 |
-| 8.476 | 0.7718 | 0.895 | 0.6576 | 0.7891 | 0.582 | 1.039 | 0.7588 | 0.8979 | 0.6579 | 0.8982 | 0.6608 |
-| 12.797 | 1.093 | 1.269 | 0.9294 | 1.118 | 0.8221 | 1.474 | 1.073 | 1.272 | 0.9294 | 1.274 | 0.9343 |
-| 19.319 | 1.529 | 1.775 | 1.297 | 1.562 | 1.146 | 2.062 | 1.498 | 1.78 | 1.297 | 1.782 | 1.303 |
-| 29.167 | 2.106 | 2.444 | 1.784 | 2.144 | 1.572 | 2.842 | 2.063 | 2.453 | 1.787 | 2.449 | 1.789 |
-| 44.033 | 2.851 | 3.307 | 2.413 | 2.881 | 2.114 | 3.854 | 2.797 | 3.327 | 2.424 | 3.3 | 2.411 |
+| 1.632 | 0.1782 | 0.2048 | 0.154 | 0.1806 | 0.1363 | 0.2377 | 0.1768 | 0.2066 | 0.1546 | 0.2044 | 0.1539 |
+| 2.463 | 0.2593 | 0.2988 | 0.2231 | 0.2635 | 0.1976 | 0.3468 | 0.2567 | 0.3009 | 0.2239 | 0.2986 | 0.2233 |
+| 3.718 | 0.3752 | 0.4333 | 0.3219 | 0.3822 | 0.2851 | 0.5028 | 0.3707 | 0.4358 | 0.3227 | 0.4336 | 0.3226 |
+| 5.613 | 0.5392 | 0.6234 | 0.4615 | 0.5502 | 0.4088 | 0.7233 | 0.5317 | 0.6261 | 0.4621 | 0.6249 | 0.4631 |
+| 8.474 | 0.7678 | 0.8881 | 0.6557 | 0.7837 | 0.5809 | 1.03 | 0.7557 | 0.8909 | 0.656 | 0.8912 | 0.6589 |
+| 12.793 | 1.08 | 1.249 | 0.921 | 1.102 | 0.8154 | 1.448 | 1.062 | 1.252 | 0.921 | 1.254 | 0.9257 |
+| 19.312 | 1.495 | 1.727 | 1.274 | 1.522 | 1.127 | 2.004 | 1.47 | 1.732 | 1.275 | 1.734 | 1.28 |
+| 29.154 | 2.032 | 2.343 | 1.732 | 2.057 | 1.528 | 2.721 | 2.001 | 2.352 | 1.736 | 2.347 | 1.737 |
+| 44.011 | 2.703 | 3.106 | 2.307 | 2.701 | 2.02 | 3.62 | 2.672 | 3.127 | 2.318 | 3.097 | 2.303 |
 
 ![LP of the low-pass at tt](datasheet/lp4_response.svg)
 
@@ -164,11 +164,11 @@ The high-Q section peaks near 0.8·f3, so the low-pass takes less input there th
 | corner | input for 1 % THD at 0.8 MHz (uA peak) |
 |---|---|
 | tt | 2.86 |
-| ss_hot | 3.34 |
+| ss_hot | 3.33 |
 | ff_cold | 3.67 |
 
 The least is 2.86 uA at tt: keep the input near f3 under it.
 
-The low-pass's sign-off run gave OPEN: its rows are met on the schematic and stay pending until its sign-off after extraction runs in CI and meets them.
+The low-pass's sign-off run gave PASS.
 
-Run: signoff run signoff/lp4.toml (its schematic, as CI runs it) on four cores, signoff sim signoff/lp4.toml response --corner tt --samples 0 and signoff sim signoff/studies/lp4_level.toml thd_level --schematic, on the tree of the commit that drew the low-pass's layout
+Run: signoff run signoff/lp4.toml at 70910cd, 2026-12-25, on 8 cores, and signoff sim signoff/studies/lp4_level.toml thd_level --schematic
