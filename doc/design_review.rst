@@ -599,4 +599,8 @@ the pending list, and are taken up with the sensor.
        and KLU with its pivot threshold runs the THD transients too, so both
        blocks' ``ac``, ``response``, ``tune`` and ``thd`` take KLU and
        ``noise`` and ``supply`` the default solver.
-     - CI_LINE
+     - ``.ci/run`` on a clean clone of 0a8b89d on two cores
+       (``taskset -c 0,1``, an empty HOME): green in 1972 s (32.9
+       minutes), with the low-pass's sign-off after extraction (spec 861
+       s, faults 102 s) and the biquad's (spec 346 s, against 752 s at
+       70910cd). The README gives each bench's share.

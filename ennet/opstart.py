@@ -1,9 +1,8 @@
 # Bench runs started from the schematic
 # ngspice finds no operating point of an extracted block by Newton steps from zero and falls back to
 # gmin stepping, about 45 s a point for the low-pass. Started from a .nodeset of the schematic's
-# operating point at the same corner, sample and bias it takes a few Newton steps. ngspice ignores a
-# .nodeset on a net that the circuit does not have, so every net is written in the schematic's and
-# in the extracted netlist's name.
+# operating point at the same corner, sample and bias it takes a few Newton steps, and the points of
+# a swept bench start from a DC sweep of the netlist itself from the nominal bias outwards.
 import argparse
 import os
 import re

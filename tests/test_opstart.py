@@ -260,3 +260,63 @@ def test_default_run_that_fails_is_not_run_again(tmp_path, monkeypatch, capsys):
     signoff_run(tmp_path, monkeypatch, BENCH.replace("print va_mv", "alter nosuch dc = 1"))
     assert opstart.main(["bench.sp", "--cell", "cell"]) == 1
     assert not (tmp_path / "run" / "run_klu.log").exists()
+
+
+RAW = """Title: sweep
+Date: today
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+\t0\ti-sweep\tcurrent
+\t1\tv(xdut.a)\tvoltage
+\t2\ti(v1)\tcurrent
+Values:
+ 0\t1e-3
+\t0.5
+\t1e-3
+ 1\t2e-3
+\t0.7
+\t1e-3
+ 2\t3e-3
+\t0.8
+\t1e-3
+"""
+
+
+def test_raw_sweep_is_read_and_interpolated_in_either_direction(tmp_path):
+    print("opstart: a sweep read from its raw file, rising and falling")
+    path = tmp_path / "sweep_up.raw"
+    path.write_text(RAW)
+    axis, voltages = opstart.read_raw(path)
+    assert axis == [1e-3, 2e-3, 3e-3] and list(voltages) == ["xdut.a"]
+    assert opstart.interpolate([(axis, voltages)], 1.5e-3)["xdut.a"] == pytest.approx(0.6)
+    falling = ([3e-3, 2e-3, 1e-3], {"xdut.a": [0.8, 0.7, 0.5]})
+    assert opstart.interpolate([falling], 2.5e-3)["xdut.a"] == pytest.approx(0.75)
+    assert opstart.interpolate([falling], 3e-3)["xdut.a"] == pytest.approx(0.8)
+
+
+def test_bias_past_the_sweep_fails():
+    print("opstart: a point just past the end of the sweep")
+    with pytest.raises(opstart.StartError, match="no sweep reaches"):
+        opstart.interpolate([([1e-3, 2e-3], {"xdut.a": [0.5, 0.7]})], 2.0001e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (RAW.replace("No. Points: 3", "No. Points: 4"), "not 4 points"),
+    (RAW.replace("\t0.7\n", "\t0.7q\n"), "not a number"),
+    (RAW.replace("Values:\n", ""), "not an ASCII raw file"),
+])
+def test_garbled_raw_fails(tmp_path, text, message):
+    print(f"opstart: garbled sweep, expecting '{message}'")
+    path = tmp_path / "sweep_up.raw"
+    path.write_text(text)
+    with pytest.raises(opstart.StartError, match=message):
+        opstart.read_raw(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    print("opstart: missing sweep")
+    with pytest.raises(opstart.StartError, match="missing"):
+        opstart.read_raw(tmp_path / "sweep_up.raw")

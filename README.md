@@ -56,15 +56,25 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Every script sets `PDK=ihp-
 
 ### Run times
 
-`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the three sign-off runs of `.ci/run` on a clean clone of c565e38, restricted to two cores with `taskset -c 0,1` and an empty HOME, as CI has. The primitives' row covers the eight primitive cells, the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild, and the low-pass's the five benches at 11 corners on its schematic with 40 samples of `response`, and its C-swap fault.
+`signoff` records the seconds of each check in `build/signoff/NAME/report.json`. The table gives the three sign-off runs of `.ci/run` on a clean clone of 0a8b89d, restricted to two cores with `taskset -c 0,1` and an empty HOME, as CI has. The primitives' row covers the eight primitive cells, the biquad's the five benches at 11 corners on the extracted netlist with 40 mismatch samples of `ac`, and the gm2 fault with its rebuild, and the low-pass's the five benches at 11 corners on its extracted netlist with 40 samples of `response`, and its C-swap fault with its rebuild.
 
 | configuration | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|
-| `signoff/primitives.toml` | 18 s | 9 s | 10 s | 22 s | 19 s |
-| `signoff/khn.toml` | 16 s | 2 s | 12 s | 1090 s | 62 s |
-| `signoff/lp4.toml` | no layout | no layout | no layout | 250 s | 28 s |
+| `signoff/primitives.toml` | 13 s | 6 s | 8 s | 18 s | 36 s |
+| `signoff/khn.toml` | 14 s | 2 s | 11 s | 346 s | 35 s |
+| `signoff/lp4.toml` | 11 s | 4 s | 17 s | 861 s | 102 s |
 
-The whole `.ci/run` of that clone, with pytest, the ring check, the kit's KLayout LVS, the headroom runs, the gm/ID sweeps and the sensitivity split, the model check, the datasheet's two runs at tt and the sizing check, took 1806 s (30.1 minutes) and ended green. The biquad's spec took 587 s in the `.ci/run` of 0c21381 and 1090 s here. The feed-forward capacitor and the wider spines came between the two, and the per-bench split of the runs was not read, so the cause of the longer run is not known.
+Each bench's share of the spec, the time of its runs added up from the start and end of each run's log in `build/signoff/NAME/spec/` (core-seconds, two runs at a time):
+
+| bench | biquad, runs | biquad, core-s | low-pass, runs | low-pass, core-s |
+|---|---|---|---|---|
+| `ac` / `response` | 51 | 203 (4.0 s a run) | 51 | 519 (10.2 s a run) |
+| `tune` | 11 | 238 (21.6 s a run, 11 points) | 11 | 739 (67.2 s a run, 9 points) |
+| `thd` | 11 | 175 (15.9 s a run) | 11 | 224 (20.3 s a run) |
+| `noise` | 11 | 32 (2.9 s a run) | 11 | 145 (13.2 s a run) |
+| `supply` | 11 | 16 (1.4 s a run) | 11 | 51 (4.6 s a run) |
+
+The whole `.ci/run` of that clone, with pytest, the ring check, the kit's KLayout LVS, the headroom runs, the gm/ID sweeps and the sensitivity split, the model checks, the datasheet's runs and the sizing check, took 1972 s (32.9 minutes) and ended green, within the plan's goal of 45 minutes. At 70910cd it took 25.3 minutes, with the low-pass judged on its schematic (3.8 minutes) and the biquad's spec at 752 s: the start of the operating point from the schematic and KLU (see Operating points on extracted netlists) more than halved the biquad's spec and brought the low-pass's sign-off after extraction, 135 core-minutes by hand at be44f78, to about 33 core-minutes.
 
 At 2249b35 the extracted biquad had about 2400 wire resistors, and its runs took 39 core-minutes in all: `tune` 14 (76 s a corner), `thd` 12 (68 s a corner), `ac` 11 (13 s a run, 51 runs), `noise` and `supply` about 1 each. Before the `tune` bench swept one biquad point by point and the `thd` transient took steps of up to 25 ns, the same runs took 124 core-minutes. That whole `signoff run` took 21.6 minutes on two cores.
 
@@ -98,7 +108,7 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 
 One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.011 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, whose source must then take a current of the signal's size, and both HP plates (C1's bottom plates) to VSS.
 
-The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.86 uA peak at tt, 3.34 uA at ss_hot and 3.67 uA at ff_cold on the schematic (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the build of 7401e86 with the bench of the commit that brought the datasheet's low-pass section), against the 5 uA of the THD row at 100 kHz. The datasheet gives the same three figures, from the same study, which `make datasheet` runs again. `doc/reports/lp4_schematic.md` gives every row at every corner on the schematic of the sizing before the Q trim (10 and 135 units of 21.18 um in the low-Q section), from `signoff run signoff/lp4.toml` at bd5c7c0, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
+The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.86 uA peak at tt, 3.33 uA at ss_hot and 3.67 uA at ff_cold on the schematic of the trimmed low-Q section (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the build of the commit that brought the low-pass's sign-off into CI; 2.86, 3.34 and 3.67 uA before the trim), against the 5 uA of the THD row at 100 kHz. The datasheet gives the same three figures, from the same study, which `make datasheet` runs again. `doc/reports/lp4_schematic.md` gives every row at every corner on the schematic of the sizing before the Q trim (10 and 135 units of 21.18 um in the low-Q section), from `signoff run signoff/lp4.toml` at bd5c7c0, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
 
 ### VDTA layout
 
@@ -149,7 +159,7 @@ Two primitives changed for the sections. The low-Q section's gm2 flips are casco
 
 The low-pass measures 1008.1 by 163.6 um (164960 um², `khn_lp4.area_um2`), against the stretch row's 120000 um² and the plan's aim of 90000: section 2's array of 135 units of 21.6 um in five rows takes 85337 um² alone, since its C2 of 125 units sets the low-Q section's noise and distortion (Fourth-order low-pass above). The stretch row stays open with that figure, and `doc/reports/lp4_extracted.md` gives where the area goes. Magic writes `lef/khn_lp4.lef` as it does the biquad's. The kit's KLayout LVS deck reads MATCH on the drawn low-pass (see KLayout LVS).
 
-`signoff run signoff/lp4.toml` signs the low-pass off after R-C extraction: drc, lvs, pex, lef and the rebuilt LEF pass, the fault `lp4_c_swap` is caught, and every row is met at the 11 corners and 40 mismatch samples. The tightest rows are the top of the tuning list, f3 = 2.020 MHz at ss_hot against the row's 2 MHz, and the noise, 14.84 nA at ff_cold against 15 nA. f3 at tt reads 0.9965 MHz, 0.35 % under 1 MHz, so the nominal IBIAS was not moved. Both sections' Q falls after extraction, most at the top of the list, and the low-Q section's Q is centred 4 % high on the schematic to meet the top of the list: on the schematic that section reads 15.003 nA of noise at ff_cold, past the row, which is judged after extraction only. Of 300 mismatch samples of `response` at tt after extraction (`signoff sim -j 4 signoff/lp4.toml response --corner tt --samples 300`), the peaking is at or under 0.5 dB in 300 and f3 lies inside 0.95 to 1.05 MHz in 299 (sample 23 reads 0.9318 MHz), with σ/µ of f3 1.65 %. `doc/reports/lp4_extracted.md` gives every row at every corner beside the schematic, the capacitance of the high-impedance nodes, the operating point's set-up with its comparison against the default solver from zero, the mismatch counts, where the area goes and the attempts at the top of the list.
+`signoff run signoff/lp4.toml` signs the low-pass off after R-C extraction: drc, lvs, pex, lef and the rebuilt LEF pass, the fault `lp4_c_swap` is caught, and every row is met at the 11 corners and 40 mismatch samples. The tightest rows are the top of the tuning list, f3 = 2.020 MHz at ss_hot against the row's 2 MHz, and the noise, 14.84 nA at ff_cold against 15 nA. f3 at tt reads 0.9965 MHz, 0.35 % under 1 MHz, so the nominal IBIAS was not moved. Both sections' Q falls after extraction, most at the top of the list, and the low-Q section's Q is centred 4 % high on the schematic to meet the top of the list: on the schematic the low-pass then reads 15.003 nA of noise at ff_cold, past the row, which is judged after extraction only. Of 300 mismatch samples of `response` at tt after extraction (`signoff sim -j 4 signoff/lp4.toml response --corner tt --samples 300`), the peaking is at or under 0.5 dB in 300 and f3 lies inside 0.95 to 1.05 MHz in 299 (sample 23 reads 0.9318 MHz), with σ/µ of f3 1.65 %. `doc/reports/lp4_extracted.md` gives every row at every corner beside the schematic, the capacitance of the high-impedance nodes, the operating point's set-up with its comparison against the default solver from zero, the mismatch counts, where the area goes and the attempts at the top of the list.
 
 ![Layout of khn_lp4](doc/khn_lp4.png)
 

@@ -97,7 +97,7 @@ f0 of BP in MHz at each point of the tuning list, and Q, at every corner.
 
 The biquad's sign-off run gave PASS.
 
-Run: signoff run signoff/khn.toml at 70910cd, 2026-12-25, on 8 cores
+Run: signoff run signoff/khn.toml in the .ci/run of a clean clone of 0a8b89d, 2026-12-25, on 2 cores (taskset -c 0,1)
 
 ## Fourth-order low-pass
 
@@ -123,8 +123,8 @@ Minimum and maximum are over the 11 corners (mismatch rows over 40 samples at tt
 | row | limit | unit | minimum | typical | maximum |
 |---|---|---|---|---|---|
 | f3 | 0.95 to 1.05 | MHz | 0.9965 | 0.9965 | 0.9965 |
-| peaking | at most 0.5 | dB | 0.02108 | 0.04891 | 0.08626 |
-| droop | at least -0.5 | dB | 0.00524 | 0.04334 | 0.08574 |
+| peaking | at most 0.5 | dB | 0.02107 | 0.04891 | 0.08625 |
+| droop | at least -0.5 | dB | 0.005237 | 0.04333 | 0.08573 |
 | stopband | at least 45 | dB | 48.06 | 48.37 | 48.73 |
 | peaking_mismatch | at most 0.5 | dB | 0 |  | 0.3133 |
 | tune_f3_low | at most 0.25 | MHz | 0.1363 | 0.1782 | 0.2377 |
@@ -150,7 +150,7 @@ f3 in MHz at each point of the tuning list, at every corner.
 | 8.474 | 0.7678 | 0.8881 | 0.6557 | 0.7837 | 0.5809 | 1.03 | 0.7557 | 0.8909 | 0.656 | 0.8912 | 0.6589 |
 | 12.793 | 1.08 | 1.249 | 0.921 | 1.102 | 0.8154 | 1.448 | 1.062 | 1.252 | 0.921 | 1.254 | 0.9257 |
 | 19.312 | 1.495 | 1.727 | 1.274 | 1.522 | 1.127 | 2.004 | 1.47 | 1.732 | 1.275 | 1.734 | 1.28 |
-| 29.154 | 2.032 | 2.343 | 1.732 | 2.057 | 1.528 | 2.721 | 2.001 | 2.352 | 1.736 | 2.347 | 1.737 |
+| 29.154 | 2.032 | 2.343 | 1.732 | 2.056 | 1.528 | 2.721 | 2.001 | 2.352 | 1.736 | 2.347 | 1.737 |
 | 44.011 | 2.703 | 3.106 | 2.307 | 2.701 | 2.02 | 3.62 | 2.672 | 3.127 | 2.318 | 3.097 | 2.303 |
 
 ![LP of the low-pass at tt](datasheet/lp4_response.svg)
@@ -171,4 +171,4 @@ The least is 2.86 uA at tt: keep the input near f3 under it.
 
 The low-pass's sign-off run gave PASS.
 
-Run: signoff run signoff/lp4.toml at 70910cd, 2026-12-25, on 8 cores, and signoff sim signoff/studies/lp4_level.toml thd_level --schematic
+Run: signoff run signoff/lp4.toml in the .ci/run of a clean clone of 0a8b89d, 2026-12-25, on 2 cores (taskset -c 0,1), and signoff sim signoff/studies/lp4_level.toml thd_level --schematic in the same run

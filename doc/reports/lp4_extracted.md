@@ -1,77 +1,139 @@
 # Fourth-order low-pass after extraction
 
-This report is written by `python3 -m ennet.reports` from `build/signoff/lp4-rc/spec/values.csv`, the figures of signoff run signoff/lp4.toml -D 'layout=build/gds/{cell}.gds' on six cores, by hand, on the tree of the commit that drew the low-pass's layout (its folder copied to build/signoff/lp4-rc), and signoff sim signoff/lp4.toml response noise thd tune supply --schematic on the same tree. Every figure is from the netlist that Magic extracts from the layout with wire resistance and capacitance, and the schematic figures beside them come from `signoff sim --schematic` on the same sizing.
+This report is written by `python3 -m ennet.reports` from `build/signoff/lp4/spec/values.csv`, the figures of signoff run signoff/lp4.toml in the .ci/run of a clean clone of 0a8b89d on two cores. Every figure is from the netlist that Magic extracts from the layout with wire resistance and capacitance, and the schematic figures beside them come from `signoff sim --schematic` on the same sizing.
 
 | corner | f3 | peaking | droop | stopband | tune_f3_low | tune_f3_high | tune_peaking | tune_droop | lp_noise | lp_thd | idd |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9769 | 0 | -0.1487 | 47.74 | 0.1749 | 2.644 | 0.004596 | -0.3893 | 14.27 | 0.6223 | 161.8 |
-| tt_cold |  | 0 | -0.1605 | 47.67 | 0.201 | 3.038 | 0.005657 | -0.4246 | 14.39 | 0.5861 | 160 |
-| tt_hot |  | 0 | -0.1391 | 47.8 | 0.1511 | 2.257 | 0.002469 | -0.359 | 14.06 | 0.6786 | 163.8 |
-| ss_cold |  | 0 | -0.1843 | 47.42 | 0.1772 | 2.64 | 0.001352 | -0.4675 | 14.13 | 0.7169 | 155.6 |
-| ss_hot |  | 0 | -0.1615 | 47.56 | 0.1337 | 1.975 | 7.014e-06 | -0.3928 | 13.82 | 0.7848 | 160.3 |
-| ff_cold |  | 0 | -0.1306 | 48 | 0.2333 | 3.541 | 0.0159 | -0.3893 | 14.71 | 0.5024 | 164.3 |
-| ff_hot |  | 0 | -0.1093 | 48.11 | 0.1736 | 2.616 | 0.006216 | -0.325 | 14.36 | 0.5896 | 167.2 |
-| fs_cold |  | 0 | -0.1631 | 47.65 | 0.2027 | 3.058 | 0.004365 | -0.4207 | 14.55 | 0.5691 | 161.2 |
-| fs_hot |  | 0 | -0.142 | 47.78 | 0.1518 | 2.268 | 0.00126 | -0.3575 | 14.17 | 0.6754 | 164.7 |
-| sf_cold |  | 0 | -0.1571 | 47.7 | 0.2006 | 3.029 | 0.007673 | -0.4319 | 14.26 | 0.6124 | 158.6 |
-| sf_hot |  | 0 | -0.135 | 47.83 | 0.1511 | 2.253 | 0.003682 | -0.3621 | 13.97 | 0.6846 | 162.8 |
+| tt | 0.9965 | 0.04891 | 0.04333 | 48.37 | 0.1782 | 2.703 | 0.1629 | -0.2029 | 14.39 | 0.624 | 161.8 |
+| tt_cold |  | 0.03908 | 0.03173 | 48.31 | 0.2048 | 3.106 | 0.1668 | -0.2391 | 14.51 | 0.5868 | 160 |
+| tt_hot |  | 0.05704 | 0.05271 | 48.43 | 0.154 | 2.307 | 0.1552 | -0.1719 | 14.17 | 0.6823 | 163.8 |
+| ss_cold |  | 0.02107 | 0.005237 | 48.06 | 0.1806 | 2.701 | 0.1502 | -0.2873 | 14.24 | 0.7202 | 155.6 |
+| ss_hot |  | 0.03779 | 0.02791 | 48.19 | 0.1363 | 2.02 | 0.1369 | -0.2098 | 13.92 | 0.7936 | 160.3 |
+| ff_cold |  | 0.06666 | 0.06504 | 48.62 | 0.2377 | 3.62 | 0.1913 | -0.1986 | 14.84 | 0.5012 | 164.3 |
+| ff_hot |  | 0.08625 | 0.08573 | 48.73 | 0.1768 | 2.672 | 0.1697 | -0.1332 | 14.48 | 0.5897 | 167.2 |
+| fs_cold |  | 0.03699 | 0.02895 | 48.29 | 0.2066 | 3.127 | 0.1633 | -0.2351 | 14.67 | 0.5693 | 161.2 |
+| fs_hot |  | 0.05448 | 0.04964 | 48.41 | 0.1546 | 2.318 | 0.1502 | -0.1702 | 14.28 | 0.6784 | 164.7 |
+| sf_cold |  | 0.04195 | 0.03539 | 48.33 | 0.2044 | 3.097 | 0.1719 | -0.2468 | 14.38 | 0.6136 | 158.6 |
+| sf_hot |  | 0.06081 | 0.0572 | 48.45 | 0.1539 | 2.303 | 0.1594 | -0.175 | 14.08 | 0.6889 | 162.8 |
 
 | row | limit | unit | worst extracted | where | margin | worst on the schematic | where | change |
 |---|---|---|---|---|---|---|---|---|
-| f3 | 0.95 to 1.05 | MHz | 0.9769 | tt | 0.0269 | 1.007 | tt | -2.98 % |
-| peaking | at most 0.5 | dB | 0 | tt | 0.5 | 0.01903 | ff_cold | -100.00 % |
-| droop | at least -0.5 | dB | -0.1843 | ss_cold | 0.316 | -0.06654 | ss_hot | +176.92 % |
-| stopband | at least 45 | dB | 47.42 | ss_cold | 2.42 | 48.26 | ss_hot | -1.73 % |
-| peaking_mismatch | at most 0.5 | dB | 0.09666 | tt sample 34 | 0.403 | 0.1685 | tt sample 24 | -42.63 % |
-| tune_f3_low | at most 0.25 | MHz | 0.2333 | ff_cold | 0.0167 | 0.2361 | ff_cold | -1.20 % |
-| tune_f3_high | at least 2 | MHz | 1.975 | ss_hot | -0.0251 | 2.114 | ss_hot | -6.59 % |
-| tune_peaking | at most 0.5 | dB | 0.0159 | ff_cold | 0.484 | 0.05976 | ff_cold | -73.39 % |
-| tune_droop | at least -0.5 | dB | -0.4675 | ss_cold | 0.0325 | -0.08908 | ss_hot | +424.84 % |
-| lp_noise | at most 15 | nA rms | 14.71 | ff_cold | 0.293 | 14.87 | ff_cold | -1.09 % |
-| lp_thd | at most 1 | % | 0.7848 | ss_hot | 0.215 | 0.7825 | ss_hot | +0.29 % |
+| f3 | 0.95 to 1.05 | MHz | 0.9965 | tt | 0.0465 | 1.026 | tt | -2.87 % |
+| peaking | at most 0.5 | dB | 0.08625 | ff_hot | 0.414 | 0.226 | ff_cold | -61.83 % |
+| droop | at least -0.5 | dB | 0.005237 | ss_cold | 0.505 | 0.127 | ss_hot | -95.88 % |
+| stopband | at least 45 | dB | 48.06 | ss_cold | 3.06 | 48.87 | ss_hot | -1.65 % |
+| peaking_mismatch | at most 0.5 | dB | 0.3133 | tt sample 12 | 0.187 | 0.3995 | tt sample 24 | -21.59 % |
+| tune_f3_low | at most 0.25 | MHz | 0.2377 | ff_cold | 0.0123 | 0.2406 | ff_cold | -1.21 % |
+| tune_f3_high | at least 2 | MHz | 2.02 | ss_hot | 0.02 | 2.154 | ss_hot | -6.23 % |
+| tune_peaking | at most 0.5 | dB | 0.1913 | ff_cold | 0.309 | 0.2975 | ff_cold | -35.69 % |
+| tune_droop | at least -0.5 | dB | -0.2873 | ss_cold | 0.213 | 0.108 | ss_hot | -365.92 % |
+| lp_noise | at most 15 | nA rms | 14.84 | ff_cold | 0.164 | 15 | ff_cold | -1.11 % |
+| lp_thd | at most 1 | % | 0.7936 | ss_hot | 0.206 | 0.7907 | ss_hot | +0.37 % |
 | idd | at most 300 | uA | 167.2 | ff_hot | 133 | 167.4 | ff_hot | -0.10 % |
 
 Stretch rows, printed only:
 
-- area: 1.706e+05 um2 at the bounding box of khn_lp4 (at most 120000, missed)
-- f3_spread: 0.01919  at tt, sigma/mean of 40 samples (at most 0.03, met)
+- area: 1.65e+05 um2 at the bounding box of khn_lp4 (at most 120000, missed)
+- f3_spread: 0.01933  at tt, sigma/mean of 40 samples (at most 0.03, met)
 
 Figures the benches print beside the rows, extracted:
 
 | corner | thd.lp_hd2_pct | thd.lp_hd3_pct | supply.lp_dc_ua |
 |---|---|---|---|
-| tt | 0.3406 | 0.5203 | -0.5073 |
-| tt_cold | 0.36 | 0.4621 | -0.1769 |
-| tt_hot | 0.3324 | 0.591 | -0.831 |
-| ss_cold | 0.4406 | 0.5648 | 0.5773 |
-| ss_hot | 0.3469 | 0.7032 | -0.3209 |
-| ff_cold | 0.3361 | 0.3731 | -0.8354 |
-| ff_hot | 0.3287 | 0.4891 | -1.284 |
-| fs_cold | 0.3473 | 0.4505 | -0.5185 |
-| fs_hot | 0.3419 | 0.582 | -1.068 |
-| sf_cold | 0.3895 | 0.4721 | 0.1963 |
-| sf_hot | 0.3325 | 0.5978 | -0.5737 |
+| tt | 0.3416 | 0.5217 | -0.5073 |
+| tt_cold | 0.3617 | 0.4617 | -0.1769 |
+| tt_hot | 0.332 | 0.5955 | -0.831 |
+| ss_cold | 0.4443 | 0.5661 | 0.5773 |
+| ss_hot | 0.3497 | 0.7116 | -0.3209 |
+| ff_cold | 0.3359 | 0.3717 | -0.8354 |
+| ff_hot | 0.3264 | 0.4906 | -1.284 |
+| fs_cold | 0.3481 | 0.4501 | -0.5185 |
+| fs_hot | 0.3402 | 0.5864 | -1.068 |
+| sf_cold | 0.3919 | 0.4716 | 0.1963 |
+| sf_hot | 0.3335 | 0.6022 | -0.5737 |
 
 | node | extracted capacitance (fF) | capacitor (pF) | share | budget |
 |---|---|---|---|---|
 | p of section 1 (pin IN) | 213.9 | 15.79 | 1.35 % | 2 % |
 | z of section 1 | 209.0 | 19.74 | 1.06 % | 2 % |
-| p of section 2, with the wire from LP of section 1 | 205.6 | 6.76 | 3.04 % | 2 % |
-| z of section 2 | 623.4 | 91.30 | 0.68 % | 2 % |
+| p of section 2, with the wire from LP of section 1 | 203.0 | 7.03 | 2.89 % | 2 % |
+| z of section 2 | 594.8 | 87.91 | 0.68 % | 2 % |
 
-Figures of the run: khn_lp4.area_um2 = 170625, khn_lp4.wiring_fF = 2136.49.
+Figures of the run: khn_lp4.area_um2 = 164960, khn_lp4.wiring_fF = 2104.96.
 
 ## How the figures above were made
 
-This section is written by hand from the runs it names. The table above is the sign-off after R-C extraction, run by hand as `signoff run signoff/lp4.toml -D 'layout=build/gds/{cell}.gds' -j 6` on six cores, in a clean clone of bc2cad0 into which the tree of the commit that drew the layout was copied (the committed sections, with the low-Q section at 10 and 135 units). It took 23.6 minutes and 135 core-minutes. Its drc, lvs, pex, lef and rebuilt checks passed, and the fault `lp4_c_swap` was caught after extraction (faults PASS, 138 s). Its verdict reads FAIL: one row is missed, and each other row stands in `signoff/pending`, which a run that meets it refuses. The schematic figures beside it come from `signoff sim signoff/lp4.toml response noise thd tune supply --schematic -j 2` on the same tree.
+This section is written by hand from the runs it names. The table above is the sign-off after R-C extraction as CI runs it, `signoff run signoff/lp4.toml` in the `.ci/run` of a clean clone of 0a8b89d on two cores (`taskset -c 0,1`, an empty HOME), where it ended SIGNOFF PASS (spec 861 s, faults 102 s). Its drc, lvs, pex, lef and rebuilt checks passed, and the fault `lp4_c_swap` was caught after extraction. The schematic figures beside it come from `signoff sim signoff/lp4.toml response noise thd tune supply --schematic -j 2` on the tree of the same commit before it was committed.
 
-CI does not run this sign-off. Each operating point of the extracted low-pass, whose netlist holds 8858 resistors (6030 on VSS), takes ngspice about 30 s with its default solver, through about 700 Newton steps of gmin stepping. ngspice's KLU solver found the same point in 6.4 s and read the `response` bench's figures to every printed digit, but it runs no noise analysis, it stopped the THD transient on a time step too small, and it found no operating point at the lowest bias at sf_cold (nor, with gmin raised to 1e-10, at tt), so no bench takes it. A shunt of 100 MOhm on every node let KLU converge there, but moved f3 at the lowest bias from 0.178 to 0.020 MHz, so it was dropped.
+Every row is met after extraction at the 11 corners and 40 mismatch samples. The low-Q section is sized with `--q-trim 1.04` (10 and 125 units of 21.6 um, Q 0.5628 on the schematic), which takes the top of the tuning list at ss_hot from 1.975 to 2.020 MHz (section Attempts at the top of the tuning list below). f3 at tt reads 0.9965 MHz, 0.35 % under 1 MHz, so the nominal IBIAS was not moved: 0.4 % more current would centre it, and the noise at ff_cold, 14.84 nA against the row's 15, would rise by about 0.2 %.
 
-## The cut-off after extraction
+## The operating point on the extracted netlist
 
-f3 at tt reads 0.9769 MHz after extraction against 1.0069 MHz on the schematic, 2.98 % lower, and the f3 row (0.95 to 1.05 MHz) is met. The nominal IBIAS was not recentred. f3 follows IBIAS to about the power 0.84, so f3 = 1 MHz after extraction takes 2.8 % more current, 11.916 uA. At that bias the schematic reads 15.11 nA of LP noise at ff_cold (`signoff sim signoff/lp4.toml noise --schematic --corner ff_cold --at ibias=11.592u,11.916u`, against 14.869 nA at the nominal bias), past the row that CI judges on the schematic. The extracted noise, 14.71 nA, would rise about as much, to about 14.95 nA.
+Each operating point of the extracted low-pass, whose netlist holds 8858 resistors from 1 mOhm to 1e15 Ohm, took ngspice's default solver about 45 s of gmin stepping from its zero start, and KLU about 10 s the same way. ngspice does not carry a solution from one analysis to the next: a second `op` after an `alter` of IBIAS by 3.5 % stepped from zero again (a probe on the extracted low-pass at tt, 96 s for the two). Every bench now runs through `python3 -m ennet.opstart` (README, section Operating points on extracted netlists). These probes chose it, each one ngspice run on the extracted low-pass of this sizing or the one before:
+
+| start | where | result |
+|---|---|---|
+| `.nodeset` of the 42 main nets from the schematic at tt, nominal bias | tt | Newton from the start, 2.7 s (default solver) and 1.4 s (KLU), against 43 s and 14 s from zero |
+| the same start | 8 other corners at the nominal bias | gmin stepping at 6 of 8 |
+| the same start | ss_hot at the top of the list, ff_cold at the nominal bias | Newton from the start |
+| `.nodeset` from the schematic at the same corner and nominal bias | all 11 corners | Newton from the start at every corner |
+| `.nodeset` from the schematic at tt and the corner's temperature, lowest bias | 8 corners | gmin stepping at sf and fs, Newton at ss and ff |
+| `.nodeset` from the schematic at the same corner and bias, every point of the `tune` list | all 11 corners | gmin stepping at 6 of 99 points (tt_cold 3, tt, tt_hot, ss_cold) |
+| `.nodeset` from the extracted netlist at the next point of the list (×1.5 in IBIAS) | sf_cold, lowest bias | Newton from the start |
+
+So `opstart` starts each run from the schematic at its own corner, sample and nominal bias, and a `tune` run sweeps the extracted netlist itself from the nominal bias to both ends of its list, 40 steps each way, and starts each point from the sweep. The comparison of the figures and its run times below are of `signoff run signoff/lp4.toml -j 4` on the tree of 0a8b89d before it was committed, when `opstart` had no KLU retry yet and ran its sweeps on KLU, and of the study `signoff sim signoff/studies/lp4_reference.toml response noise thd tune supply -j 2 --out build/reference/lp4`, which runs each bench from zero on the default solver at tt, sf_cold and ss_hot. Every bench keeps `reltol=1e-5` in both.
+
+| bench | corners | figures compared | largest difference | set-up, one run | default solver from zero, one run |
+|---|---|---|---|---|---|
+| `response` | tt, sf_cold, ss_hot | f3, peaking, gain at f3/2, attenuation | 2.9e-6 relative (attenuation), 1.0e-6 dB | 15 to 17 s | 51 to 58 s |
+| `tune` | tt, sf_cold (bottom of the list), ss_hot (top) | f3, peaking and gain at f3/2 at each of the 9 points | 8.0e-7 relative (f3), 8e-7 dB | 78 to 79 s | 364 to 377 s |
+| `thd` | tt, sf_cold, ss_hot | THD, HD2, HD3 | 1.9e-6 relative (HD2) | 27 to 33 s | 90 to 101 s |
+| `noise` | tt, sf_cold, ss_hot | LP noise | 9.1e-7 relative | 10 to 11 s | 36 to 46 s |
+| `supply` | tt, sf_cold, ss_hot | supply, LP DC current, IBIAS pin voltage | 1.5e-6 relative (LP DC current) | 4 to 6 s | 39 to 40 s |
+
+The key figures at those corners, set-up against default solver from zero: f3 at tt 0.9964699 against 0.9964697 MHz; the top of the list at ss_hot 2.020025 against 2.020024 MHz; the bottom at sf_cold 0.2043781 MHz in both; THD at ss_hot 0.79361755 against 0.79361811 %; noise at tt 14.387897 against 14.387887 nA; supply at tt 161.781227 against 161.781225 uA. The times are of single runs that shared the machine's cores with three other runs (the set-up) and with one other (the reference), so they compare only roughly.
+
+The biquad's benches changed in the same way, and `signoff sim signoff/studies/khn_reference.toml ac noise thd tune supply --samples 0 -j 2 --out build/reference/khn` compares them with `signoff run signoff/khn.toml -j 3` on the same tree:
+
+| bench | corners | figures compared | largest difference | set-up, one run | default solver from zero, one run |
+|---|---|---|---|---|---|
+| `ac` | tt, sf_cold, ss_hot | f0 of LP and BP, Q, gain at 10 kHz and every other figure | 0 relative, 1e-8 dB | 5 s | 13 to 14 s |
+| `tune` | tt, sf_cold (bottom of the list), ss_hot (top) | f0 of LP and BP and Q at each of the 11 points, S | 7.9e-7 relative (f0 of LP) | 27 to 29 s | 83 to 95 s |
+| `thd` | tt, sf_cold, ss_hot | THD, HD2, HD3 | 1.2e-6 relative (HD2) | 20 to 28 s | 65 to 68 s |
+| `noise` | tt, sf_cold, ss_hot | LP noise and its densities | 2.4e-7 relative | 3 to 4 s | 7 to 8 s |
+| `supply` | tt, sf_cold, ss_hot | supply, LP DC current, IBIAS pin voltage | 1.4e-6 relative (LP DC current) | 2 s | 6 to 7 s |
+
+On the schematic KLU is less sure than on the extracted netlists. In `signoff sim signoff/lp4.toml response noise thd tune supply --schematic -j 2` on the same tree, 8 of the 73 KLU runs (6 of the 11 `tune` runs, samples 4 and 12 of `response`) failed or left Newton's steps under KLU and ran again on the default solver, which then converged from the start in every run.
+
+KLU takes `pivrel=0.1`. At its default threshold the supply current at the lowest bias at sf_cold read 24.053, 24.027 and 24.147 uA from three starts, against 24.1471 uA on the default solver from any start, and 24.1471 uA at `pivrel` 0.1 and 1. With `pivrel=0.1` the THD transient runs under KLU (27 to 33 s, against 55 s on the default solver from the same start at tt). At the default threshold and with the same start it had not ended after 10 minutes, when `timeout 600` stopped it (one ngspice run by hand at tt). On the schematic of the low-Q section at ss_hot, at 6.0375 uA, KLU failed Newton, dynamic and true gmin stepping and then found a wrong operating point by source stepping: Q 1.48 and f0 0.23 MHz, where the default solver reads Q 0.565 and f0 0.785 MHz from the same start. `opstart` therefore runs a KLU bench again on the default solver whenever its operating point leaves Newton's steps, and prints `klu_retries`.
+
+Every point of every corner, sample and fault build ran under this set-up in `signoff run signoff/lp4.toml -j 5` on the tree of 0a8b89d before it was committed, which ended SIGNOFF PASS: 51 runs of `response` (11 corners and 40 samples), 11 each of `noise`, `thd`, `supply` and `tune` (99 points of the list), and the fault's 11 runs of `response`, all with `op_fallbacks = 0`, and none of the 84 KLU runs was run again (`klu_retries = 0`). The `.ci/run` of 0a8b89d gave the same counts for both blocks.
+
+## Mismatch counts
+
+`signoff sim -j 4 signoff/lp4.toml response --corner tt --samples 300 --out build/yields/lp4` on the tree of this report's commit before it was committed, after extraction: the peaking is at or under 0.5 dB in 300 of 300 samples (0 to 0.410 dB, the most at sample 120), and f3 lies inside 0.95 to 1.05 MHz in 299 of 300 (0.9318 to 1.0411 MHz, mean 0.9963 MHz). The one sample outside is sample 23, at 0.9318 MHz. σ/µ of f3 is 1.65 % (signoff's f3_spread over the 300 samples, 0.016497, and the same figure counted again from the samples' run logs). A normal spread of that mean and σ puts 0.72 of 300 samples under 0.95 MHz. Every sample's operating point converged from its start (`op_fallbacks = 0`, `klu_retries = 0`). The sign-off's own 40 samples read the peaking at 0.313 dB at most and σ/µ 1.93 %.
+
+## Where the area goes
+
+The low-pass measures 1008.13 by 163.63 um (164960 um², `khn_lp4.area_um2`) against the stretch row's 120000 um². The boxes below are read from `build/gds/khn_lp4.gds` of the same build with KLayout.
+
+| part | box (um) | area (um²) | share |
+|---|---|---|---|
+| section 2 (low-Q): capacitor array, 135 units of 21.6 um in five rows of 27 | 642.60 × 132.80 | 85337 | 51.7 % |
+| section 2: VDTA in its rings | 64.52 × 160.43 | 10351 | 6.3 % |
+| section 2: gap of the p, z and VSS spines and the feed-forward capacitor | 8.00 × 160.43 | 1283 | 0.8 % |
+| channel between the two VDTAs | 11.00 × 163.63 | 1800 | 1.1 % |
+| section 1 (high-Q): VDTA in its rings | 41.00 × 139.68 | 5727 | 3.5 % |
+| section 1: gap of the spines and the feed-forward capacitor | 8.00 × 139.68 | 1117 | 0.7 % |
+| section 1: capacitor array, 45 units of 22.89 um in five rows of 9 | 233.01 × 139.25 | 32447 | 19.7 % |
+| return lines of C1 and C2 under the block | 1008.13 × 3.20 | 3226 | 2.0 % |
+| left empty: above section 1 and above and below section 2's array | | 23672 | 14.3 % |
+
+The MIM of the units alone is 62986 um² in section 2 and 23578 um² in section 1, 86564 um² in all, 72 % of the row's 120000. Section 2's array is 27.6 um lower than its VDTA, and section 1 is 20.8 um lower than the block: a sixth row of section 2's array, at its row pitch of 26.56 um, would fit under the VDTA's height and shorten the array from 27 to 23 columns, about 95 um of width or 15600 um², which was not drawn.
 
 ## Where C1's and C2's currents return
+
+These probes were made on the layout of the commit that drew the low-pass (the low-Q section at 10 and 135 units of 21.18 um).
 
 | layout | attenuation at 4·f3, tt (dB) | R from C2's bottom plates to the VSS pin (ohm) |
 |---|---|---|
@@ -83,20 +145,20 @@ Each attenuation is from the `response` bench at tt on the extracted low-pass at
 
 ## Node p of section 2
 
-The wire MID from LP of section 1 to IN of section 2 is node p of section 2. The node carries 205.6 fF after extraction (table above), 3.0 % of that section's C1 of 6.76 pF and over the 2 % that the table sets, because C1 of the low-Q section is the smallest capacitor of the block (10 units). Node p of section 1, drawn by the same code but with no wire across the channel, carries 213.9 fF, so most of the 205.6 fF lies inside section 2 and not on the channel's wire; the wire's own share was not separated. Its largest coupling to another signal net is 39.3 fF to z of section 2, inside the section beside its feed-forward capacitor of 415 fF; then come 5.2 fF to section 2's FB2 and 4.5 fF to its FA2, the gm2 stage's diode nodes, and 0.11 fF to LP.
+On the layout of the commit that drew the low-pass, the wire MID from LP of section 1 to IN of section 2, node p of section 2, carried 205.6 fF after extraction, 3.0 % of that section's C1 of 6.76 pF and over the 2 % that the table sets, because C1 of the low-Q section is the smallest capacitor of the block (10 units). Node p of section 1, drawn by the same code but with no wire across the channel, carried 213.9 fF, so most of it lies inside section 2 and not on the channel's wire; the wire's own share was not separated. Its largest coupling to another signal net was 39.3 fF to z of section 2, inside the section beside its feed-forward capacitor of 415 fF. The table above gives the node on the present layout.
 
 ## Sections alone
 
-`doc/reports/lp4_sections_extracted.md` reads each section extracted alone (`signoff extract signoff/studies/lp4_sections.toml`). A section alone has no return lines, which the block draws, so its C2 returns round its VDTA's substrate ring, and the low-Q section alone reads its f0 of LP up to 16.5 % over the high-Q section's at the top of the list; its cascade columns are those of the whole extracted block. The Verilog-A model fitted to the sections alone (`python3 -m ennet.design.lp4_model_fit --sections build/extracted --netlist build/signoff/lp4/netlists/khn_lp4.spice`) therefore reads f3 10 % high at the top of the list, and within 1.7 % at the nominal bias (`python3 -m ennet.checks.lp4_model_check` on the extracted netlist: f3 0.9932 against 0.97686 MHz, no peaking on either, attenuation 47.51 against 47.74 dB; on the schematic the worst is the attenuation, 2.25 % low).
+`doc/reports/lp4_sections_extracted.md` reads each section extracted alone (`signoff extract signoff/studies/lp4_sections.toml`), on the sizing before the Q trim. A section alone has no return lines, which the block draws, so its C2 returns round its VDTA's substrate ring, and the low-Q section alone read its f0 of LP up to 16.5 % over the high-Q section's at the top of the list. The Verilog-A model fitted to the sections alone (`models/khn_lp4_model.sp`) was not fitted again on the trimmed section; `make lp4-model-check` judges it against the schematic, where it passes: its worst figure is the peaking at the nominal bias, 0 dB against the schematic's 0.168 dB, inside the check's 0.2 dB (`python3 -m ennet.checks.lp4_model_check --build build --netlist build/spice/khn_lp4.spice`).
 
 ## Attempts at the top of the tuning list
 
-The row tune_f3_high (at least 2 MHz at the top of the list) is missed after extraction at ss_hot. Both sections' Q falls after extraction, most at the top of the list, and a low Q lowers f3 and the gain at f3/2.
+The row tune_f3_high (at least 2 MHz at the top of the list) was missed after extraction at ss_hot until the third attempt. Both sections' Q falls after extraction, most at the top of the list, and a low Q lowers f3 and the gain at f3/2.
 
 | attempt | tune_f3_high at ss_hot (MHz) | tune_droop, worst (dB) | other rows | run |
 |---|---|---|---|---|
-| 1: HP on its own return, C2 through the ring | 1.921 | -0.632 (ss_cold) | stopband 48.0 to 48.5 dB | `signoff run` of that layout on six cores, whose tune bench then took KLU and gave figures at all 11 corners |
-| 2: and the VSS spine to the return (committed) | 1.975 | -0.468 (ss_cold) | every other row met | the table above |
-| 3: and the low-Q section sized with `--q-trim 1.04` (10 and 125 units of 21.6 um, Q 0.5675 on the schematic) | 2.020 | -0.287 (ss_cold) | after extraction: noise 14.84 nA, peaking_mismatch 0.313 dB, every row met at the corners run | `signoff sim signoff/lp4.toml response tune` at five corners, and a whole `signoff run` whose tune bench gave no figure at sf_cold (KLU) |
+| 1: HP on its own return, C2 through the ring | 1.921 | -0.632 (ss_cold) | stopband 48.0 to 48.5 dB | `signoff run` of that layout on six cores, by hand |
+| 2: and the VSS spine to the return | 1.975 | -0.468 (ss_cold) | every other row met | `signoff run` of the commit that drew the layout, by hand on six cores |
+| 3: and the low-Q section sized with `--q-trim 1.04` (10 and 125 units of 21.6 um, Q 0.5628 on the schematic), committed | 2.020 | -0.287 (ss_cold) | every row met, noise 14.84 nA at ff_cold, peaking under mismatch 0.313 dB | the table above |
 
-Attempt 3 meets every row after extraction at the corners run, but on the schematic, which CI judges, its LP noise at ff_cold reads 15.003 nA against the row's 15, and on Magic's extraction of capacitance alone 15.02 nA, with peaking_mismatch at 0.521 dB. It was not committed. Its sizing and report are not committed either; the sizing's `--q-trim` option that made them is. Not tried: the top of the low-pass's tuning list raised by about 4 %, which would take f3 at ss_hot over 2 MHz by the list's slope (f3 follows IBIAS to the power 0.77 there) at the cost of some droop at the top, and wider return lines. The row stays pending with its figure; three attempts do not show it out of reach.
+On the schematic the third attempt reads 15.003 nA of noise at ff_cold, over the row's 15 nA, and CI judged the schematic when it was first tried. CI now judges the netlist extracted from the layout, where it reads 14.84 nA, so it is committed. Not tried: the top of the low-pass's tuning list raised by about 4 %, and wider return lines.

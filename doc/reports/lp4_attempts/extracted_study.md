@@ -1,6 +1,6 @@
 ## How the figures above were made
 
-This section is written by hand from the runs it names. The table above is the sign-off after R-C extraction as CI runs it, RUN_WORDS. Its drc, lvs, pex, lef and rebuilt checks passed, and the fault `lp4_c_swap` was caught after extraction. The schematic figures beside it come from `signoff sim signoff/lp4.toml response noise thd tune supply --schematic -j 2` on the tree of the same commit before it was committed.
+This section is written by hand from the runs it names. The table above is the sign-off after R-C extraction as CI runs it, `signoff run signoff/lp4.toml` in the `.ci/run` of a clean clone of 0a8b89d on two cores (`taskset -c 0,1`, an empty HOME), where it ended SIGNOFF PASS (spec 861 s, faults 102 s). Its drc, lvs, pex, lef and rebuilt checks passed, and the fault `lp4_c_swap` was caught after extraction. The schematic figures beside it come from `signoff sim signoff/lp4.toml response noise thd tune supply --schematic -j 2` on the tree of the same commit before it was committed.
 
 Every row is met after extraction at the 11 corners and 40 mismatch samples. The low-Q section is sized with `--q-trim 1.04` (10 and 125 units of 21.6 um, Q 0.5628 on the schematic), which takes the top of the tuning list at ss_hot from 1.975 to 2.020 MHz (section Attempts at the top of the tuning list below). f3 at tt reads 0.9965 MHz, 0.35 % under 1 MHz, so the nominal IBIAS was not moved: 0.4 % more current would centre it, and the noise at ff_cold, 14.84 nA against the row's 15, would rise by about 0.2 %.
 
@@ -18,7 +18,7 @@ Each operating point of the extracted low-pass, whose netlist holds 8858 resisto
 | `.nodeset` from the schematic at the same corner and bias, every point of the `tune` list | all 11 corners | gmin stepping at 6 of 99 points (tt_cold 3, tt, tt_hot, ss_cold) |
 | `.nodeset` from the extracted netlist at the next point of the list (×1.5 in IBIAS) | sf_cold, lowest bias | Newton from the start |
 
-So `opstart` starts each run from the schematic at its own corner, sample and nominal bias, and a `tune` run sweeps the extracted netlist itself from the nominal bias to both ends of its list, 40 steps each way, and starts each point from the sweep. The comparison of the figures and its run times below are of `signoff run signoff/lp4.toml -j 4` on the same tree as the table above, before the KLU retry of `opstart` was added, and of the study `signoff sim signoff/studies/lp4_reference.toml response noise thd tune supply -j 2 --out build/reference/lp4`, which runs each bench from zero on the default solver at tt, sf_cold and ss_hot. Every bench keeps `reltol=1e-5` in both.
+So `opstart` starts each run from the schematic at its own corner, sample and nominal bias, and a `tune` run sweeps the extracted netlist itself from the nominal bias to both ends of its list, 40 steps each way, and starts each point from the sweep. The comparison of the figures and its run times below are of `signoff run signoff/lp4.toml -j 4` on the tree of 0a8b89d before it was committed, when `opstart` had no KLU retry yet and ran its sweeps on KLU, and of the study `signoff sim signoff/studies/lp4_reference.toml response noise thd tune supply -j 2 --out build/reference/lp4`, which runs each bench from zero on the default solver at tt, sf_cold and ss_hot. Every bench keeps `reltol=1e-5` in both.
 
 | bench | corners | figures compared | largest difference | set-up, one run | default solver from zero, one run |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ On the schematic KLU is less sure than on the extracted netlists. In `signoff si
 
 KLU takes `pivrel=0.1`. At its default threshold the supply current at the lowest bias at sf_cold read 24.053, 24.027 and 24.147 uA from three starts, against 24.1471 uA on the default solver from any start, and 24.1471 uA at `pivrel` 0.1 and 1. With `pivrel=0.1` the THD transient runs under KLU (27 to 33 s, against 55 s on the default solver from the same start at tt). At the default threshold and with the same start it had not ended after 10 minutes, when `timeout 600` stopped it (one ngspice run by hand at tt). On the schematic of the low-Q section at ss_hot, at 6.0375 uA, KLU failed Newton, dynamic and true gmin stepping and then found a wrong operating point by source stepping: Q 1.48 and f0 0.23 MHz, where the default solver reads Q 0.565 and f0 0.785 MHz from the same start. `opstart` therefore runs a KLU bench again on the default solver whenever its operating point leaves Newton's steps, and prints `klu_retries`.
 
-Every point of every corner, sample and fault build ran under this set-up in the run above: 51 runs of `response` (11 corners and 40 samples), 11 each of `noise`, `thd`, `supply` and `tune` (99 points of the list), and the fault's 11 runs of `response`, all with `op_fallbacks = 0`. COUNT_CI
+Every point of every corner, sample and fault build ran under this set-up in `signoff run signoff/lp4.toml -j 5` on the tree of 0a8b89d before it was committed, which ended SIGNOFF PASS: 51 runs of `response` (11 corners and 40 samples), 11 each of `noise`, `thd`, `supply` and `tune` (99 points of the list), and the fault's 11 runs of `response`, all with `op_fallbacks = 0`, and none of the 84 KLU runs was run again (`klu_retries = 0`). The `.ci/run` of 0a8b89d gave the same counts for both blocks.
 
 ## Mismatch counts
 
