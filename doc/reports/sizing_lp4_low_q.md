@@ -1,6 +1,6 @@
 # KHN biquad section sizing: f0 1 MHz, Q 0.5412, Q 0.5628 on the schematic, gm2/gm1 4
 
-This report was written by `python3 -m ennet.design.sizing` (python3 -m ennet.design.sizing --q 0.5412 --ratio 4 --q-trim 1.04 on the tree of the commit that brought the low-pass's sign-off into CI). Every figure in it is a hand estimate from the gm/ID tables of `build/gmid`, except where a simulation is named.
+This report was written by `python3 -m ennet.design.sizing` (python3 -m ennet.design.sizing --q 0.5412 --ratio 4 --q-trim 1.04 on the tree of 0a8b89d). Every figure in it is a hand estimate from the gm/ID tables of `build/gmid`, except where a simulation is named.
 
 ## Design point
 
@@ -64,7 +64,7 @@ The tuning list runs from 0.816 to 22.129 uA of IBIAS, a span of 27.1 to 1. The 
 | corner | S predicted | S measured |
 |---|---|---|
 | tt | 0.918 | 0.836 |
-| ss_hot | 0.908 | -11.916 |
+| ss_hot | 0.908 | 0.831 |
 | ff_cold | 0.915 | 0.835 |
 
 ## Trade
