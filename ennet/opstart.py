@@ -50,10 +50,15 @@ def header_params(header):
     return [line for line in Path(header).read_text().splitlines() if line.strip().lower().startswith(".param")]
 
 
+def deck_head(title, header, netlist, solver=()):
+    """First lines of every run: the title, signoff's header and its parameters, the solver and the cells."""
+    return [title, f'.include "{header}"', *header_params(header), *solver, f'.include "{netlist}"']
+
+
 def start_deck(title, circuit, header, schematic, points, source):
     """Deck that solves the schematic at the nominal bias, and prints the bias of every point."""
-    lines = [title, f'.include "{header}"', *header_params(header), f'.include "{schematic}"', *circuit,
-             f".csparam start_nominal = {{{source}}}", ".control", "set num_threads=1", "set width=1000"]
+    lines = [*deck_head(title, header, schematic), *circuit, f".csparam start_nominal = {{{source}}}",
+             ".control", "set num_threads=1", "set width=1000"]
     if points:
         lines += [f"foreach point {' '.join(str(k) for k in range(1, points + 1))}",
                   "  alterparam point = $point", "  reset", f"  let bias = @{source}[dc]",
@@ -64,8 +69,8 @@ def start_deck(title, circuit, header, schematic, points, source):
 
 def sweep_deck(title, circuit, header, netlist, source, nominal, biases, steps=40):
     """Deck that sweeps the netlist's bias from the nominal to the lowest and to the highest point."""
-    lines = [title, f'.include "{header}"', *header_params(header), f'.include "{netlist}"',
-             '.include "start_nominal.spice"', *circuit, ".control", "set num_threads=1", "set filetype=ascii"]
+    lines = [*deck_head(title, header, netlist), '.include "start_nominal.spice"', *circuit, ".control",
+             "set num_threads=1", "set filetype=ascii"]
     for name, end in (("down", min(biases)), ("up", max(biases))):
         if end != nominal:
             lines += [f"dc {source} {nominal:.9g} {end:.9g} {(end - nominal) / steps:.9g}", f"write sweep_{name}.raw"]
@@ -156,9 +161,10 @@ def nodesets(starts):
         missing = [name for name in names if name not in start]
         if missing:
             raise StartError(f"point {key} of the schematic has no voltage for {missing[0]}")
+    single = list(starts) == [0]
     lines = []
     for index, name in enumerate(names):
-        if list(starts) == [0]:
+        if single:
             value = f"{starts[0][name]:.9g}"
         else:
             keys = sorted(starts)
@@ -166,7 +172,7 @@ def nodesets(starts):
             value = f"{{{value}{starts[keys[-1]][name]:.9g}}}"
             lines.append(f".param start_{index} = {value}")
             value = f"{{start_{index}}}"
-        forms = (name, flat_name(name)) if list(starts) == [0] else (name,)
+        forms = (name, flat_name(name)) if single else (name,)
         for form in dict.fromkeys(forms):
             lines.append(f".nodeset v({form})={value}")
     return "\n".join(lines) + "\n"
@@ -195,14 +201,13 @@ def run_ngspice(deck, folder, log_name):
     errors = [line for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise StartError(f"{folder / log_name}.log: {errors[0].strip()}")
-    return result.stdout, log
+    return log
 
 
 def reference(title, body, header, netlist, folder):
     """Run the deck from zero on the default solver and print its figures, for a comparison."""
-    deck = "\n".join([title, f'.include "{header}"', *header_params(header), f'.include "{netlist}"', *body]) + "\n"
-    stdout, log = run_ngspice(deck, folder, "run")
-    sys.stdout.write(stdout)
+    log = run_ngspice("\n".join([*deck_head(title, header, netlist), *body]) + "\n", folder, "run")
+    sys.stdout.write(log)
     print(f"op_fallbacks = {count_fallbacks(log)}")
     return 0
 
@@ -250,7 +255,7 @@ def main(argv=None):
             biases = [read_start(folder / f"bias_{key}")["bias"] for key in range(0, args.points + 1)]
             (folder / "start_nominal.spice").write_text(nodesets({0: nominal}))
             print(f"opstart: {args.cell} swept from the nominal bias to {args.points} points", file=sys.stderr)
-            _, sweep_log = run_ngspice(sweep_deck(title, circuit, header, netlist, args.source, biases[0],
+            sweep_log = run_ngspice(sweep_deck(title, circuit, header, netlist, args.source, biases[0],
                                                   biases[1:]), folder, "sweep")
             swept = count_fallbacks(sweep_log)
             sweeps = [read_raw(folder / f"sweep_{name}.raw") for name in ("down", "up")
@@ -267,14 +272,13 @@ def main(argv=None):
 
         # run the bench from that start
         def bench_deck(solver):
-            return "\n".join([title, f'.include "{header}"', *header_params(header), *solver,
-                              f'.include "{netlist}"', '.include "start.spice"', *body]) + "\n"
+            return "\n".join([*deck_head(title, header, netlist, solver), '.include "start.spice"', *body]) + "\n"
         # KLU found a wrong operating point on one schematic after its gmin stepping failed, and none
         # on another, so a KLU run that fails or leaves Newton's steps from its start is run again on
         # the default solver.
         retried = 0
         try:
-            stdout, log = run_ngspice(bench_deck(solver), folder, "run")
+            log = run_ngspice(bench_deck(solver), folder, "run")
             fell_back = solver and count_fallbacks(log)
         except StartError:
             if not solver:
@@ -284,13 +288,13 @@ def main(argv=None):
             (folder / "run.log").rename(folder / "run_klu.log")
             print("opstart: the bench under KLU failed or left Newton's steps, so it runs again on the "
                   "default solver", file=sys.stderr)
-            stdout, log = run_ngspice(bench_deck([]), folder, "run")
+            log = run_ngspice(bench_deck([]), folder, "run")
             retried = 1
     except (StartError, OSError) as error:
         print(f"opstart: {error}", file=sys.stderr)
         return 1
 
-    sys.stdout.write(stdout)
+    sys.stdout.write(log)
     print(f"op_fallbacks = {swept + count_fallbacks(log)}")
     if args.klu:
         print(f"klu_retries = {retried}")

@@ -156,30 +156,11 @@ def test_start_values_in_either_order():
     assert "v(xdut.x1.a)" in one and "v(xdut.x1_a)" not in one
 
 
-@pytest.mark.parametrize("text, message", [
-    ("a = 0.5\nb 0.6\n", "cannot read"),
-    ("a = 0.5q\n", "not a number"),
-    ("vdd#branch = 1e-3\n", "no node voltage"),
-])
-def test_garbled_start_fails(tmp_path, text, message):
-    print(f"opstart: garbled start, expecting '{message}'")
-    path = tmp_path / "start_0"
-    path.write_text(text)
-    with pytest.raises(opstart.StartError, match=message):
-        opstart.read_start(path)
-
-
 def test_start_leaves_out_currents_and_device_nodes(tmp_path):
     print("opstart: currents and nodes inside the kit's devices are left out")
     path = tmp_path / "start_0"
     path.write_text("vdd#branch = 1e-3\nxdut.xc0.1 = 0.7\nXDUT.MID = 0.7\n")
     assert opstart.read_start(path) == {"xdut.mid": 0.7}
-
-
-def test_missing_start_fails(tmp_path):
-    print("opstart: missing start file")
-    with pytest.raises(opstart.StartError, match="missing"):
-        opstart.read_start(tmp_path / "start_0")
 
 
 @pytest.mark.parametrize("text", ["", "Title only\nr1 a 0 1\n.end\n"])
@@ -303,20 +284,20 @@ def test_bias_past_the_sweep_fails():
         opstart.interpolate([([1e-3, 2e-3], {"xdut.a": [0.5, 0.7]})], 2.0001e-3)
 
 
-@pytest.mark.parametrize("text, message", [
-    (RAW.replace("No. Points: 3", "No. Points: 4"), "not 4 points"),
-    (RAW.replace("\t0.7\n", "\t0.7q\n"), "not a number"),
-    (RAW.replace("Values:\n", ""), "not an ASCII raw file"),
+@pytest.mark.parametrize("reader, name, text, message", [
+    (opstart.read_start, "start_0", "a = 0.5\nb 0.6\n", "cannot read"),
+    (opstart.read_start, "start_0", "a = 0.5q\n", "not a number"),
+    (opstart.read_start, "start_0", "vdd#branch = 1e-3\n", "no node voltage"),
+    (opstart.read_start, "start_0", None, "missing"),
+    (opstart.read_raw, "sweep_up.raw", RAW.replace("No. Points: 3", "No. Points: 4"), "not 4 points"),
+    (opstart.read_raw, "sweep_up.raw", RAW.replace("\t0.7\n", "\t0.7q\n"), "not a number"),
+    (opstart.read_raw, "sweep_up.raw", RAW.replace("Values:\n", ""), "not an ASCII raw file"),
+    (opstart.read_raw, "sweep_up.raw", None, "missing"),
 ])
-def test_garbled_raw_fails(tmp_path, text, message):
-    print(f"opstart: garbled sweep, expecting '{message}'")
-    path = tmp_path / "sweep_up.raw"
-    path.write_text(text)
+def test_garbled_or_missing_input_fails(tmp_path, reader, name, text, message):
+    print(f"opstart: {name} garbled or missing, expecting '{message}'")
+    path = tmp_path / name
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(opstart.StartError, match=message):
-        opstart.read_raw(path)
-
-
-def test_missing_raw_fails(tmp_path):
-    print("opstart: missing sweep")
-    with pytest.raises(opstart.StartError, match="missing"):
-        opstart.read_raw(tmp_path / "sweep_up.raw")
+        reader(path)
