@@ -560,7 +560,8 @@ Reading of the extracted low-pass in CI
 The low-pass is signed off after R-C extraction in CI, and rows T1 and T2 of
 the shared design review's reading of the extracted low-pass in CI are below,
 each with the run that covers it. Rows T3 to T5 belong to the sensor and to
-the pending list, and are taken up with the sensor.
+the pending list, and are taken up with the sensor. Row D1 is of the
+datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -604,3 +605,8 @@ the pending list, and are taken up with the sensor.
        minutes), with the low-pass's sign-off after extraction (spec 861
        s, faults 102 s) and the biquad's (spec 346 s, against 752 s at
        70910cd). The README gives each bench's share.
+   * - D1
+     - The datasheet did not say that every figure assumes an ideal,
+       noiseless VCM, nor the bias at which the THD rows hold.
+     - Both VCM pin rows and both THD rows say so.
+     - No new bench or simulation.

@@ -24,7 +24,9 @@ PINS = [
     ("VDD", "supply", "1.2 V"),
     ("VSS", "supply", "ground, the only net that taps the substrate"),
     ("IBIAS", "input", "bias current sunk into the block, which sets f0"),
-    ("VCM", "input", "reference voltage of the gm2 stage and of terminal n"),
+    ("VCM", "input", "reference voltage of the gm2 stage and of terminal n. Every figure here is with VCM from an "
+                     "ideal, noiseless source. VCM is gm1's N input, so its noise adds to the LP noise as gm1's input "
+                     "noise, and an output returned into VCM needs a source of near-zero impedance up to 4·f0"),
     ("IN", "input", "signal current into node p"),
     ("LP", "output", "low-pass current, positive out of the pin; the load holds the pin near VCM"),
     ("BP", "output", "band-pass current, positive out of the pin; the load holds the pin near VCM"),
@@ -36,10 +38,16 @@ LP4_PINS = [
     ("VDD", "supply", "1.2 V"),
     ("VSS", "supply", "ground, the only net that taps the substrate"),
     ("IBIAS", "input", "bias current sunk into the block and shared by the two sections, which sets f3"),
-    ("VCM", "input", "reference voltage of both sections"),
+    ("VCM", "input", "reference voltage of both sections, which also takes both BP currents, of the signal's size. "
+                     "Drive it from a source of near-zero impedance and noise up to 4·f3, as every figure here "
+                     "assumes"),
     ("IN", "input", "signal current into node p of the high-Q section"),
     ("LP", "output", "low-pass current of the low-Q section, positive out of the pin; the load holds the pin near VCM"),
 ]
+
+# condition of both blocks' THD rows
+THD_CONDITION = ("5 uA peak at 100 kHz and the nominal IBIAS ({ibias:g} uA). The input for 1 % THD falls with "
+                 "IBIAS.")
 
 # corners of the level study, signoff/studies/lp4_level.toml
 LEVEL_CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -144,20 +152,23 @@ def pin_table(pins):
         f"| {pin} | {direction} | {about} |" for pin, direction, about in pins]
 
 
-def spec_table(rows, values, undrawn=()):
-    """The specification's rows as min, typical and max of a run's values. A row named in undrawn, a figure of
-    a layout that the run did not read, may have no value and is marked so."""
-    lines = ["| row | limit | unit | minimum | typical | maximum |", "|---|---|---|---|---|---|"]
+def spec_table(rows, values, undrawn=(), conditions=None):
+    """The specification's rows as min, typical and max of a run's values, each with its condition where
+    conditions names one. A row named in undrawn, a figure of a layout that the run did not read, may have no
+    value and is marked so."""
+    conditions = conditions or {}
+    lines = ["| row | condition | limit | unit | minimum | typical | maximum |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
-        stretch = " (stretch)" if row.get("stretch") else ""
+        head = (f"| {name}{' (stretch)' if row.get('stretch') else ''} | {conditions.get(name, '')} | "
+                f"{limit_text(row)} | {row.get('unit', '')} |")
         if name not in values and name in undrawn:
-            lines.append(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | not in this run | | |")
+            lines.append(f"{head} not in this run | | |")
             continue
         if name not in values:
             raise DatasheetError(f"the run has no value for the row {name}")
         low, typical, high = row_range(values[name])
         cells = [f"{value:.4g}" if value is not None else "" for value in (low, typical, high)]
-        lines.append(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        lines.append(f"{head} " + " | ".join(cells) + " |")
     return lines
 
 
@@ -196,7 +207,7 @@ def text(report, values, limits, tune, run):
         "Minimum and maximum are over the 11 corners (mismatch rows over 40 samples at tt), and typical is tt at 27 C.",
         "",
     ]
-    lines += spec_table(rows, values)
+    lines += spec_table(rows, values, conditions={"lp_thd": THD_CONDITION.format(ibias=bias["ibias_ua"])})
 
     samples = [value for _, value, _ in values["q_bp_mismatch"]]
     lines += [
@@ -279,7 +290,7 @@ def lp4_text(report, values, limits, levels, tune, run):
         "Minimum and maximum are over the 11 corners (mismatch rows over 40 samples at tt), and typical is tt at 27 C.",
         "",
     ]
-    lines += spec_table(rows, values, undrawn)
+    lines += spec_table(rows, values, undrawn, {"lp_thd": THD_CONDITION.format(ibias=ibias)})
     lines += [
         "",
         "### f3 against IBIAS",
@@ -301,7 +312,7 @@ def lp4_text(report, values, limits, levels, tune, run):
         "",
         "The high-Q section peaks near 0.8·f3, so the low-pass takes less input there than at the 100 kHz "
         "of the THD row. The table gives the peak input current of a tone at 0.8 MHz at which LP THD reaches 1 %, "
-        "on the schematic.",
+        "at the nominal IBIAS on the schematic.",
         "",
         "| corner | input for 1 % THD at 0.8 MHz (uA peak) |",
         "|---|---|",

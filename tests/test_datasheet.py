@@ -143,6 +143,9 @@ def test_lp4_extracted_section_says_so():
     assert "from the netlist extracted from its layout" in markdown
     assert "The low-pass's sign-off run gave PASS." in markdown
     assert "| 1.632 | 0.2 |" in markdown
+    assert "| lp_thd | 5 uA peak at 100 kHz and the nominal IBIAS (11.592 uA). The input for 1 % THD falls with " \
+           "IBIAS. | at most 1 | % | 1 | 1 | 1 |" in markdown
+    assert "| idd |  | at most 300 | uA |" in markdown
 
 
 def lp4_values(netlist):
@@ -155,7 +158,7 @@ def test_lp4_area_not_in_a_run_of_the_schematic():
     markdown = datasheet.lp4_text({"verdict": "OPEN"}, lp4_values("schematic"), datasheet.LP4_LIMITS,
                                   {"tt": 2.86, "ss_hot": 3.34}, TUNE, "a run")
     print(markdown)
-    assert "| area (stretch) | at most 120000 | um2 | not in this run | | |" in markdown
+    assert "| area (stretch) |  | at most 120000 | um2 | not in this run | | |" in markdown
     assert "The least is 2.86 uA at tt" in markdown
 
 

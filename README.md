@@ -106,7 +106,7 @@ Each stage is an NMOS pair of the common-centroid pair primitive on an NMOS tail
 | IN | node p of section 1 |
 | LP | LP of section 2 |
 
-One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.011 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, whose source must then take a current of the signal's size, and both HP plates (C1's bottom plates) to VSS.
+One IBIAS pin sets both sections, so their bias ratio holds over the whole tuning list. Each section sees half of the pin's current, and the block's nominal IBIAS is the sum of the sections' nominal values, 11.592 uA, with a tuning list from 1.632 to 44.011 uA (`build/spice/khn_lp4_bias.spice`, each point the sum of the sections' points). The outputs that the cascade does not use are tied where the biquad's benches return them: both BP copies to VCM, and both HP plates (C1's bottom plates) to VSS. The VCM source then takes both BP currents, of the signal's size. Every figure of the low-pass is with an ideal VCM source, so a user's source must hold near-zero impedance and noise up to 4·f3.
 
 The first section peaks about 1.4 times near 0.8·f3, so the low-pass takes less input there than at 100 kHz: at 0.8 MHz LP THD reaches 1 % at 2.86 uA peak at tt, 3.33 uA at ss_hot and 3.67 uA at ff_cold on the schematic of the trimmed low-Q section (`signoff sim signoff/studies/lp4_level.toml thd_level --schematic`, bench `benches/lp4/thd_level.sp`, on the build of the commit that brought the low-pass's sign-off into CI; 2.86, 3.34 and 3.67 uA before the trim), against the 5 uA of the THD row at 100 kHz. The datasheet gives the same three figures, from the same study, which `make datasheet` runs again. `doc/reports/lp4_schematic.md` gives every row at every corner on the schematic of the sizing before the Q trim (10 and 135 units of 21.18 um in the low-Q section), from `signoff run signoff/lp4.toml` at bd5c7c0, written by `python3 -m ennet.reports --values build/signoff/lp4/spec/values.csv --limits signoff/lp4.limits.toml --title "Fourth-order low-pass on the schematic" --printed thd=lp_hd2_pct,lp_hd3_pct supply=lp_dc_ua --sections doc/reports/lp4_attempts/study.md --run WORDS`, followed by the hand-written study in `doc/reports/lp4_attempts/study.md`: the hand Butterworth and probe figures, the three attempts at noise and distortion, each section's share of the distortion and the input level near f3.
 

@@ -9,7 +9,7 @@ The biquad is a current-mode KHN filter from one VDTA and two grounded MIM capac
 | VDD | supply | 1.2 V |
 | VSS | supply | ground, the only net that taps the substrate |
 | IBIAS | input | bias current sunk into the block, which sets f0 |
-| VCM | input | reference voltage of the gm2 stage and of terminal n |
+| VCM | input | reference voltage of the gm2 stage and of terminal n. Every figure here is with VCM from an ideal, noiseless source. VCM is gm1's N input, so its noise adds to the LP noise as gm1's input noise, and an output returned into VCM needs a source of near-zero impedance up to 4·f0 |
 | IN | input | signal current into node p |
 | LP | output | low-pass current, positive out of the pin; the load holds the pin near VCM |
 | BP | output | band-pass current, positive out of the pin; the load holds the pin near VCM |
@@ -29,21 +29,21 @@ The biquad is a current-mode KHN filter from one VDTA and two grounded MIM capac
 
 Minimum and maximum are over the 11 corners (mismatch rows over 40 samples at tt), and typical is tt at 27 C.
 
-| row | limit | unit | minimum | typical | maximum |
-|---|---|---|---|---|---|
-| f0_lp | 0.95 to 1.05 | MHz | 0.9993 | 0.9993 | 0.9993 |
-| f0_bp | 0.95 to 1.05 | MHz | 1.001 | 1.001 | 1.001 |
-| q_bp | 0.6 to 0.85 |  | 0.7062 | 0.7095 | 0.7134 |
-| q_bp_mismatch | 0.6 to 0.85 |  | 0.6732 |  | 0.7315 |
-| tune_f0_low | at most 0.25 | MHz | 0.1362 | 0.1771 | 0.2348 |
-| tune_f0_high | at least 2 | MHz | 2.101 | 2.8 | 3.734 |
-| tune_q_min | at least 0.6 |  | 0.6851 | 0.6927 | 0.6995 |
-| tune_q_max | at most 0.85 |  | 0.7137 | 0.7154 | 0.7176 |
-| lp_noise | at most 10 | nA rms | 9.109 | 9.326 | 9.478 |
-| lp_thd | at most 1 | % | 0.4954 | 0.6548 | 0.8546 |
-| idd | at most 150 | uA | 60.54 | 62.9 | 64.96 |
-| area (stretch) | at most 60000 | um2 | 4.663e+04 |  | 4.663e+04 |
-| f0_spread (stretch) | at most 0.03 |  | 0.01213 |  | 0.01213 |
+| row | condition | limit | unit | minimum | typical | maximum |
+|---|---|---|---|---|---|---|
+| f0_lp |  | 0.95 to 1.05 | MHz | 0.9993 | 0.9993 | 0.9993 |
+| f0_bp |  | 0.95 to 1.05 | MHz | 1.001 | 1.001 | 1.001 |
+| q_bp |  | 0.6 to 0.85 |  | 0.7062 | 0.7095 | 0.7134 |
+| q_bp_mismatch |  | 0.6 to 0.85 |  | 0.6732 |  | 0.7315 |
+| tune_f0_low |  | at most 0.25 | MHz | 0.1362 | 0.1771 | 0.2348 |
+| tune_f0_high |  | at least 2 | MHz | 2.101 | 2.8 | 3.734 |
+| tune_q_min |  | at least 0.6 |  | 0.6851 | 0.6927 | 0.6995 |
+| tune_q_max |  | at most 0.85 |  | 0.7137 | 0.7154 | 0.7176 |
+| lp_noise |  | at most 10 | nA rms | 9.109 | 9.326 | 9.478 |
+| lp_thd | 5 uA peak at 100 kHz and the nominal IBIAS (5.796 uA). The input for 1 % THD falls with IBIAS. | at most 1 | % | 0.4954 | 0.6548 | 0.8546 |
+| idd |  | at most 150 | uA | 60.54 | 62.9 | 64.96 |
+| area (stretch) |  | at most 60000 | um2 | 4.663e+04 |  | 4.663e+04 |
+| f0_spread (stretch) |  | at most 0.03 |  | 0.01213 |  | 0.01213 |
 
 Over 40 mismatch samples at tt, Q has a mean of 0.7101 and a sigma of 0.0132, and f0 of BP a sigma over mean of 1.21 %.
 
@@ -108,7 +108,7 @@ Run: signoff run signoff/khn.toml in the .ci/run of a clean clone of 0a8b89d, 20
 | VDD | supply | 1.2 V |
 | VSS | supply | ground, the only net that taps the substrate |
 | IBIAS | input | bias current sunk into the block and shared by the two sections, which sets f3 |
-| VCM | input | reference voltage of both sections |
+| VCM | input | reference voltage of both sections, which also takes both BP currents, of the signal's size. Drive it from a source of near-zero impedance and noise up to 4·f3, as every figure here assumes |
 | IN | input | signal current into node p of the high-Q section |
 | LP | output | low-pass current of the low-Q section, positive out of the pin; the load holds the pin near VCM |
 
@@ -120,22 +120,22 @@ Run: signoff run signoff/khn.toml in the .ci/run of a clean clone of 0a8b89d, 20
 
 Minimum and maximum are over the 11 corners (mismatch rows over 40 samples at tt), and typical is tt at 27 C.
 
-| row | limit | unit | minimum | typical | maximum |
-|---|---|---|---|---|---|
-| f3 | 0.95 to 1.05 | MHz | 0.9965 | 0.9965 | 0.9965 |
-| peaking | at most 0.5 | dB | 0.02107 | 0.04891 | 0.08625 |
-| droop | at least -0.5 | dB | 0.005237 | 0.04333 | 0.08573 |
-| stopband | at least 45 | dB | 48.06 | 48.37 | 48.73 |
-| peaking_mismatch | at most 0.5 | dB | 0 |  | 0.3133 |
-| tune_f3_low | at most 0.25 | MHz | 0.1363 | 0.1782 | 0.2377 |
-| tune_f3_high | at least 2 | MHz | 2.02 | 2.703 | 3.62 |
-| tune_peaking | at most 0.5 | dB | 0.1369 | 0.1629 | 0.1913 |
-| tune_droop | at least -0.5 | dB | -0.2873 | -0.2029 | -0.1332 |
-| lp_noise | at most 15 | nA rms | 13.92 | 14.39 | 14.84 |
-| lp_thd | at most 1 | % | 0.5012 | 0.624 | 0.7936 |
-| idd | at most 300 | uA | 155.6 | 161.8 | 167.2 |
-| area (stretch) | at most 120000 | um2 | 1.65e+05 |  | 1.65e+05 |
-| f3_spread (stretch) | at most 0.03 |  | 0.01933 |  | 0.01933 |
+| row | condition | limit | unit | minimum | typical | maximum |
+|---|---|---|---|---|---|---|
+| f3 |  | 0.95 to 1.05 | MHz | 0.9965 | 0.9965 | 0.9965 |
+| peaking |  | at most 0.5 | dB | 0.02107 | 0.04891 | 0.08625 |
+| droop |  | at least -0.5 | dB | 0.005237 | 0.04333 | 0.08573 |
+| stopband |  | at least 45 | dB | 48.06 | 48.37 | 48.73 |
+| peaking_mismatch |  | at most 0.5 | dB | 0 |  | 0.3133 |
+| tune_f3_low |  | at most 0.25 | MHz | 0.1363 | 0.1782 | 0.2377 |
+| tune_f3_high |  | at least 2 | MHz | 2.02 | 2.703 | 3.62 |
+| tune_peaking |  | at most 0.5 | dB | 0.1369 | 0.1629 | 0.1913 |
+| tune_droop |  | at least -0.5 | dB | -0.2873 | -0.2029 | -0.1332 |
+| lp_noise |  | at most 15 | nA rms | 13.92 | 14.39 | 14.84 |
+| lp_thd | 5 uA peak at 100 kHz and the nominal IBIAS (11.592 uA). The input for 1 % THD falls with IBIAS. | at most 1 | % | 0.5012 | 0.624 | 0.7936 |
+| idd |  | at most 300 | uA | 155.6 | 161.8 | 167.2 |
+| area (stretch) |  | at most 120000 | um2 | 1.65e+05 |  | 1.65e+05 |
+| f3_spread (stretch) |  | at most 0.03 |  | 0.01933 |  | 0.01933 |
 
 ### f3 against IBIAS
 
@@ -159,7 +159,7 @@ f3 in MHz at each point of the tuning list, at every corner.
 
 ### Largest input near f3
 
-The high-Q section peaks near 0.8·f3, so the low-pass takes less input there than at the 100 kHz of the THD row. The table gives the peak input current of a tone at 0.8 MHz at which LP THD reaches 1 %, on the schematic.
+The high-Q section peaks near 0.8·f3, so the low-pass takes less input there than at the 100 kHz of the THD row. The table gives the peak input current of a tone at 0.8 MHz at which LP THD reaches 1 %, at the nominal IBIAS on the schematic.
 
 | corner | input for 1 % THD at 0.8 MHz (uA peak) |
 |---|---|
