@@ -97,7 +97,7 @@ f0 of BP in MHz at each point of the tuning list, and Q, at every corner.
 
 The biquad's sign-off run gave PASS.
 
-Run: signoff run signoff/khn.toml in the .ci/run of a clean clone of 0a8b89d, 2026-12-25, on 2 cores (taskset -c 0,1)
+Run: signoff run signoff/khn.toml in the .ci/run of a clean clone of 3d12a44, 2026-12-26, on 8 cores
 
 ## Fourth-order low-pass
 
@@ -124,7 +124,7 @@ Minimum and maximum are over the 11 corners (mismatch rows over 40 samples at tt
 |---|---|---|---|---|---|---|
 | f3 |  | 0.95 to 1.05 | MHz | 0.9965 | 0.9965 | 0.9965 |
 | peaking |  | at most 0.5 | dB | 0.02107 | 0.04891 | 0.08625 |
-| droop |  | at least -0.5 | dB | 0.005237 | 0.04333 | 0.08573 |
+| droop |  | at least -0.5 | dB | 0.005238 | 0.04333 | 0.08573 |
 | stopband |  | at least 45 | dB | 48.06 | 48.37 | 48.73 |
 | peaking_mismatch |  | at most 0.5 | dB | 0 |  | 0.3133 |
 | tune_f3_low |  | at most 0.25 | MHz | 0.1363 | 0.1782 | 0.2377 |
@@ -171,4 +171,4 @@ The least is 2.86 uA at tt: keep the input near f3 under it.
 
 The low-pass's sign-off run gave PASS.
 
-Run: signoff run signoff/lp4.toml in the .ci/run of a clean clone of 0a8b89d, 2026-12-25, on 2 cores (taskset -c 0,1), and signoff sim signoff/studies/lp4_level.toml thd_level --schematic in the same run
+Run: signoff run signoff/lp4.toml in the .ci/run of a clean clone of 3d12a44, 2026-12-26, on 8 cores, and signoff sim signoff/studies/lp4_level.toml thd_level --schematic in the same run
